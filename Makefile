@@ -1,0 +1,49 @@
+# lysdelta build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := integrator1 integrator2 comparator replica clockgen
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RTL := rtl/lysdelta_cal.sv
+
+.PHONY: all deps netlists rtl test signoff check modulator clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# Run xschem with its own undo store, because runs that start together can exit without a netlist otherwise.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/lysdelta_cal.vvp
+
+build/rtl/lysdelta_cal.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: all
+	$(PYTHON) -m pytest tests
+
+signoff: all
+	signoff run signoff/lysdelta.toml
+
+# Print the open items after the run, whatever its verdict, and keep its exit code.
+check: deps all
+	$(PYTHON) -m pytest tests
+	status=0; signoff run signoff/lysdelta.toml || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+modulator: deps all
+	signoff sim signoff/lysdelta.toml modulator --corner tt
+
+clean:
+	rm -rf build

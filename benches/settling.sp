@@ -1,0 +1,119 @@
+lysdelta first integrator settling for a 0.2 V step in a real P1 to P2 transition
+
+* The blocks are those of the top level with the quantizer output replaced by a bench decision D, so that the
+* step has a set size and sign. With D low and u - v = 0.42 V, each reset P2 before DONE leaves x1 = 0.1 V, the
+* last reset P1 clears Z, and the first free P2 steps OUT1 up by about 0.2 V from the trip point with Z at
+* node A - x1. The clock is held low in that P2. After the reading, still in the held P2, D goes high and u - v
+* goes to -0.42 V, and the third P2 after the release steps OUT1 down by about 0.2 V with Z at node A + x1, where
+* the clock is held again.
+* The settled output is the line through the held output at 60 ns and 100 ns, which takes out the slow drift of
+* the local supply that a held phase adds.
+.param vin_level=0.72
+.param n_up=70
+.param n_pause=4
+.param n_down=3
+.param v_down=0.24
+
+.include $ROOT/benches/sources.inc
+.include $ROOT/spice/lysdelta_trim.spice
+
+* timing of the holds
+* Each hold starts and ends while the bench clock is low, so no edge is cut.
+.param t_up={t_ramp+(n_up+0.5)/fclk+5n}
+.param t_release={t_up+n_pause/fclk}
+.param t_down={t_release+n_down/fclk}
+.param t_switch={t_up+130n}
+.csparam t_stop={t_down+125n}
+.csparam t_cycle={1/fclk}
+.csparam v_half={vdd/2}
+.csparam t_hold_up={t_up}
+.csparam t_hold_down={t_down}
+
+* held clock, behind the same 100 ohm as the shared source
+bclk_hold clk_hold_src 0 v=(time < {t_up} | (time > {t_release} & time < {t_down})) ? v(clk_src) : 0
+rclk_hold clk_hold_src clk_held 100
+
+* decision with real edges, low for the step up and high for the step down
+vd_src d_src 0 pwl(0 0 {t_switch} 0 {t_switch+0.2n} {vdd})
+rd d_src d 100
+vdb_src db_src 0 pwl(0 {vdd} {t_switch} {vdd} {t_switch+0.2n} 0)
+rdb db_src db 100
+
+* input moved down through its 5 kohm with the decision
+iin_down vin 0 pwl(0 0 {t_switch} 0 {t_switch+1n} {v_down/5k})
+
+* phases, search and both integrators
+xclk vdd vss clk_held done cen p1 p1b p1e p1eb p2 p2b p2e p2eb cp1 cp1b cp2 cp2b qclk cclk clockgen
+xtrim vdd vss clk_held start iref cclk p1eb cen done code5 code4 code3 code2 code1 code0 lysdelta_trim
+xi1 vdd vss vin refp refn start code5 code4 code3 code2 code1 code0
++ p1 p1b p1e p1eb p2 p2b p2e p2eb cp1 cp1b d db out1 g1 integrator1
+xi2 vdd vss out1 refp refn start code5 code4 code3 code2 code1 code0
++ p1 p1b p1e p1eb p2 p2b p2e p2eb cp2 cp2b d db out2 g2 integrator2
+
+* quantizer as a load on stage 2 and on the phases
+xq vdd vss out2 g2 qclk p1eb bs bsb comparator
+cbsb bsb 0 20f
+
+.control
+save v(done) v(p1) v(p2) v(out1)
+tran 0.1n $&t_stop 0 0.2n
+let valid = 1
+meas tran t_done when v(done)=$&v_half rise=1
+echo "DONE at $&t_done s"
+
+* measure each held P2
+foreach direction up down
+  if $direction = up
+    let t_hold = t_hold_up
+  else
+    let t_hold = t_hold_down
+  end
+
+  * find the held P2 and the end of the P1 before it
+  let t_look = t_hold - 30n
+  meas tran t_p1_fall when v(p1)=$&v_half fall=1 td=$&t_look
+  meas tran t_p2_rise when v(p2)=$&v_half rise=1 td=$&t_look
+  let cycles_after_done = (t_p2_rise - t_done)/t_cycle
+  echo "$direction: held P2 rises at $&t_p2_rise s, $&cycles_after_done cycles after DONE"
+
+  * read the output at the trip point, at 16 ns and on the settled line
+  let t_trip = t_p1_fall - 0.3n
+  let t_16 = t_p2_rise + 16n
+  let t_60 = t_p2_rise + 60n
+  let t_100 = t_p2_rise + 100n
+  meas tran out_trip find v(out1) at=$&t_trip
+  meas tran out_16 find v(out1) at=$&t_16
+  meas tran out_60 find v(out1) at=$&t_60
+  meas tran out_100 find v(out1) at=$&t_100
+  let settled_16 = out_60 - (out_100 - out_60)*44/40
+  let step_mv = 1000*(settled_16 - out_trip)
+  let error_dir_mv = 1000*abs(out_16 - settled_16)
+  echo "$direction: step $&step_mv mV, error $&error_dir_mv mV"
+  if abs(step_mv) < 150 | abs(step_mv) > 250
+    echo "$direction: the held P2 did not carry a 0.2 V step"
+    let valid = 0
+  end
+  if $direction = up
+    let step_up_mv = step_mv
+    let error_up_mv = error_dir_mv
+  else
+    let step_down_mv = step_mv
+    let error_down_mv = error_dir_mv
+  end
+end
+
+* print the figures only from a valid run
+if valid = 1
+  let error_mv = error_up_mv
+  if error_down_mv > error_mv
+    let error_mv = error_down_mv
+  end
+  echo "step_up_mv = $&step_up_mv"
+  echo "step_down_mv = $&step_down_mv"
+  echo "error_up_mv = $&error_up_mv"
+  echo "error_down_mv = $&error_down_mv"
+  echo "error_mv = $&error_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,99 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases through it by hand and reported faults they could show. The table keeps
+each finding, its severity, what was done about it, and the test or run that covers it. A covering
+test that does not exist yet names what it waits for, and stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At typical and -6 dBFS, every rising OUT1 step draws 45 to 70 fC from stage 1's local
+       supply. With 10 pF the 4 to 7 mV dip moves the trip point by half of it between auto-zero
+       and integration, one-sided, which leaves 51 to 57 dB.
+     - blocks a requirement
+     - Stage 1's decoupling is sized from a transistor measurement of its per-phase supply step,
+       starting at 40 pF of cap_cmim. Input feed-forward to stage 2 is the fallback.
+     - The stage 1 supply-step check in ``doc/notes/stage1-decoupling.md``. The model's SNDR with
+       a one-pole supply state and the 4096-cycle transistor spectrum wait for the model.
+   * - R2
+     - At ff, 85 C and 1.26 V a long-channel inverter calibrated to 5 uA settles its local supply
+       at 0.48 to 0.73 V, too low for a 0.2 V swing. Short channels exceed 1.14 V at ss and 0 C.
+     - blocks a requirement
+     - The inverter's W and L come from a corner sweep that keeps the local supply within 0.72 to
+       1.08 V with the trip point at 0.36 V or more.
+     - The sweep in ``doc/notes/inverter-sizing.md``, and the ``quarter_scale``, ``gain_first``
+       and ``gain_second`` rows at the fast corner.
+   * - R3
+     - Both comparators see a common mode of 0.15 to 0.6 V. An NMOS pair at 0.16 to 0.29 V is far
+       below threshold at fast and hot, so D arrives late.
+     - blocks a requirement
+     - PMOS-input StrongARM, with its delay checked at both ends of the window at slow and fast.
+     - The comparator delay check in ``doc/notes/comparator.md``, and the ``quarter_scale`` and
+       calibration rows at the fast corner.
+   * - R4
+     - The settling test stepped the increment (0.15 V), while auto-zero makes every P2 settle the
+       whole state (up to 0.19 V), starting with Z meeting X.
+     - degrades a margin
+     - The settling bench steps 0.2 V from the trip point in a real P1 to P2 transition with Z
+       precharged, in both directions.
+     - The ``settling_first`` row (``benches/settling.sp``).
+   * - R5
+     - With inverter-sized reference devices (1 to 2 um²) the pair offset and the comparator give
+       10 to 12% of current per sigma, so one of 20 mismatch seeds misses 25% with a 10% code.
+     - blocks a requirement
+     - Reference and replica NMOS are composites of the inverter's unit of at least 4 um², with
+       0.5 pF on each comparator input and one code at most 5% near the typical code.
+     - The ``calibration_current_mismatch`` row, 20 fixed seeds at typical.
+   * - R6
+     - Strobed at P1E's fall, the quantizer saw stage 2 just opened and floating, and only 1.3 ns
+       was left before P2 for the decision to reach D.
+     - degrades a margin
+     - QCLK strobes 1 to 2 ns before P1E falls while stage 2 is closed-loop. The result passes an
+       output latch only once P1E has fallen, and the StrongARM resets in P2.
+     - ``d_margin_ns`` printed by the modulator bench at every corner, and the ``quarter_scale``
+       rows.
+   * - R7
+     - At node A the transmission gates on X act as bare NMOS, whose charge is a 3 to 5 mV input
+       offset that the model lacked.
+     - degrades a margin
+     - The switches on X are sized against each other, and stage 1's offset is measured per corner
+       and passed to the model.
+     - The ``quarter_scale`` rows now. The agreement rows and the model's offset parameter wait for
+       the model.
+   * - R8
+     - Sinc³ decimation by 125 has 11.8 dB of droop at 100 kHz, so SNDR reads 2 to 4.6 dB high.
+     - degrades a margin
+     - Sinc³ decimation by 25 and a flat 0 to 100 kHz band.
+     - Waits for the SNDR measurement, whose known-answer tests use a pure tone and white noise of a
+       stated level.
+   * - R9
+     - An enable that cut the reference leg at DONE would leave IREF with no DC path, so the pin
+       would fly up and the power would read 6 uW low.
+     - degrades a margin
+     - The reference NMOS sinks IREF at all times. Only the replica's header and its comparator's
+       clock power down.
+     - ``iref_pin_v`` printed by the calibration bench after DONE.
+   * - R10
+     - The claim was that the reset of X adds 4.2 kT/C1 of noise and leaves 66 dB.
+     - none
+     - Not adopted. Charge conservation on X shows the reset error enters with unit gain,
+       kT/(420 fF) per sample or 9 uV in band, which the noise budget already holds.
+     - Waits for the model's ``.noise`` estimate.
+   * - R11
+     - One code plus 3 sigma of offset closes the 25% current budget only at the typical code. At
+       slow and fast the search ends near the header's range ends, where one code may move the
+       current by 11%, and 11% + 18% misses 25%. The locked mismatch row runs only at typical.
+     - blocks a requirement
+     - The header's end steps are made finer than its middle ones, and the mismatch run is repeated
+       at slow and fast.
+     - The project's own row ``calibration_current_mismatch_corners``, 20 fixed seeds at slow and
+       fast.

@@ -1,0 +1,91 @@
+"""Figures of the whole-modulator bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lysdelta.measure import (MeasureError, crossings, density_error_pct, first_crossing,
+                              mean_power_uw, sample, settle_time)
+from lysdelta.waves import WaveError, read_wrdata
+
+NAMES = ["clk", "bs", "done", "p2", "supply_current", "vddl1", "vddl2", "vdd"]
+SKIP_CYCLES = 20
+WINDOW_CYCLES = 200
+SETTLE_TOLERANCE = 2e-3
+SAMPLE_LEAD = 1e-9
+
+
+def figures(waves, supply, fraction):
+    """Return the bench's figures from its waveforms."""
+    half = supply / 2
+    time, vdd = waves["vdd"]
+    ramp_end = first_crossing(time, vdd, (1 - 1e-6) * supply, 1)
+    done_rise = first_crossing(*waves["done"], half, 1)
+
+    # measurement window
+    edges = crossings(*waves["clk"], half, 1)
+    edges = edges[edges > done_rise]
+    if edges.size < SKIP_CYCLES + WINDOW_CYCLES + 1:
+        raise MeasureError(f"only {edges.size} clock cycles after DONE, "
+                           f"{SKIP_CYCLES + WINDOW_CYCLES + 1} needed")
+    window = edges[SKIP_CYCLES:SKIP_CYCLES + WINDOW_CYCLES + 1]
+
+    # bitstream at the end of each P2
+    levels = sample(*waves["bs"], window[1:] - SAMPLE_LEAD)
+    bits = (levels > half).astype(int)
+    result = {"quarter_density": float(bits.mean()),
+              "quarter_error_pct": density_error_pct(bits, fraction)}
+
+    # supply power over the window
+    time, current = waves["supply_current"]
+    result["power_uw"] = mean_power_uw(time, -current, supply, window[0], window[-1])
+
+    # start-up
+    all_edges = crossings(*waves["clk"], half, 1)
+    all_edges = all_edges[(all_edges > ramp_end) & (all_edges <= window[-1])]
+    ready = done_rise
+    for name in ("vddl1", "vddl2"):
+        levels = sample(*waves[name], all_edges)
+        final = float(np.median(sample(*waves[name], window)))
+        ready = max(ready, settle_time(all_edges, levels, final, SETTLE_TOLERANCE))
+    result["ready_us"] = (ready - ramp_end) * 1e6
+
+    # decision to P2 margin
+    p2_rise = crossings(*waves["p2"], half, 1)
+    p2_rise = p2_rise[(p2_rise > window[0]) & (p2_rise < window[-1])]
+    bs_edges = np.sort(np.concatenate([crossings(*waves["bs"], half, 1),
+                                       crossings(*waves["bs"], half, -1)]))
+    margins = []
+    for rise in p2_rise:
+        before = bs_edges[(bs_edges < rise) & (bs_edges > rise - 0.5 / 25e6)]
+        if before.size:
+            margins.append(rise - before[-1])
+    if not margins:
+        raise MeasureError("the bitstream never changed before a P2 in the window")
+    result["d_margin_ns"] = min(margins) * 1e9
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fraction", type=float, required=True,
+                        help="input as a fraction of full scale")
+    parser.add_argument("--data", default=None, help="waveform file (default: in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "modulator.dat"
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+        result = figures(read_wrdata(data, NAMES), supply, args.fraction)
+    except (KeyError, MeasureError, WaveError) as error:
+        print(f"modulator: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+* lysdelta bias search
+
+.subckt lysdelta_trim VDD VSS CLK START IREF CCLK P1EB CEN DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
+
+* replica and its comparator
+xrep VDD VSS IREF REN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VREP VREF replica
+xcmp VDD VSS VREP VREF CCLK P1EB CMP CMPB comparator
+
+* pins into the logic
+* The threshold is a fixed 0.6 V, which is 53% of the lowest supply (1.14 V) and 48% of the highest.
+atrim_in [CLK START CMP] [clk_d start_d cmp_d] lysdelta_trim_in
+.model lysdelta_trim_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
+
+* search logic in Icarus
+* The vector order follows the module's port order, with code[5] first.
+* The 0.2 ns delay stands for a standard cell flop's clock-to-output time.
+atrim_cal [clk_d start_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d ren_d cen_d] lysdelta_trim_cal
+.model lysdelta_trim_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lysdelta_cal.vvp"] delay=0.2n
+
+* logic outputs onto the analog nets
+atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d ren_d cen_d]
++ [CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE REN CEN] lysdelta_trim_out
+.model lysdelta_trim_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
+
+.ends lysdelta_trim

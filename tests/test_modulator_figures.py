@@ -1,0 +1,82 @@
+"""Known-answer tests of the whole-modulator figures."""
+
+import numpy as np
+import pytest
+
+from lysdelta.measure import MeasureError
+from lysdelta.modulator import NAMES, figures, main
+from lysdelta.waves import WaveError, read_wrdata
+
+PERIOD = 40e-9
+SUPPLY = 1.2
+
+
+def synthetic(pattern=(1, 0, 0, 0), done_at=4.02e-6, current=50e-6, tau=0.5e-6, cycles=330):
+    """A bench record with a known density, power and start-up."""
+    time = np.arange(0, cycles * PERIOD, 0.5e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.where(phase < PERIOD / 2, SUPPLY, 0.0)
+    p2 = np.where((phase > PERIOD / 2 + 1.2e-9) & (phase < PERIOD - 1.2e-9), SUPPLY, 0.0)
+    # decision changes 0.1 ns after P1 ends, and holds through P2 and the next P1
+    shifted = np.floor((time - PERIOD / 2 - 0.1e-9) / PERIOD).astype(int)
+    bs = np.array([pattern[k % len(pattern)] for k in shifted]) * SUPPLY
+    done = np.where(time > done_at, SUPPLY, 0.0)
+    vdd = np.minimum(time / 1e-6, 1.0) * SUPPLY
+    vddl = 0.95 + 0.2 * np.exp(-np.maximum(time - done_at, 0) / tau)
+    supply_current = -np.full_like(time, current)
+    waves = {"clk": clk, "bs": bs, "done": done, "p2": p2, "supply_current": supply_current,
+             "vddl1": vddl, "vddl2": vddl, "vdd": vdd}
+    return {name: (time, waves[name]) for name in NAMES}
+
+
+def test_quarter_pattern_is_exact():
+    result = figures(synthetic(), SUPPLY, 0.25)
+    assert result["quarter_density"] == pytest.approx(0.25)
+    assert result["quarter_error_pct"] == pytest.approx(0.0)
+
+
+def test_density_error_against_another_fraction():
+    result = figures(synthetic(pattern=(1, 0)), SUPPLY, 0.25)
+    assert result["quarter_error_pct"] == pytest.approx(25.0)
+
+
+def test_power_known_answer():
+    result = figures(synthetic(current=50e-6), SUPPLY, 0.25)
+    assert result["power_uw"] == pytest.approx(60.0, rel=1e-3)
+    result = figures(synthetic(current=100e-6), SUPPLY, 0.25)
+    assert result["power_uw"] == pytest.approx(120.0, rel=1e-3)
+
+
+def test_ready_time_follows_the_slower_supply():
+    # 0.2 exp(-t/tau) reaches 2 mV after tau ln 100, sampled on a clock edge
+    result = figures(synthetic(tau=0.5e-6), SUPPLY, 0.25)
+    expected = 4.02 - 1.0 + 0.5 * np.log(100)
+    assert result["ready_us"] == pytest.approx(expected, abs=PERIOD * 1e6)
+    result = figures(synthetic(tau=0.25e-6), SUPPLY, 0.25)
+    expected = 4.02 - 1.0 + 0.25 * np.log(100)
+    assert result["ready_us"] == pytest.approx(expected, abs=PERIOD * 1e6)
+
+
+def test_decision_margin_known_answer():
+    result = figures(synthetic(), SUPPLY, 0.25)
+    # decision at 20.25 ns, P2 crossing half supply at 21.25 ns
+    assert result["d_margin_ns"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_short_record_fails():
+    with pytest.raises(MeasureError):
+        figures(synthetic(cycles=150), SUPPLY, 0.25)
+
+
+def test_missing_and_garbled_files_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert main(["--fraction", "0.25", "--data", str(tmp_path / "none.dat")]) == 1
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 0 1\n1e-9 x 1e-9 1\n")
+    with pytest.raises(WaveError):
+        read_wrdata(garbled, ["a", "b"])
+    short = tmp_path / "short.dat"
+    short.write_text("0 1 0\n1e-9 1 1e-9\n")
+    with pytest.raises(WaveError):
+        read_wrdata(short, ["a", "b"])
+    assert main(["--fraction", "0.25", "--data", str(garbled)]) == 1

@@ -1,0 +1,73 @@
+# lysdelta
+
+lysdelta is one column of a column-parallel ADC for a CMOS image sensor, built on IHP SG13G2.
+It is a single-ended, second-order switched-capacitor delta-sigma modulator whose two integrator
+amplifiers are single sg13_lv CMOS inverters near 5 uA, each auto-zeroed on its own capacitor and
+supplied through a 6-bit PMOS header. It samples the column voltage at 25 MHz and returns a
+bitstream whose mean is the input's place between REFN (0.3 V) and REFP (0.9 V), aimed at 62 dB
+SNDR in 100 kHz at an oversampling ratio of 125. At power-up a successive-approximation search sets
+the header code so that a replica inverter draws the 5 uA reference current, then freezes the code
+and switches the replica off.
+
+```
+ VIN ─┬─[integrator1]─OUT1─[integrator2]─OUT2,G2─[comparator]─┬─ BS
+      │   │      ▲              │      ▲           ▲ QCLK      │
+ REFP ┴───┤      │CODE    REFP ─┤      │CODE       │           │ D (both DACs)
+ REFN ────┘      │        REFN ─┘      │           │           │
+ CLK ──[clockgen]── P1 P1E P2 P2E QCLK (and complements) ──────┘
+ IREF ─[replica]─VREP,VREF─[comparator]─CMP─[calibration logic]─ CODE[5:0], DONE
+ START ─────────────────────────────────────────────┘   REN, CCLK ▲
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V, 0 to 85 C |
+| VIN | input | column voltage, full scale REFN to REFP |
+| REFP, REFN | input | 0.9 V and 0.3 V references; REFN is also the level every bottom plate and summing node returns to |
+| CLK | input | 25 MHz clock |
+| IREF | input | 5 uA reference current, sunk to VSS at all times |
+| START | input | low resets the search, holds the integrators reset and precharges the local supplies; the rising edge starts calibration |
+| BS | output | bitstream, 1 feeds back REFP |
+| DONE | output | high once the code is frozen |
+| CODE5 to CODE0 | output | header code, a higher code gives more current |
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE
+code models, xschem, Icarus Verilog and Python 3 with pip. The project also needs `signoff`, the
+sign-off command of this design flow, on the path. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+
+To run the whole modulator at the typical corner and print its figures:
+
+```
+make modulator
+```
+
+To run every test, as CI does (Python tests, then `signoff run` over every corner, then the list of
+open items):
+
+```
+make check
+```
+
+Both commands install the Python packages of `requirements.txt`, netlist the schematics into
+`build/xschem/` and compile the search logic into `build/rtl/`.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics with their symbols |
+| `spice/` | the hand-written levels above the leaves: `lysdelta` (top) and `lysdelta_trim` (replica, its comparator and the search logic in d_cosim) |
+| `rtl/` | the calibration search in SystemVerilog |
+| `benches/` | ngspice testbenches, the shared bench sources and design checks run outside CI (`benches/checks/`) |
+| `lysdelta/` | measurement code that turns bench waveforms into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `doc/` | the review of the plan and the design notes |

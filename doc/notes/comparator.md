@@ -1,0 +1,63 @@
+# Comparator
+
+The comparator cell is a PMOS-input StrongARM followed by an SR latch and an output buffer. It is used twice: as the quantizer (INP = OUT2, INN = G2, CLK = QCLK) and as the replica comparator (INP = VREP, INN = VREF, CLK = CCLK). Both instances get LE = P1EB. OUT is high when INP was above INN at the strobe.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| INP, INN | input | 0.15 to 0.6 V common mode |
+| CLK | input | high evaluates, low resets |
+| LE | input | high passes the decision to OUT, low holds OUT |
+| OUT, OUTB | output | decision and its complement, full swing, about 30 fF each |
+
+## Operation
+
+While CLK is low, CLKB turns the tail switch MTAIL off and the four reset NMOS pull DP, DN, OP and ON to VSS. No current flows in this state, so the cell draws leakage only.
+
+When CLK rises, TAIL goes to VDD and the input pair MINP and MINN charges DP and DN. The side with the lower gate voltage charges faster. Once DP and DN pass the latch PMOS threshold, OP and ON rise and the latch NMOS MXP and MXN pull the losing side back to VSS. With INP above INN, ON ends at VDD and OP at VSS. The input pair has short channels (20 um / 0.2 um) to keep enough current at 0.6 V input with 1.14 V supply. Each pair device sits in its own n-well on TAIL, which removes its body effect.
+
+OP and ON drive two identical inverters (OPB, ONB) that keep the load on the latch nodes independent of the stored result. The inverters have a wide NMOS so they switch early on the rising output. The SR latch is the NAND form with LEB ORed into each input (two OAI21 gates), so it can only be set or reset while LE is high. This merges the output latch into the SR latch and saves one gate delay. In the modulator, the decision is made while P1E is high (LE low) and reaches OUT as soon as P1E falls. OUT and OUTB are driven by 4 um / 2 um inverters.
+
+Two PMOS dummies (MKP, MKN) cancel the charge that the input pair draws from the inputs when it turns on. Their source and drain are on CLKB and their n-well is on VDD, so their channel is on during reset and off during evaluation. They have the gate area of the pair at twice the length, which also matches the overlap charge of the one pair drain that swings.
+
+The schematic carries 0.5 to 2 fF of estimated wiring (cap_cpara) on CLKB, TAIL, DP, DN, OP, ON, OPB, ONB, Q and QB. It contains 37 MOSFETs.
+
+## Design checks
+
+The checks run outside CI. You run them from the project root after `make netlists`:
+
+```
+python3 benches/checks/comparator_delay.py --corners tt,slow,fast
+python3 benches/checks/comparator_delay.py --corners "" --samples 12
+```
+
+The first command runs `benches/checks/comparator_delay.sp` at each corner. The inputs are driven through 10 kohm with 0.5 pF on each pin, and each output is loaded with 30 fF. The delay is taken from CLK at mid-supply to the output that rises (OUT for a positive input, OUTB for a negative one), with LE held high. The kick is the charge that flows into an input from its capacitor and source resistor, 1.1 ns after the strobe (the earliest P1E fall) and at the end of evaluation. A last cycle holds LE low through the strobe and raises it 1.5 ns later. The second command runs `benches/checks/comparator_delay.offset.sp` at tt with the mismatch models and fixed seeds 1 to 12. It steps the differential input from -15 mV to +15.5 mV in 0.5 mV steps and takes the first step that turns OUT high.
+
+Corners are tt (27 C, 1.2 V), slow (ss, 0 C, 1.14 V, cap_wcs) and fast (ff, 85 C, 1.26 V, cap_bcs).
+
+| Figure, 1 mV input | tt | slow | fast | Architecture budget |
+|---|---|---|---|---|
+| CLK to output, 0.15 V common mode (ps) | 735 | 1184 | 528 | 1000 |
+| CLK to output, 0.6 V common mode (ps) | 711 | 1267 | 498 | 1000 |
+| LE to OUT, decision made (ps) | 395 | 532 | 312 | |
+| OUT before LE rises (V) | 0.0001 | 0.0001 | 0.0001 | 0 |
+| Largest kick on one input (fC) | 0.33 | 2.09 | 1.32 | 2 |
+| Supply power, output toggling every cycle (uW) | 7.5 | 6.0 | 9.6 | |
+| Supply current in reset (nA) | 8 | 6 | 77 | leakage |
+
+Rise and fall delays agree within 1 ps. At the fast_low crossing (ff, 85 C, 1.14 V, `--corners fast_low`) the delay is 630 ps at 0.15 V and 612 ps at 0.6 V, the largest kick is 1.50 fC and LE to OUT is 362 ps. At slow and 0.6 V, 2.09 fC flows into INN 1.1 ns after the strobe while 0.53 fC flows into INP. By the end of evaluation both are 0.29 fC.
+
+| Offset at tt, 12 seeds | 0.15 V common mode | 0.6 V common mode |
+|---|---|---|
+| Samples beyond 15 mV | 6 | 0 |
+| Mean of the others (mV) | 1.4 | -0.5 |
+| Sigma of the others (mV) | 9.3 (lower bound) | 2.6 |
+
+## Unmet figures
+
+- The 1 mV delay at slow is 1.18 ns at 0.15 V and 1.27 ns at 0.6 V, against 1 ns. In the modulator the strobe leads the P1E fall by 1.81 ns at slow, and P2 rises at least 1.84 ns after the late P1 falls (see the clock generator note), so D still settles before P2 at slow. The 1 ns budget of the lysdelta architecture (Other blocks) is not met.
+- The offset sigma is not met. It is 2.6 mV at 0.6 V and at least 9.3 mV at 0.15 V, against 2 mV. The failure note on offset at low common mode gives the cause.
+- The kick at slow and 0.6 V reaches 2.09 fC on INN during the decision, just above 2 fC.
+- The cell draws 7.5 uW at tt in this check, above the 5 uW that the lysdelta architecture (Budgets) gives the comparator. The check toggles the output every cycle, which is the worst case.
