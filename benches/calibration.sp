@@ -65,8 +65,6 @@ let t_begin = t_begin + t_cycle
 let t_end = t_end + t_cycle
 meas tran i_window4 avg i(vtrim) from=$&t_begin to=$&t_end
 let i_verify = -(i_window1 + i_window2 + i_window3 + i_window4)/4
-let replica_current_ua = i_verify*1e6
-let current_error_pct = abs(i_verify - i_target)/i_target*100
 
 * check the idle supply, its leakage between edges and the reference pin after DONE
 let t_idle_begin = t_done_rise + 2*t_cycle
@@ -78,6 +76,12 @@ let t_begin = t_done_rise + 6.6*t_cycle
 let t_end = t_done_rise + 6.9*t_cycle
 meas tran i_leak avg i(vtrim) from=$&t_begin to=$&t_end
 let trim_leak_ua = -i_leak*1e6
+
+* take the leakage off the verify reading
+* The comparator and the header's gate inverters leak about 0.1 uA at fast, which is not replica current.
+let i_replica = i_verify + i_leak
+let replica_current_ua = i_replica*1e6
+let current_error_pct = abs(i_replica - i_target)/i_target*100
 
 * read the final code
 meas tran code5_v find v(code5) at=$&t_stop

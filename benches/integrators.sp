@@ -1,14 +1,11 @@
 lysdelta integrator gain and step response in held integrate phases
 
-* The blocks are those of the top level with the quantizer output replaced by a bench decision D = 0, and the
-* input at REFN, so that u - v = 0 and each integrator sits at its auto-zeroed point when its phase is held.
-* After DONE the clock is held high (stage 2 integrates in P1), released, and later held low (stage 1
-* integrates in P2). In each held phase both references follow a slow square wave and then one fast step.
-* The output charge of every step is drawn from the local supply, whose shift moves the trip point, so the gain
-* is the OUT coefficient of a fit of G against OUT and VDDL over the ends of the flat segments.
+* The quantizer output is replaced by a bench decision, so that each stage is held near its auto-zeroed point.
+* The charge of every output step comes from the local supply and moves the trip point, so the gain is taken
+* from a fit of G against OUT and VDDL rather than from one step.
 .param vin_level=0.3
-.param n_hold=72
-.param n_free=95
+.param n_hold=71
+.param n_free=97
 .param v_step=0.3
 
 .include $ROOT/benches/sources.inc
@@ -19,7 +16,8 @@ lysdelta integrator gain and step response in held integrate phases
 .param t_hold2={t_ramp+n_hold/fclk+5n}
 .param t_free={t_hold2+n_free/fclk}
 .param t_hold1={t_free+3.5/fclk}
-.param t_square2={t_hold2+1u}
+.param t_d_high={t_hold2+100n}
+.param t_square2={t_hold2+1.1u}
 .param t_square1={t_hold1+200n}
 .param t_ramp_ref=300n
 .param t_flat=60n
@@ -36,24 +34,27 @@ lysdelta integrator gain and step response in held integrate phases
 bclk_hold clk_hold_src 0 v=time < {t_hold2} ? v(clk_src) : (time < {t_free} ? {vdd} : (time < {t_hold1} ? v(clk_src) : 0))
 rclk_hold clk_hold_src clk_held 100
 
-* reference square wave and fast step, pulling both references down together through their 50 ohm
+* reference square waves and fast steps, pulling the references down through their 50 ohm
 .param a2={t_square2}
 .param a1={t_square1}
 .param r={t_ramp_ref}
 .param s={t_ramp_ref+t_flat}
-istep_p refp step_sense pwl(0 0
+istep_p refp 0 pwl(0 0
 + {a2} 0 {a2+r} {i_step} {a2+s} {i_step} {a2+s+r} 0 {a2+2*s} 0 {a2+2*s+r} {i_step} {a2+3*s} {i_step} {a2+3*s+r} 0
 + {a2+4*s} 0 {a2+4*s+r} {i_step} {a2+5*s} {i_step} {a2+5*s+r} 0 {a2+6*s+40n} 0 {a2+6*s+41n} {i_step}
 + {a2+6*s+140n} {i_step} {a2+6*s+440n} 0
 + {a1} 0 {a1+r} {i_step} {a1+s} {i_step} {a1+s+r} 0 {a1+2*s} 0 {a1+2*s+r} {i_step} {a1+3*s} {i_step} {a1+3*s+r} 0
 + {a1+4*s} 0 {a1+4*s+r} {i_step} {a1+5*s} {i_step} {a1+5*s+r} 0 {a1+6*s+40n} 0 {a1+6*s+41n} {i_step})
-vstep_sense step_sense 0 0
-fstep_n refn 0 vstep_sense 1
+istep_n refn 0 pwl(0 0
++ {a1} 0 {a1+r} {i_step} {a1+s} {i_step} {a1+s+r} 0 {a1+2*s} 0 {a1+2*s+r} {i_step} {a1+3*s} {i_step} {a1+3*s+r} 0
++ {a1+4*s} 0 {a1+4*s+r} {i_step} {a1+5*s} {i_step} {a1+5*s+r} 0 {a1+6*s+40n} 0 {a1+6*s+41n} {i_step})
 
-* decision held low with real edges
-vd_src d_src 0 0
+* decision with real edges
+* D high moves C_D2 from REFN to REFP inside the stage 2 hold, which brings stage 2 back near its trip point
+* and lets REFP alone reach it there, with stage 1 in P1 left alone.
+vd_src d_src 0 pwl(0 0 {t_d_high} 0 {t_d_high+0.2n} {vdd} {t_free-100n} {vdd} {t_free-99.8n} 0)
 rd d_src d 100
-vdb_src db_src 0 {vdd}
+vdb_src db_src 0 pwl(0 {vdd} {t_d_high} {vdd} {t_d_high+0.2n} 0 {t_free-100n} 0 {t_free-99.8n} {vdd})
 rdb db_src db 100
 
 * phases, search and both integrators
@@ -143,6 +144,9 @@ foreach stage 2 1
     let overshoot_pct = 100*(f_max - f_end)/f_step
   else
     let overshoot_pct = 100*(f_end - f_min)/(-f_step)
+  end
+  if overshoot_pct < 0
+    let overshoot_pct = 0
   end
   if $stage = 1
     let gain1_db = gain_db

@@ -1,18 +1,15 @@
 lysdelta first integrator settling for a 0.2 V step in a real P1 to P2 transition
 
-* The blocks are those of the top level with the quantizer output replaced by a bench decision D, so that the
-* step has a set size and sign. With D low and u - v = 0.42 V, each reset P2 before DONE leaves x1 = 0.1 V, the
-* last reset P1 clears Z, and the first free P2 steps OUT1 up by about 0.2 V from the trip point with Z at
-* node A - x1. The clock is held low in that P2. After the reading, still in the held P2, D goes high and u - v
-* goes to -0.42 V, and the third P2 after the release steps OUT1 down by about 0.2 V with Z at node A + x1, where
-* the clock is held again.
-* The settled output is the line through the held output at 60 ns and 100 ns, which takes out the slow drift of
-* the local supply that a held phase adds.
-.param vin_level=0.72
+* The quantizer output is replaced by a bench decision, so that the step has a set size and sign.
+* With D low, each reset P2 before DONE leaves x1 = 0.1 V and the first free P2 steps OUT1 up by 0.2 V with Z at
+* node A - x1. Inside that held P2, D goes high and VIN down, and the third P2 after the release steps OUT1 down
+* by 0.2 V with Z at node A + x1. The settled output is the line through the held output at 60 ns and 100 ns,
+* which takes out the slow drift of the local supply that a held phase adds.
+.param vin_level=0.74
 .param n_up=70
 .param n_pause=4
 .param n_down=3
-.param v_down=0.24
+.param v_down=0.22
 
 .include $ROOT/benches/sources.inc
 .include $ROOT/spice/lysdelta_trim.spice
@@ -30,7 +27,7 @@ lysdelta first integrator settling for a 0.2 V step in a real P1 to P2 transitio
 .csparam t_hold_down={t_down}
 
 * held clock, behind the same 100 ohm as the shared source
-bclk_hold clk_hold_src 0 v=(time < {t_up} | (time > {t_release} & time < {t_down})) ? v(clk_src) : 0
+bclk_hold clk_hold_src 0 v=time < {t_up} ? v(clk_src) : (time < {t_release} ? 0 : (time < {t_down} ? v(clk_src) : 0))
 rclk_hold clk_hold_src clk_held 100
 
 * decision with real edges, low for the step up and high for the step down
@@ -61,9 +58,9 @@ let valid = 1
 meas tran t_done when v(done)=$&v_half rise=1
 echo "DONE at $&t_done s"
 
-* measure each held P2
-foreach direction up down
-  if $direction = up
+* measure each held P2, up first
+foreach direction 1 2
+  if $direction = 1
     let t_hold = t_hold_up
   else
     let t_hold = t_hold_down
@@ -74,7 +71,7 @@ foreach direction up down
   meas tran t_p1_fall when v(p1)=$&v_half fall=1 td=$&t_look
   meas tran t_p2_rise when v(p2)=$&v_half rise=1 td=$&t_look
   let cycles_after_done = (t_p2_rise - t_done)/t_cycle
-  echo "$direction: held P2 rises at $&t_p2_rise s, $&cycles_after_done cycles after DONE"
+  echo "step $direction: held P2 rises at $&t_p2_rise s, $&cycles_after_done cycles after DONE"
 
   * read the output at the trip point, at 16 ns and on the settled line
   let t_trip = t_p1_fall - 0.3n
@@ -88,12 +85,16 @@ foreach direction up down
   let settled_16 = out_60 - (out_100 - out_60)*44/40
   let step_mv = 1000*(settled_16 - out_trip)
   let error_dir_mv = 1000*abs(out_16 - settled_16)
-  echo "$direction: step $&step_mv mV, error $&error_dir_mv mV"
-  if abs(step_mv) < 150 | abs(step_mv) > 250
-    echo "$direction: the held P2 did not carry a 0.2 V step"
+  echo "step $direction: $&step_mv mV, error $&error_dir_mv mV"
+  if abs(step_mv) < 150
+    echo "step $direction: the held P2 did not carry a 0.2 V step"
     let valid = 0
   end
-  if $direction = up
+  if abs(step_mv) > 250
+    echo "step $direction: the held P2 did not carry a 0.2 V step"
+    let valid = 0
+  end
+  if $direction = 1
     let step_up_mv = step_mv
     let error_up_mv = error_dir_mv
   else

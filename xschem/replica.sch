@@ -73,12 +73,14 @@ C {lab_pin.sym} 420 290 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 350 0 0 {name=l30 sig_type=std_logic lab=HB0}
 C {lab_pin.sym} 380 320 0 0 {name=l31 sig_type=std_logic lab=CODE0}
 C {lab_pin.sym} 420 320 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {static NAND} 360 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 490 320 0 0 {name=MDE0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 510 290 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 510 350 0 0 {name=l34 sig_type=std_logic lab=HB0}
 C {lab_pin.sym} 470 320 0 0 {name=l35 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 510 320 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {enable} 450 395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=MDN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 390 0 0 {name=l37 sig_type=std_logic lab=HB0}
@@ -92,132 +94,154 @@ C {lab_pin.sym} 420 490 0 0 {name=l41 sig_type=std_logic lab=HS0}
 C {lab_pin.sym} 420 550 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 520 0 0 {name=l43 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 420 520 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {minimum size} 360 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MDP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 290 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 350 0 0 {name=l46 sig_type=std_logic lab=HB1}
 C {lab_pin.sym} 580 320 0 0 {name=l47 sig_type=std_logic lab=CODE1}
 C {lab_pin.sym} 620 320 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {static NAND} 560 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 690 320 0 0 {name=MDE1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 710 290 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 710 350 0 0 {name=l50 sig_type=std_logic lab=HB1}
 C {lab_pin.sym} 670 320 0 0 {name=l51 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 710 320 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {enable} 650 395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MDN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 390 0 0 {name=l53 sig_type=std_logic lab=HB1}
 C {lab_pin.sym} 620 450 0 0 {name=l54 sig_type=std_logic lab=HS1}
 C {lab_pin.sym} 580 420 0 0 {name=l55 sig_type=std_logic lab=CODE1}
 C {lab_pin.sym} 620 420 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {NAND with the enable, minimum size} 560 465 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=MDF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 490 0 0 {name=l57 sig_type=std_logic lab=HS1}
 C {lab_pin.sym} 620 550 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 520 0 0 {name=l59 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 620 520 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {minimum size} 560 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MDP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 290 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 350 0 0 {name=l62 sig_type=std_logic lab=HB2}
 C {lab_pin.sym} 780 320 0 0 {name=l63 sig_type=std_logic lab=CODE2}
 C {lab_pin.sym} 820 320 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {static NAND} 760 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 890 320 0 0 {name=MDE2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 910 290 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 910 350 0 0 {name=l66 sig_type=std_logic lab=HB2}
 C {lab_pin.sym} 870 320 0 0 {name=l67 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 910 320 0 0 {name=l68 sig_type=std_logic lab=VDD}
+T {enable} 850 395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=MDN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 390 0 0 {name=l69 sig_type=std_logic lab=HB2}
 C {lab_pin.sym} 820 450 0 0 {name=l70 sig_type=std_logic lab=HS2}
 C {lab_pin.sym} 780 420 0 0 {name=l71 sig_type=std_logic lab=CODE2}
 C {lab_pin.sym} 820 420 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {NAND with the enable, minimum size} 760 465 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MDF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 490 0 0 {name=l73 sig_type=std_logic lab=HS2}
 C {lab_pin.sym} 820 550 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 520 0 0 {name=l75 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 820 520 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {minimum size} 760 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=MDP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 290 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 350 0 0 {name=l78 sig_type=std_logic lab=HB3}
 C {lab_pin.sym} 980 320 0 0 {name=l79 sig_type=std_logic lab=CODE3}
 C {lab_pin.sym} 1020 320 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {static NAND} 960 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1090 320 0 0 {name=MDE3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1110 290 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1110 350 0 0 {name=l82 sig_type=std_logic lab=HB3}
 C {lab_pin.sym} 1070 320 0 0 {name=l83 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 1110 320 0 0 {name=l84 sig_type=std_logic lab=VDD}
+T {enable} 1050 395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MDN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 390 0 0 {name=l85 sig_type=std_logic lab=HB3}
 C {lab_pin.sym} 1020 450 0 0 {name=l86 sig_type=std_logic lab=HS3}
 C {lab_pin.sym} 980 420 0 0 {name=l87 sig_type=std_logic lab=CODE3}
 C {lab_pin.sym} 1020 420 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {NAND with the enable, minimum size} 960 465 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 520 0 0 {name=MDF3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 490 0 0 {name=l89 sig_type=std_logic lab=HS3}
 C {lab_pin.sym} 1020 550 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 520 0 0 {name=l91 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 1020 520 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {minimum size} 960 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 320 0 0 {name=MDP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 290 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 350 0 0 {name=l94 sig_type=std_logic lab=HB4}
 C {lab_pin.sym} 1180 320 0 0 {name=l95 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1220 320 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {static NAND} 1160 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1290 320 0 0 {name=MDE4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1310 290 0 0 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1310 350 0 0 {name=l98 sig_type=std_logic lab=HB4}
 C {lab_pin.sym} 1270 320 0 0 {name=l99 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 1310 320 0 0 {name=l100 sig_type=std_logic lab=VDD}
+T {enable} 1250 395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=MDN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 390 0 0 {name=l101 sig_type=std_logic lab=HB4}
 C {lab_pin.sym} 1220 450 0 0 {name=l102 sig_type=std_logic lab=HS4}
 C {lab_pin.sym} 1180 420 0 0 {name=l103 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1220 420 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {NAND with the enable, minimum size} 1160 465 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MDF4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 490 0 0 {name=l105 sig_type=std_logic lab=HS4}
 C {lab_pin.sym} 1220 550 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 520 0 0 {name=l107 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 1220 520 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {minimum size} 1160 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MDP5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 290 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 350 0 0 {name=l110 sig_type=std_logic lab=HB5}
 C {lab_pin.sym} 1380 320 0 0 {name=l111 sig_type=std_logic lab=CODE5}
 C {lab_pin.sym} 1420 320 0 0 {name=l112 sig_type=std_logic lab=VDD}
+T {static NAND} 1360 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1490 320 0 0 {name=MDE5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1510 290 0 0 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1510 350 0 0 {name=l114 sig_type=std_logic lab=HB5}
 C {lab_pin.sym} 1470 320 0 0 {name=l115 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 1510 320 0 0 {name=l116 sig_type=std_logic lab=VDD}
+T {enable} 1450 395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 420 0 0 {name=MDN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 390 0 0 {name=l117 sig_type=std_logic lab=HB5}
 C {lab_pin.sym} 1420 450 0 0 {name=l118 sig_type=std_logic lab=HS5}
 C {lab_pin.sym} 1380 420 0 0 {name=l119 sig_type=std_logic lab=CODE5}
 C {lab_pin.sym} 1420 420 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {NAND with the enable, minimum size} 1360 465 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MDF5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 490 0 0 {name=l121 sig_type=std_logic lab=HS5}
 C {lab_pin.sym} 1420 550 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 520 0 0 {name=l123 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 1420 520 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {minimum size} 1360 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MONP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 290 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 350 0 0 {name=l126 sig_type=std_logic lab=HON}
 C {lab_pin.sym} 180 320 0 0 {name=l127 sig_type=std_logic lab=REN}
 C {lab_pin.sym} 220 320 0 0 {name=l128 sig_type=std_logic lab=VDD}
+T {static driver} 160 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MONN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 390 0 0 {name=l129 sig_type=std_logic lab=HON}

@@ -17,8 +17,8 @@ vclk_src clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n {0.5*tper-0.2n} {tper})
 rclk clk_src clk 100
 vle le 0 {vdd}
 
-* differential staircase from -15 mV to +15.5 mV in 0.5 mV steps, first at 0.15 V and then at 0.6 V common mode
-vcm cm 0 pwl(0 0.15 {(nstep+1)*tper+2.5n} 0.15 {(nstep+1)*tper+2.7n} 0.6)
+* differential staircase from -15 mV to +15.5 mV in 0.5 mV steps, first at the low and then at the high common mode
+vcm cm 0 pwl(0 {cm_lo} {(nstep+1)*tper+2.5n} {cm_lo} {(nstep+1)*tper+2.7n} {cm_hi})
 vdiff diff 0 pwl(0 {-vspan} 7.5n {-vspan} {(nstep+1)*tper+7.5n} {-vspan+(nstep+1)*vstep}
 + {(nstep+1)*tper+7.7n} {-vspan} {(nstep+1)*tper+17.5n} {-vspan} {2*(nstep+1)*tper+17.5n} {-vspan+(nstep+1)*vstep})
 * round to whole steps, which change only while the comparator is in reset
@@ -42,11 +42,12 @@ let vmid = vdd/2
 let tper = 10n
 let n = nstep + 1
 let vdi = v(inp_src) - v(inn_src)
-foreach cm 015 060
-  if $cm = 015
-    let t0 = 9.5n
+foreach index 0 1
+  let t0 = 9.5n + $index*(n+1)*tper
+  if $index = 0
+    set cm = lo
   else
-    let t0 = 9.5n + (n+1)*tper
+    set cm = hi
   end
   let k = 0
   let trip = 0

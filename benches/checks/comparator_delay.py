@@ -21,13 +21,13 @@ CORNERS = {
     "fast_low": ("mos_ff", "cap_bcs", 1.14, 85),
     "fast_cold": ("mos_ff", "cap_bcs", 1.26, 0),
 }
-DELAY_FIGURES = [f"delay_{edge}_cm{cm}_ps" for cm in ("015", "060") for edge in ("rise", "fall")]
-KICK_FIGURES = [f"kick_{side}_{when}_cm{cm}_fc" for cm in ("015", "060") for when in ("lead", "end")
+DELAY_FIGURES = [f"delay_{edge}_cm{cm}_ps" for cm in ("lo", "hi") for edge in ("rise", "fall")]
+KICK_FIGURES = [f"kick_{side}_{when}_cm{cm}_fc" for cm in ("lo", "hi") for when in ("lead", "end")
                 for side in ("inp", "inn")]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
-def prepare(run, corner, deck, seed=None):
+def prepare(run, corner, deck, common_modes, seed=None):
     """Write one run folder with its corner header, netlist and deck."""
     mos, cap, vdd, temp = CORNERS[corner]
     if seed is not None:
@@ -38,6 +38,7 @@ def prepare(run, corner, deck, seed=None):
         f".lib {MODELS}/cornerMOSlv.lib {mos}\n"
         f".lib {MODELS}/cornerCAP.lib {cap}\n"
         f".param vdd={vdd}\n"
+        f".param cm_lo={common_modes[0]} cm_hi={common_modes[1]}\n"
         f".temp {temp}\n"
         ".option num_threads=1 method=gear reltol=1e-4\n"
         + (f".option seed={seed}\n" if seed is not None else ""))
@@ -62,12 +63,13 @@ def simulate(run, deck):
     return figures
 
 
-def delay(corners, base):
+def delay(corners, common_modes, base):
     rows = {}
     for corner in corners:
-        print(f"delay and kickback at {corner} ...", flush=True)
+        print(f"delay and kickback at {corner}, common mode {common_modes[0]} and {common_modes[1]} V ...",
+              flush=True)
         run = base / "delay" / corner
-        prepare(run, corner, "comparator_delay.sp")
+        prepare(run, corner, "comparator_delay.sp", common_modes)
         figures = simulate(run, "comparator_delay.sp")
         extra = ["le_to_out_ps", "out_before_le_v", "power_uw", "idle_current_na"]
         missing = [name for name in DELAY_FIGURES + KICK_FIGURES + extra if name not in figures]
@@ -79,43 +81,50 @@ def delay(corners, base):
     return rows
 
 
-def offset(samples, base):
+def offset(corner, samples, common_modes, base):
     def one(seed):
-        run = base / "offset" / f"seed{seed}"
-        prepare(run, "tt", "comparator_delay.offset.sp", seed)
+        run = base / "offset" / corner / f"seed{seed}"
+        prepare(run, corner, "comparator_delay.offset.sp", common_modes, seed)
         figures = simulate(run, "comparator_delay.offset.sp")
-        values = tuple(figures[f"offset_cm{cm}_mv"] for cm in ("015", "060"))
+        values = tuple(figures[f"offset_cm{cm}_mv"] for cm in ("lo", "hi"))
         text = ["beyond 15 mV" if abs(value) > 15 else f"{value:+.3f} mV" for value in values]
-        print(f"  seed {seed}: offset {text[0]} at 0.15 V, {text[1]} at 0.6 V", flush=True)
+        print(f"  {corner} seed {seed}: offset {text[0]} at {common_modes[0]} V, {text[1]} at {common_modes[1]} V",
+              flush=True)
         return values
 
-    print(f"offset at tt over {samples} mismatch samples ...", flush=True)
+    print(f"offset at {corner} over {samples} mismatch samples ...", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         values = list(pool.map(one, range(1, samples + 1)))
     # A sample beyond the staircase has no figure, so the sigma of the others is a lower bound.
-    for index, cm in enumerate(("015", "060")):
+    for index, cm in enumerate(("lo", "hi")):
         column = [value[index] for value in values if abs(value[index]) <= 15]
-        print(f"offset_beyond_staircase_cm{cm} = {len(values) - len(column)}")
+        print(f"{corner}_offset_beyond_staircase_cm{cm} = {len(values) - len(column)}")
         if len(column) > 1:
-            print(f"offset_mean_cm{cm}_mv = {statistics.mean(column):.3f}")
-            print(f"offset_sigma_cm{cm}_mv = {statistics.stdev(column):.3f}")
+            print(f"{corner}_offset_mean_cm{cm}_mv = {statistics.mean(column):.3f}")
+            print(f"{corner}_offset_sigma_cm{cm}_mv = {statistics.stdev(column):.3f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="tt,slow,fast")
-    parser.add_argument("--samples", type=int, default=0, help="mismatch samples for the offset at tt")
+    parser.add_argument("--cm", default="0.45,0.55", help="low and high input common mode (V)")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples (seeds 1 to N) for the offset")
+    parser.add_argument("--offset-corners", default="tt")
     parser.add_argument("--out", default=str(ROOT / "build/checks/comparator"))
     args = parser.parse_args()
     base = Path(args.out)
+    common_modes = [float(value) for value in args.cm.split(",")]
+    if len(common_modes) != 2:
+        raise RuntimeError("--cm takes two common modes")
     if args.corners:
-        rows = delay(args.corners.split(","), base)
+        rows = delay(args.corners.split(","), common_modes, base)
         worst = max(max(row[name] for name in DELAY_FIGURES) for row in rows.values())
         kick = max(max(abs(row[name]) for name in KICK_FIGURES) for row in rows.values())
         print(f"delay_worst_ps = {worst:.0f}")
         print(f"kick_worst_fc = {kick:.2f}")
     if args.samples:
-        offset(args.samples, base)
+        for corner in args.offset_corners.split(","):
+            offset(corner, args.samples, common_modes, base)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,13 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
-VDD = 1.2
+# (process, temperature, supply, cap and res corner)
+CORNERS = {
+    "tt": ("tt", 27, 1.20, "typ"),
+    "slow": ("ss", 0, 1.14, "wcs"),
+    "fast": ("ff", 85, 1.26, "bcs"),
+}
+PROCESS, TEMP, VDD, PASSIVES = CORNERS["tt"]
 REFP, REFN = 0.9, 0.3
 PERIOD = 40e-9
 EDGE = 0.2e-9
@@ -29,11 +35,11 @@ DECAP_PF = 40.0
 
 def header(title):
     return (f"* {title}\n"
-            f".lib {MODELS}/cornerMOSlv.lib mos_tt\n"
-            f".lib {MODELS}/cornerCAP.lib cap_typ\n"
-            f".lib {MODELS}/cornerRES.lib res_typ\n"
+            f".lib {MODELS}/cornerMOSlv.lib mos_{PROCESS}\n"
+            f".lib {MODELS}/cornerCAP.lib cap_{PASSIVES}\n"
+            f".lib {MODELS}/cornerRES.lib res_{PASSIVES}\n"
             f".option num_threads=1 method=gear reltol=1e-4\n"
-            f".temp 27\n")
+            f".temp {TEMP}\n")
 
 
 def run(deck, workdir, name):
@@ -149,28 +155,32 @@ def measure(build, workdir, code, vddl, cycles):
         x1 = np.interp(end_p2(k), t, out) - np.interp(end_p1(k), t, out)
         x1_prev = np.interp(end_p2(k - 1), t, out) - np.interp(end_p1(k - 1), t, out)
         step = np.interp(end_p2(k), t, supply) - np.interp(end_p1(k), t, supply)
-        rows.append((x1, x1_prev, step))
+        rows.append((x1, x1_prev, step, 0.3 * u[k], 0.3 * decisions[k - 1]))
     return np.array(rows)
 
 
-def loop_sndr(trip_error, decap_pf, cycles=1 << 15, fin=20e3, fs=25e6, osr=125):
+def loop(u, trip_error, decap_pf, leak):
     # Run the difference equations with the trip-point shift of each P2 added to stage 1.
     # A shift e moves the summing node by e, which enters as -a1 e plus its first difference.
-    n = np.arange(cycles)
-    bin_in = round(fin / fs * cycles)
-    u = 0.5 * np.sin(2 * np.pi * bin_in * n / cycles)
     x1 = x2 = 0.0
     v = 1.0
     error_prev = 0.0
-    out = np.empty(cycles)
-    for k in range(cycles):
-        x1_new = x1 + A1 * (u[k] - v)
+    out = np.empty(len(u))
+    for k in range(len(u)):
+        x1_new = (x1 + A1 * (u[k] - v)) / (1 + leak)
         error = trip_error(x1_new * 0.3, x1 * 0.3) * DECAP_PF / decap_pf / 0.3
         x1 = x1_new - A1 * error + error - error_prev
         error_prev = error
-        x2 = x2 + A2 * x1 - B2 * v
+        x2 = (x2 + A2 * x1 - B2 * v) / (1 + leak)
         v = 1.0 if x2 >= 0 else -1.0
         out[k] = v
+    return out
+
+
+def loop_sndr(trip_error, decap_pf, leak=0.0, cycles=1 << 15, fin=20e3, fs=25e6, osr=125):
+    n = np.arange(cycles)
+    bin_in = round(fin / fs * cycles)
+    out = loop(0.5 * np.sin(2 * np.pi * bin_in * n / cycles), trip_error, decap_pf, leak)
     window = np.hanning(cycles)
     spectrum = np.abs(np.fft.rfft(out * window)) ** 2
     band = int(cycles / 2 / osr)
@@ -183,7 +193,10 @@ def main():
     parser = argparse.ArgumentParser(description="Measure stage 1's local-supply step and estimate its in-band effect.")
     parser.add_argument("--build", default=ROOT / "build/xschem", type=Path)
     parser.add_argument("--cycles", default=120, type=int)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     args = parser.parse_args()
+    global PROCESS, TEMP, VDD, PASSIVES
+    PROCESS, TEMP, VDD, PASSIVES = CORNERS[args.corner]
     for cell in ("integrator1", "integrator2", "replica"):
         if not (args.build / f"{cell}.spice").exists():
             sys.exit(f"{args.build}/{cell}.spice is missing, run make netlists first")
@@ -194,7 +207,7 @@ def main():
         shutil.copy(SPICEINIT, workdir / ".spiceinit")
 
         # Find the search code and the trip sensitivity
-        print("searching the header code at tt", flush=True)
+        print(f"searching the header code at {PROCESS} {TEMP} C {VDD} V", flush=True)
         code, vddl = search_code(build, workdir)
         slope = trip_slope(build, workdir, vddl)
         print(f"code {code}, VDDL {vddl:.3f} V, trip point moves {slope:.3f} V per V of VDDL", flush=True)
@@ -203,17 +216,25 @@ def main():
         print(f"running stage 1 for {args.cycles} cycles", flush=True)
         rows = measure(build, workdir, code, vddl, args.cycles)
 
-    # Fit the step against the output step, each sign apart
-    x1, x1_prev, step = rows[:, 0], rows[:, 1], rows[:, 2]
+    # Fit the state update for the input and feedback coefficients, the leak and the input offset
+    x1, x1_prev, step, u_volts, v_volts = rows.T
+    update = np.c_[u_volts, -v_volts, -x1_prev, np.ones(len(x1))]
+    gain_in, gain_dac, leak, offset = np.linalg.lstsq(update, x1 - x1_prev, rcond=None)[0]
+    print(f"\nstage 1: input coefficient {gain_in:.4f}, feedback coefficient {gain_dac:.4f} (ideal {A1}), "
+          f"leak {leak * 100:.2f} % per cycle, input offset {offset / gain_in * 1e3:+.2f} mV, "
+          f"DC transfer {gain_in / gain_dac / (1 + leak):.4f}")
+
+    # Fit the supply step against the output step, each sign apart
     basis = np.c_[np.clip(x1, 0, None), np.clip(x1, None, 0), x1_prev, np.ones(len(x1))]
     up, down, prev, const = np.linalg.lstsq(basis, step, rcond=None)[0]
     residual = np.std(step - basis @ np.array([up, down, prev, const]))
-    print("\n| Output step x1 (mV) | Supply step (mV) |")
-    print("|---|---|")
-    for target in (-200, -100, -50, 50, 100, 200):
-        near = np.argsort(np.abs(x1 * 1e3 - target))[:1]
-        for i in near:
-            print(f"| {x1[i] * 1e3:+.0f} | {step[i] * 1e3:+.3f} |")
+    print("\n| Output step x1 (mV) | P2 phases | Mean supply step (mV) |")
+    print("|---|---|---|")
+    edges = [-0.25, -0.15, -0.075, -0.025, 0.025, 0.075, 0.15, 0.25]
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (x1 >= low) & (x1 < high)
+        if inside.any():
+            print(f"| {low * 1e3:+.0f} to {high * 1e3:+.0f} | {inside.sum()} | {step[inside].mean() * 1e3:+.3f} |")
     print(f"\nfit per volt of x1: rising {up * 1e3:.2f} mV/V, falling {down * 1e3:.2f} mV/V, "
           f"previous state {prev * 1e3:.2f} mV/V, constant {const * 1e3:.3f} mV, residual {residual * 1e6:.1f} uV")
 
@@ -224,6 +245,15 @@ def main():
     print(f"| none | {loop_sndr(lambda a, b: 0.0, DECAP_PF):.1f} |")
     for decap in (10, 20, 40):
         print(f"| {decap} | {loop_sndr(trip_error, decap):.1f} |", flush=True)
+
+    # Estimate the effect of the fitted leak, taken for both stages, with and without the input weight
+    no_error = lambda a, b: 0.0
+    print(f"\nwith {leak * 100:.1f} % leak in both stages: SQNR {loop_sndr(no_error, DECAP_PF, leak):.1f} dB")
+    print("\n| Input weight over feedback weight | Density at a quarter of full scale (ideal 0.25) |")
+    print("|---|---|")
+    for weight in (1.0, gain_in / gain_dac):
+        quarter = loop(np.full(2200, -0.5 * weight), no_error, DECAP_PF, leak)[-2000:]
+        print(f"| {weight:.4f} | {np.mean((quarter + 1) / 2):.4f} |")
 
 
 if __name__ == "__main__":

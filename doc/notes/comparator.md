@@ -29,35 +29,52 @@ The schematic carries 0.5 to 2 fF of estimated wiring (cap_cpara) on CLKB, TAIL,
 The checks run outside CI. You run them from the project root after `make netlists`:
 
 ```
-python3 benches/checks/comparator_delay.py --corners tt,slow,fast
-python3 benches/checks/comparator_delay.py --corners "" --samples 12
+python3 benches/checks/comparator_delay.py --corners tt,slow,fast --samples 12 --offset-corners tt,slow,fast
 ```
 
-The first command runs `benches/checks/comparator_delay.sp` at each corner. The inputs are driven through 10 kohm with 0.5 pF on each pin, and each output is loaded with 30 fF. The delay is taken from CLK at mid-supply to the output that rises (OUT for a positive input, OUTB for a negative one), with LE held high. The kick is the charge that flows into an input from its capacitor and source resistor, 1.1 ns after the strobe (the earliest P1E fall) and at the end of evaluation. A last cycle holds LE low through the strobe and raises it 1.5 ns later. The second command runs `benches/checks/comparator_delay.offset.sp` at tt with the mismatch models and fixed seeds 1 to 12. It steps the differential input from -15 mV to +15.5 mV in 0.5 mV steps and takes the first step that turns OUT high.
+The command runs `benches/checks/comparator_delay.sp` at each corner. The inputs are driven through 10 kohm with 0.5 pF on each pin, and each output is loaded with 30 fF. The delay is taken from CLK at mid-supply to the output that rises (OUT for a positive input, OUTB for a negative one), with LE held high. The kick is the charge that flows into an input from its capacitor and source resistor, 1.1 ns after the strobe (the earliest P1E fall) and at the end of evaluation. A last cycle holds LE low through the strobe and raises it 1.5 ns later. With `--samples`, it then runs `benches/checks/comparator_delay.offset.sp` with the kit's mismatch models and `.option seed=N` for seeds 1 to 12 at each corner given. That deck steps the differential input from -15 mV to +15.5 mV in 0.5 mV steps and takes the first step that turns OUT high.
 
-Corners are tt (27 C, 1.2 V), slow (ss, 0 C, 1.14 V, cap_wcs) and fast (ff, 85 C, 1.26 V, cap_bcs).
+The two common modes are set with `--cm` (default 0.45 and 0.55 V, where the inverter's trip point and the reference NMOS gate sit). Corners are tt (27 C, 1.2 V), slow (ss, 0 C, 1.14 V, cap_wcs) and fast (ff, 85 C, 1.26 V, cap_bcs).
 
 | Figure, 1 mV input | tt | slow | fast | Architecture budget |
 |---|---|---|---|---|
-| CLK to output, 0.15 V common mode (ps) | 735 | 1184 | 528 | 1000 |
-| CLK to output, 0.6 V common mode (ps) | 711 | 1267 | 498 | 1000 |
+| CLK to output, 0.45 V common mode (ps) | 686 | 1074 | 499 | 1000 |
+| CLK to output, 0.55 V common mode (ps) | 693 | 1125 | 496 | 1000 |
 | LE to OUT, decision made (ps) | 395 | 532 | 312 | |
 | OUT before LE rises (V) | 0.0001 | 0.0001 | 0.0001 | 0 |
-| Largest kick on one input (fC) | 0.33 | 2.09 | 1.32 | 2 |
-| Supply power, output toggling every cycle (uW) | 7.5 | 6.0 | 9.6 | |
-| Supply current in reset (nA) | 8 | 6 | 77 | leakage |
+| Largest kick on one input (fC) | 0.39 | 0.39 | 1.35 | 2 |
+| Supply power, output toggling every cycle (uW) | 7.5 | 6.0 | 9.7 | |
+| Supply current in reset (nA) | 8 | 6 | 78 | leakage |
 
-Rise and fall delays agree within 1 ps. At the fast_low crossing (ff, 85 C, 1.14 V, `--corners fast_low`) the delay is 630 ps at 0.15 V and 612 ps at 0.6 V, the largest kick is 1.50 fC and LE to OUT is 362 ps. At slow and 0.6 V, 2.09 fC flows into INN 1.1 ns after the strobe while 0.53 fC flows into INP. By the end of evaluation both are 0.29 fC.
+Rise and fall delays agree within 4 ps. The final inverter sizing puts the trip point at 0.38 V at fast. There (`--corners fast --cm 0.38,0.47`) the delay is 503 ps at 0.38 V and 498 ps at 0.47 V, and the largest kick is 1.35 fC.
 
-| Offset at tt, 12 seeds | 0.15 V common mode | 0.6 V common mode |
-|---|---|---|
-| Samples beyond 15 mV | 6 | 0 |
-| Mean of the others (mV) | 1.4 | -0.5 |
-| Sigma of the others (mV) | 9.3 (lower bound) | 2.6 |
+| Offset, 12 seeds | tt | slow | fast | Architecture budget |
+|---|---|---|---|---|
+| Sigma at 0.45 V common mode (mV) | 4.82 | 3.00 | 7.67 | 2 |
+| Sigma at 0.55 V common mode (mV) | 3.28 | 2.01 | 5.77 | 2 |
+| Mean at 0.45 V, 0.55 V (mV) | -1.00, -0.63 | -0.46, -0.17 | -1.83, -1.29 | |
+| Largest sample at 0.45 V (mV) | -8.25 | -4.75 | -13.75 | |
+
+Every sample tripped within the staircase. The offset was not run at 0.38 V, and it grows as the common mode falls.
+
+### Earlier figures at 0.15 and 0.6 V
+
+These come from the same decks with `--cm 0.15,0.6` and the offset at tt only.
+
+| Figure, 1 mV input | tt | slow | fast |
+|---|---|---|---|
+| CLK to output, 0.15 V common mode (ps) | 735 | 1184 | 528 |
+| CLK to output, 0.6 V common mode (ps) | 711 | 1267 | 498 |
+| Largest kick on one input (fC) | 0.33 | 2.09 | 1.32 |
+
+At the fast_low crossing (ff, 85 C, 1.14 V, `--corners fast_low`) the delay was 630 ps at 0.15 V and 612 ps at 0.6 V, the largest kick 1.50 fC and LE to OUT 362 ps. The offset at tt (seeds 1 to 12) had a sigma of 2.6 mV at 0.6 V, and at 0.15 V six samples lay beyond 15 mV.
+
+## Calibration error from the offset
+
+The replica comparator's offset adds to the replica pair's (2.25 mV sigma for two 6 um2 NMOS). The search error is one code plus three sigma of the sum, converted with the NMOS gm/Id. At 0.45 V this gives 2.7% + 3 x 5.3 mV x 8.8 /V = 17% at tt, 0.8% + 3 x 3.8 mV x 9.4 /V = 11% at slow and 4.6% + 3 x 8.0 mV x 7.5 /V = 23% at fast, against the specification's 25%. This is an estimate from the separate figures, and the fast case is close to the limit because its common mode is 0.38 V, below the measured point.
 
 ## Unmet figures
 
-- The 1 mV delay at slow is 1.18 ns at 0.15 V and 1.27 ns at 0.6 V, against 1 ns. In the modulator the strobe leads the P1E fall by 1.81 ns at slow, and P2 rises at least 1.84 ns after the late P1 falls (see the clock generator note), so D still settles before P2 at slow. The 1 ns budget of the lysdelta architecture (Other blocks) is not met.
-- The offset sigma is not met. It is 2.6 mV at 0.6 V and at least 9.3 mV at 0.15 V, against 2 mV. The failure note on offset at low common mode gives the cause.
-- The kick at slow and 0.6 V reaches 2.09 fC on INN during the decision, just above 2 fC.
+- The offset sigma is above the 2 mV of the lysdelta architecture (Other blocks) at every corner and both common modes except slow at 0.55 V (2.01 mV). It is 4.82 mV at tt and 7.67 mV at fast at 0.45 V. Two resizing attempts did not lower it (see the notes on the two-stage dynamic comparator and on larger devices).
+- The 1 mV delay at slow is 1.07 ns at 0.45 V and 1.13 ns at 0.55 V, against 1 ns. In the modulator the strobe leads the P1E fall by 1.81 ns at slow and P2 rises at least 1.84 ns after the late P1 falls (see the clock generator note), so D is valid about 1.1 ns after QCLK and well before P2. The 1 ns budget itself is not met.
 - The cell draws 7.5 uW at tt in this check, above the 5 uW that the lysdelta architecture (Budgets) gives the comparator. The check toggles the output every cycle, which is the worst case.

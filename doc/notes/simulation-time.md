@@ -1,0 +1,39 @@
+# Simulation time of the whole modulator
+
+The whole-circuit transient (`benches/modulator.sp`: supply ramp, calibration, then 220 cycles
+after DONE, 13.5 us in all) holds 302 MOSFETs, 47 MIM capacitors and the search logic in d_cosim.
+The plan budgeted about 1.5 s a clock cycle on one thread. The first cut needs 2 to 4 times that.
+
+## Runs
+
+Each run is the deck that `signoff sim signoff/lysdelta.toml modulator --corner tt` wrote, rerun
+with `ngspice -b` on one thread in a scratch folder, on the cells as netlisted at the first full
+run. Only the options line was changed.
+
+| Options | Simulated | CPU time | Timepoints accepted | Figures |
+|---|---|---|---|---|
+| gear, reltol 1e-4 (XSPICE trtol 1) | 13.5 us | over 30 min (stopped by the 30-minute time-out of `signoff sim`) | | none |
+| gear, reltol 1e-4 (XSPICE trtol 1) | 2.2 us | 239 s | 26,709 | |
+| gear, reltol 1e-3 (XSPICE trtol 1) | 2.2 us | 112 s | 12,450 | |
+| gear, reltol 1e-4, xtrtol 7 | 2.2 us | 124 s | 14,153 | |
+| gear, reltol 1e-3, xtrtol 7 | 2.2 us | 58 s | 6,128 | |
+| gear, reltol 1e-4, xtrtol 7 | 13.5 us | 21.8 min | | density 0.27, 40.8 uW, ready 4.88 us |
+| gear, reltol 1e-3, xtrtol 7 | 13.5 us | 10.6 min | | density 0.27, 41.0 uW, ready 5.04 us |
+
+The first 1 us is the supply ramp and costs little, so a clock cycle takes about 2 s at reltol
+1e-3 with xtrtol 7, and about 8 s with the settings the tool notes suggest.
+
+## Cause
+
+ngspice cuts the truncation-error tolerance trtol from 7 to 1 as soon as a deck holds an XSPICE
+device, here the bridges and the d_cosim instance of the search logic. That alone doubled the
+number of timepoints of every analog device. `.option xtrtol=7` keeps the usual trtol. Device
+evaluation (PSP) is over 90% of the run, so the time follows the number of timepoints.
+
+## Fix
+
+The project's simulations run with `method=gear reltol=1e-3 xtrtol=7`. The two 13.5 us runs above
+gave the same mean density (54 ones in 200 cycles) and power within 0.6%. The individual bits
+differ after a few cycles, as expected of a loop that is sensitive to its initial state. The
+whole-circuit run still exceeds the plan's 1.5 s a cycle, and the modulator bench is given 45
+minutes in `signoff/lysdelta.toml`.
