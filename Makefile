@@ -8,9 +8,12 @@ CELLS := integrator1 integrator2 comparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
-.PHONY: all deps netlists rtl test signoff check modulator clean
+.PHONY: all deps schematics netlists rtl test signoff check modulator clean
 
 all: netlists rtl
+
+schematics:
+	for script in integrators replica comparator clockgen; do $(PYTHON) -B xschem/generators/$$script.py || exit 1; done
 
 netlists: $(NETLISTS)
 

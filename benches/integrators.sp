@@ -72,106 +72,12 @@ cbsb bsb 0 20f
 .control
 save v(done) v(out1) v(g1) v(out2) v(g2) v(xi1.vddl) v(xi2.vddl)
 tran 0.1n $&t_stop 0 1n
-let valid = 1
 
-* check that both holds come after DONE
-meas tran t_done when v(done)=$&v_half rise=1
-let cycles_to_hold = (t_hd2 - t_done)/t_cycle
-echo "DONE at $&t_done s, first hold $&cycles_to_hold cycles later"
-if cycles_to_hold < 0.5
-  echo "DONE came too late for the first hold"
-  let valid = 0
-end
-
-* fit each stage over the ends of the seven flat segments
-foreach stage 2 1
-  if $stage = 2
-    set out_node = out2
-    set g_node = g2
-    set vddl_node = xi2.vddl
-    let t_sq = t_sq2
-  else
-    set out_node = out1
-    set g_node = g1
-    set vddl_node = xi1.vddl
-    let t_sq = t_sq1
-  end
-  let o = vector(7)
-  let g = vector(7)
-  let l = vector(7)
-  foreach k 0 1 2 3 4 5 6
-    let t_k = t_sq + $k*t_seg - 1n
-    meas tran o_k find v($out_node) at=$&t_k
-    meas tran g_k find v($g_node) at=$&t_k
-    meas tran l_k find v($vddl_node) at=$&t_k
-    let o[$k] = o_k
-    let g[$k] = g_k
-    let l[$k] = l_k
-  end
-  let o = o - mean(o)
-  let g = g - mean(g)
-  let l = l - mean(l)
-  let soo = mean(o*o)
-  let sol = mean(o*l)
-  let sll = mean(l*l)
-  let sog = mean(o*g)
-  let slg = mean(l*g)
-  let det = soo*sll - sol*sol
-  let slope_out = (sog*sll - sol*slg)/det
-  let slope_vddl = (soo*slg - sol*sog)/det
-  let gain_db = -20*log10(abs(slope_out))
-  let swing_mv = 1000*(vecmax(o) - vecmin(o))
-  echo "stage $stage: OUT swing $&swing_mv mV, dG/dOUT $&slope_out, dG/dVDDL $&slope_vddl"
-
-  * read the operating point against the auto-zeroed level
-  let t_op = t_sq - 1n
-  meas tran op_out find v($out_node) at=$&t_op
-  meas tran op_g find v($g_node) at=$&t_op
-  let op_offset_mv = 1000*(op_out - op_g)
-  echo "stage $stage: OUT - G before the square wave $&op_offset_mv mV"
-
-  * take the overshoot of the fast step beyond its final value
-  let t_f = t_sq + 6*t_seg + 40n
-  let t_f0 = t_f - 1n
-  let t_f1 = t_f + 0.5n
-  let t_f60 = t_f + 60n
-  meas tran f_start find v($out_node) at=$&t_f0
-  meas tran f_end find v($out_node) at=$&t_f60
-  meas tran f_max max v($out_node) from=$&t_f1 to=$&t_f60
-  meas tran f_min min v($out_node) from=$&t_f1 to=$&t_f60
-  let f_step = f_end - f_start
-  if f_step > 0
-    let overshoot_pct = 100*(f_max - f_end)/f_step
-  else
-    let overshoot_pct = 100*(f_end - f_min)/(-f_step)
-  end
-  if overshoot_pct < 0
-    let overshoot_pct = 0
-  end
-  if $stage = 1
-    let gain1_db = gain_db
-    let overshoot1_pct = overshoot_pct
-    let trip_vddl1 = slope_vddl
-    let offset1_mv = op_offset_mv
-  else
-    let gain2_db = gain_db
-    let overshoot2_pct = overshoot_pct
-    let trip_vddl2 = slope_vddl
-    let offset2_mv = op_offset_mv
-  end
-end
-
-* print the figures only from a valid run
-if valid = 1
-  echo "gain1_db = $&gain1_db"
-  echo "gain2_db = $&gain2_db"
-  echo "overshoot1_pct = $&overshoot1_pct"
-  echo "overshoot2_pct = $&overshoot2_pct"
-  echo "trip_vddl1 = $&trip_vddl1"
-  echo "trip_vddl2 = $&trip_vddl2"
-  echo "op_offset1_mv = $&offset1_mv"
-  echo "op_offset2_mv = $&offset2_mv"
-end
+* write the waveforms and the timing for lysdelta.integrators
+* The default of 6 digits would move the sample times by up to 0.1 ns, so the precision is raised.
+set numdgt=15
+wrdata integrators.dat v(done) v(out1) v(g1) v(out2) v(g2) v(xi1.vddl) v(xi2.vddl)
+print t_cycle v_half t_hd2 t_sq1 t_sq2 t_seg > integrators.par
 .endc
 
 .end

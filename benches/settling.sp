@@ -54,67 +54,12 @@ cbsb bsb 0 20f
 .control
 save v(done) v(p1) v(p2) v(out1)
 tran 0.1n $&t_stop 0 0.2n
-let valid = 1
-meas tran t_done when v(done)=$&v_half rise=1
-echo "DONE at $&t_done s"
 
-* measure each held P2, up first
-foreach direction 1 2
-  if $direction = 1
-    let t_hold = t_hold_up
-  else
-    let t_hold = t_hold_down
-  end
-
-  * find the held P2 and the end of the P1 before it
-  let t_look = t_hold - 30n
-  meas tran t_p1_fall when v(p1)=$&v_half fall=1 td=$&t_look
-  meas tran t_p2_rise when v(p2)=$&v_half rise=1 td=$&t_look
-  let cycles_after_done = (t_p2_rise - t_done)/t_cycle
-  echo "step $direction: held P2 rises at $&t_p2_rise s, $&cycles_after_done cycles after DONE"
-
-  * read the output at the trip point, at 16 ns and on the settled line
-  let t_trip = t_p1_fall - 0.3n
-  let t_16 = t_p2_rise + 16n
-  let t_60 = t_p2_rise + 60n
-  let t_100 = t_p2_rise + 100n
-  meas tran out_trip find v(out1) at=$&t_trip
-  meas tran out_16 find v(out1) at=$&t_16
-  meas tran out_60 find v(out1) at=$&t_60
-  meas tran out_100 find v(out1) at=$&t_100
-  let settled_16 = out_60 - (out_100 - out_60)*44/40
-  let step_mv = 1000*(settled_16 - out_trip)
-  let error_dir_mv = 1000*abs(out_16 - settled_16)
-  echo "step $direction: $&step_mv mV, error $&error_dir_mv mV"
-  if abs(step_mv) < 150
-    echo "step $direction: the held P2 did not carry a 0.2 V step"
-    let valid = 0
-  end
-  if abs(step_mv) > 250
-    echo "step $direction: the held P2 did not carry a 0.2 V step"
-    let valid = 0
-  end
-  if $direction = 1
-    let step_up_mv = step_mv
-    let error_up_mv = error_dir_mv
-  else
-    let step_down_mv = step_mv
-    let error_down_mv = error_dir_mv
-  end
-end
-
-* print the figures only from a valid run
-if valid = 1
-  let error_mv = error_up_mv
-  if error_down_mv > error_mv
-    let error_mv = error_down_mv
-  end
-  echo "step_up_mv = $&step_up_mv"
-  echo "step_down_mv = $&step_down_mv"
-  echo "error_up_mv = $&error_up_mv"
-  echo "error_down_mv = $&error_down_mv"
-  echo "error_mv = $&error_mv"
-end
+* write the waveforms and the timing for lysdelta.settling
+* The default of 6 digits would move the sample times by up to 0.1 ns, so the precision is raised.
+set numdgt=15
+wrdata settling.dat v(done) v(p1) v(p2) v(out1)
+print t_cycle v_half t_hold_up t_hold_down > settling.par
 .endc
 
 .end

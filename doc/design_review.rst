@@ -37,6 +37,8 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        below threshold at fast and hot, so D arrives late.
      - blocks a requirement
      - PMOS-input StrongARM, with its delay checked at both ends of the window at slow and fast.
+       With the inverter finally chosen, both comparators work between 0.38 V (fast) and 0.47 V
+       (slow), where the offset sigma is 3 to 7.7 mV against a 2 mV budget.
      - The comparator delay check in ``doc/notes/comparator.md``, and the ``quarter_scale`` and
        calibration rows at the fast corner.
    * - R4
@@ -93,7 +95,20 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        slow and fast the search ends near the header's range ends, where one code may move the
        current by 11%, and 11% + 18% misses 25%. The locked mismatch row runs only at typical.
      - blocks a requirement
-     - The header's end steps are made finer than its middle ones, and the mismatch run is repeated
-       at slow and fast.
+     - The header is built from 0.3/36 um units, so one code moves the current by at most 4.6% at
+       the search code of any corner (2.7% at typical), and the replica pair is one 6 um² inverter
+       NMOS unit each. The mismatch run is repeated at slow and fast.
      - The project's own row ``calibration_current_mismatch_corners``, 20 fixed seeds at slow and
        fast.
+   * - R12
+     - Found during design, not by the plan's reviewers. Stage 1 loses about 6% of its state per
+       cycle, mostly through the inverter's gate-drain capacitance (about 14 fF against C2). With
+       the feedback through stage 2 that leak is a gain error of the loop, +1.5% of full scale at a
+       quarter of full scale at typical and +2.5% at fast.
+     - blocks a requirement
+     - Two 3 fF input-only capacitors on stage 1's C1 bottom plate sample VIN in P1 and return to
+       REFP and REFN in P2, so the input weight exceeds the feedback weight by the leak. The leak
+       itself stays, and the model must carry both coefficients. This change of the architecture
+       has not yet had a review by reviewers outside the design.
+     - The ``quarter_scale`` rows, and the fitted coefficients printed by
+       ``benches/checks/supply_step.py`` (``doc/notes/integrator-leak.md``).

@@ -103,17 +103,45 @@ def gain_db(delta_out, delta_in):
     return 20.0 * math.log10(abs(delta_out / delta_in))
 
 
-def overshoot_pct(time, value, start, initial, final):
-    """Largest excursion beyond the final value after start, in % of the step."""
+def overshoot_pct(time, value, start, initial, final, stop=math.inf):
+    """Largest excursion beyond the final value from start to stop, in % of the step."""
     time, value = _check(time, value)
     step = final - initial
     if step == 0:
         raise MeasureError("zero step")
-    after = value[time >= start]
+    after = value[(time >= start) & (time <= stop)]
     if after.size == 0:
         raise MeasureError("no points after the step")
     beyond = (after - final) / step
     return max(0.0, float(beyond.max())) * 100.0
+
+
+def line_value(time, value, first, second, at):
+    """Value at a time on the straight line through the waveform at two other times."""
+    if first == second:
+        raise MeasureError("a line needs two different times")
+    ends = sample(time, value, [first, second])
+    return float(ends[0] + (ends[1] - ends[0]) * (at - first) / (second - first))
+
+
+def plane_fit(value, first, second):
+    """Slopes of value against two regressors, by least squares about the means."""
+    value, first, second = (np.asarray(array, dtype=float) for array in (value, first, second))
+    if value.ndim != 1 or value.shape != first.shape or value.shape != second.shape or value.size < 3:
+        raise MeasureError("a plane fit needs three or more equal sets of points")
+    if not (np.all(np.isfinite(value)) and np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("a fit point is not finite")
+    value, first, second = value - value.mean(), first - first.mean(), second - second.mean()
+    s11 = np.mean(first * first)
+    s12 = np.mean(first * second)
+    s22 = np.mean(second * second)
+    s1v = np.mean(first * value)
+    s2v = np.mean(second * value)
+    determinant = s11 * s22 - s12 * s12
+    if not determinant > 1e-12 * s11 * s22:
+        raise MeasureError("the two regressors move together, so their slopes cannot be told apart")
+    return (float((s1v * s22 - s12 * s2v) / determinant),
+            float((s11 * s2v - s12 * s1v) / determinant))
 
 
 def settling_error_mv(time, value, at, settled):

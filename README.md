@@ -65,6 +65,7 @@ Both commands install the Python packages of `requirements.txt`, netlist the sch
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with their symbols |
+| `xschem/generators/` | the Python scripts that write the leaf schematics, so a schematic is changed in its script and rewritten with `make schematics` |
 | `spice/` | the hand-written levels above the leaves: `lysdelta` (top) and `lysdelta_trim` (replica, its comparator and the search logic in d_cosim) |
 | `rtl/` | the calibration search in SystemVerilog |
 | `benches/` | ngspice testbenches, the shared bench sources and design checks run outside CI (`benches/checks/`) |

@@ -62,9 +62,10 @@ Note that Icarus sees no event on START while it stays low from time zero, so th
 | iref_pin_v | highest IREF pin voltage from 2 cycles after DONE to the end of the run |
 | replica_current_ua | replica current with the final code |
 | trim_idle_ua | mean current of the search supply over 8 cycles after DONE |
+| trim_leak_ua | current of the search supply between clock edges 6 cycles after DONE |
 | trim_code | final code, read from CODE5 to CODE0 |
 
-The replica current is the mean of the search supply in four windows, from 0.6 to 0.9 of a cycle after each of the last four rising edges of the verify step, when the code has been held for at least 4 cycles. The windows lie in P2, away from the P1EB edges, because the comparator's output latch draws about 16 fC from this supply on those edges even when it is not strobed. The reading also includes the leakage of the header's gate inverters and of the comparator, which is below 10 nA at every corner (the supply current with the header off, between edges). START rises halfway through a clock period, so cycles reads 57.5 for DONE on edge 58.
+The replica current is read from the search supply in four windows, from 0.6 to 0.9 of a cycle after each of the last four rising edges of the verify step, when the code has been held for at least 4 cycles. The windows lie in P2, away from the P1EB edges, because the comparator's output latch draws about 16 fC from this supply on those edges even when it is not strobed. The leakage of the comparator and of the header's gate inverters (`trim_leak_ua`) is read in the same kind of window 6 cycles after DONE, with the header off, and is subtracted. It is about 0.1 uA at fast, which is 2% of the target. The header's own off-state leakage is in that reading too, so the replica current errs low by that amount at most. START rises halfway through a clock period, so cycles reads 57.5 for DONE on edge 58.
 
 Run the bench with
 
