@@ -74,7 +74,8 @@ save v(done) v(out1) v(g1) v(out2) v(g2) v(xi1.vddl) v(xi2.vddl)
 tran 0.1n $&t_stop 0 1n
 
 * write the waveforms and the timing for lysdelta.integrators
-* The default of 6 digits would move the sample times by up to 0.1 ns, so the precision is raised.
+* Print at 15 digits, because the default of 6 rounds the bench times by up to 5 ps, which moves a sample
+* on a slewing output by tens of microvolts.
 set numdgt=15
 wrdata integrators.dat v(done) v(out1) v(g1) v(out2) v(g2) v(xi1.vddl) v(xi2.vddl)
 print t_cycle v_half t_hd2 t_sq1 t_sq2 t_seg > integrators.par

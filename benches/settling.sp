@@ -56,7 +56,8 @@ save v(done) v(p1) v(p2) v(out1)
 tran 0.1n $&t_stop 0 0.2n
 
 * write the waveforms and the timing for lysdelta.settling
-* The default of 6 digits would move the sample times by up to 0.1 ns, so the precision is raised.
+* Print at 15 digits, because the default of 6 rounds the bench times by up to 5 ps, which moves a sample
+* on a slewing output by tens of microvolts.
 set numdgt=15
 wrdata settling.dat v(done) v(p1) v(p2) v(out1)
 print t_cycle v_half t_hold_up t_hold_down > settling.par

@@ -27,7 +27,7 @@ def fast_step(time, start, height, overshoot):
     after = time - start
     bump = np.interp(after, [0, 10e-9, 30e-9], [overshoot, overshoot, 0.0], left=0.0, right=0.0)
     step = np.where(after >= 0, height * (1 + bump), 0.0)
-    # a spike right on the edge and a large swing after the window, both outside the figure
+    # add a spike on the edge and a large swing after the window, both outside the figure
     step = np.where((after > 0) & (after < 0.4e-9), 3 * height, step)
     return np.where(after > 70e-9, 4 * height, step)
 

@@ -34,7 +34,7 @@ def synthetic(up=(0.2, -2e-3), down=(-0.19, 5e-3), done_at=1.0e-6):
     p1 = phase(time, 2e-9, 18e-9)
     p2 = phase(time, 22e-9, 38e-9)
 
-    # held P2 of each step, 22.5 ns into the cycle that starts 40 ns before the hold
+    # place the held P2 of each step 22.5 ns into the cycle that starts 40 ns before the hold
     rise_up = HOLD_UP - PERIOD + 22.5e-9
     rise_down = HOLD_DOWN - PERIOD + 22.5e-9
     out = np.full_like(time, TRIP)

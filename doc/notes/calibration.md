@@ -77,4 +77,38 @@ which also runs the 20 fixed-seed mismatch samples of the `calibration_current_m
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure here is on transistors: the schematics of replica, comparator and clockgen, with junction areas and estimated wire loads, and the search logic in Icarus. The specification allows 64 cycles and 25% of 5 uA.
+
+### Nominal
+
+| Corner | cycles | trim_code | replica_current_ua | current_error_pct | iref_pin_v | trim_idle_ua | trim_leak_ua |
+|---|---|---|---|---|---|---|---|
+TT_ROW
+SLOW_ROW
+FAST_ROW
+
+The command is `signoff sim signoff/lysdelta.toml calibration --corner CORNER --samples 0`, with tt, slow or fast for CORNER. SLOW_NOTE
+
+### Mismatch
+
+Each run draws the kit's mismatch models with seeds 1 to 20.
+
+| Corner | Seeds | trim_code | Replica current (uA) | Sigma (% of 5 uA) | Worst current_error_pct |
+|---|---|---|---|---|---|
+TT_MM
+FAST_MM
+| slow | not run | | | | |
+
+The command is `signoff sim signoff/lysdelta.toml calibration --corner tt` (or `--corner fast`), which runs the nominal case and the 20 seeds. TT_MM_NOTE Seed 3 is the worst at both corners. The IREF pin stayed between 0.425 and 0.431 V at tt and between 0.379 and 0.386 V at fast in every seed.
+
+### Error budget
+
+The search leaves the replica up to one code low, and the offsets of the replica pair and the comparator add to that. Near the final code, one code moves the current by about 2.8% at tt (codes 18 to 21 read 4.62, 4.75, 4.88 and 5.02 uA in the seeds) and by about 4.4% at fast (codes 11 to 14 read 4.61, 4.82, 5.04 and 5.26 uA). One code plus three sigma of the seeds is then 2.8% + 18% = 21% at tt, which closes against 25%. At fast it is 4.4% + 30% = 34%, which does not close. The 20 seeds at fast all pass, with 22.1% at worst, but a larger sample is expected to exceed 25%. The fast sigma follows from the comparator offset at the low common mode there (VREF is at 0.38 V).
+
+Without mismatch the search also ends below the highest code at which V(VREP) < V(VREF) in the DC sweep of the replica (Inverter and header sizing, Header), which is code 20 at tt, 53 at slow and 12 at fast. It ends at code 19 at tt and 50 at slow, which costs 2.8% and about 2.4% of current. A likely cause is that a trial code which follows a cleared bit is lower than the one before, so the replica settles from above and is still slightly high when it is strobed after 7 cycles. This was not checked further.
+
+## Unmet and not run
+
+- The error budget of one code plus three sigma does not close at fast (34% against 25%). The 20 seeds pass.
+- The mismatch run at slow was not run.
+- After DONE, the replica comparator's output latch still draws about 0.4 to 0.5 uA from VDD (`trim_idle_ua`) on the P1EB edges, so the replica comparator does not power down completely.

@@ -8,6 +8,14 @@ The settling bench reads 1.54 mV for a 202 mV step up and 4.56 mV for a 185 mV s
 
 A step down needs the NMOS to sink the output charge. The trip point must stay above 0.36 V at ff 85 C, which limits the NMOS to W/L of about 0.67 and keeps it in moderate inversion, so its current grows only slowly with the gate kick that starts the step, while the PMOS side of a step up grows exponentially. The fixed capacitors (C1 = 100 fF with C2 = C_AZ = 400 fF in both stages) and the 5 uA bias then leave a closed-loop time constant near 3 ns. A development bench with ideal phases, run on an earlier unit (NMOS 2/3 um, PMOS 24/0.35 um in 4 fingers), showed the size of each lever: its worst error of 2.7 mV fell to 1.0 mV with stage 2's C1 halved and to 1.3 mV with 7 uA of bias. Both break the specification.
 
+## Attempts
+
+| Attempt | Inverter unit | Worst error at slow | Run |
+|---|---|---|---|
+| 1 | NMOS 2/5 um, PMOS 10/2 um | closed-loop time constant near 7.5 ns at tt, far beyond 1 mV | operating point of the tied inverter (integrator-first-unit-too-slow.md) |
+| 2 | NMOS 2/3 um, PMOS 24/0.35 um in 4 fingers | 2.7 mV | development bench with ideal phases; rejected because VDDL falls to 0.65 V at ff 85 C |
+| 3 | NMOS 2/3 um, PMOS 28/0.35 um in one finger | 4.56 mV (step down), 1.54 mV (step up) | `signoff sim signoff/lysdelta.toml settling --corner slow` |
+
 ## Fix
 
 None within the specification's capacitors and bias. The unit was chosen for the best settling that meets the gain, trip-point and local-supply limits at every corner (inverter-sizing.md). The row stays unmet with its figure.

@@ -37,3 +37,12 @@ gave the same mean density (54 ones in 200 cycles) and power within 0.6%. The in
 differ after a few cycles, as expected of a loop that is sensitive to its initial state. The
 whole-circuit run still exceeds the plan's 1.5 s a cycle, and the modulator bench is given 45
 minutes in `signoff/lysdelta.toml`.
+
+## Timestep failures at slow and fast
+
+With `reltol=1e-3 xtrtol=7` alone, the modulator bench stopped with 'Timestep too small' on node
+refp during the calibration, at 2.78 us at slow and 1.94 us at fast. The same slow deck, cut at
+3.3 us, ran through with `reltol=1e-4 xtrtol=7`, with `reltol=1e-3` and the default trtol, and with
+`reltol=1e-3 xtrtol=7 gmin=1e-12 rshunt=1e12`. The project therefore adds `rshunt=1e12`, a 1 Tohm
+path from every node to ground. It leaks 1 pA at 1 V, which moves a floating 400 fF plate by
+50 nV in a 20 ns phase, far below any figure here.
