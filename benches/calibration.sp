@@ -18,7 +18,7 @@ vtrim vdd_trim 0 pwl(0 0 {t_ramp} {vdd})
 xclk vdd vss clk done cen p1 p1b p1e p1eb p2 p2b p2e p2eb cp1 cp1b cp2 cp2b qclk cclk clockgen
 
 * replica, comparator and logic
-xtrim vdd_trim vss clk start iref cclk p1eb cen done code5 code4 code3 code2 code1 code0 lysdelta_trim
+xtrim vdd_trim vss clk start iref cclk cen done code5 code4 code3 code2 code1 code0 lysdelta_trim
 
 * phase loads in place of the integrators and the quantizer
 cp1 p1 0 60f

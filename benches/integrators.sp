@@ -59,7 +59,7 @@ rdb db_src db 100
 
 * phases, search and both integrators
 xclk vdd vss clk_held done cen p1 p1b p1e p1eb p2 p2b p2e p2eb cp1 cp1b cp2 cp2b qclk cclk clockgen
-xtrim vdd vss clk_held start iref cclk p1eb cen done code5 code4 code3 code2 code1 code0 lysdelta_trim
+xtrim vdd vss clk_held start iref cclk cen done code5 code4 code3 code2 code1 code0 lysdelta_trim
 xi1 vdd vss vin refp refn start code5 code4 code3 code2 code1 code0
 + p1 p1b p1e p1eb p2 p2b p2e p2eb cp1 cp1b d db out1 g1 integrator1
 xi2 vdd vss out1 refp refn start code5 code4 code3 code2 code1 code0

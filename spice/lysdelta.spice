@@ -6,7 +6,7 @@
 xclk VDD VSS CLK DONE CEN P1 P1B P1E P1EB P2 P2B P2E P2EB CP1 CP1B CP2 CP2B QCLK CCLK clockgen
 
 * bias search: replica, its comparator and the search logic
-xtrim VDD VSS CLK START IREF CCLK P1EB CEN DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 lysdelta_trim
+xtrim VDD VSS CLK START IREF CCLK CEN DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 lysdelta_trim
 
 * loop filter
 xi1 VDD VSS VIN REFP REFN START CODE5 CODE4 CODE3 CODE2 CODE1 CODE0

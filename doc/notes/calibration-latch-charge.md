@@ -18,4 +18,4 @@ The bench now averages the search supply only from 0.6 to 0.9 of a cycle after e
 signoff sim signoff/lysdelta.toml calibration --corner tt --samples 0
 ```
 
-It prints `replica_current_ua` from the quiet windows and `trim_idle_ua` (0.40 uA at tt).
+It prints `replica_current_ua` from the quiet windows and `trim_idle_ua` (0.42 uA at tt).

@@ -30,19 +30,23 @@ device, here the bridges and the d_cosim instance of the search logic. That alon
 number of timepoints of every analog device. `.option xtrtol=7` keeps the usual trtol. Device
 evaluation (PSP) is over 90% of the run, so the time follows the number of timepoints.
 
-## Fix
+## What was kept
 
-The project's simulations run with `method=gear reltol=1e-3 xtrtol=7`. The two 13.5 us runs above
+`.option xtrtol=7` was tried first and then given up (see the next section). The project's
+simulations run with `method=gear reltol=1e-3 rshunt=1e12`. The two 13.5 us runs above
 gave the same mean density (54 ones in 200 cycles) and power within 0.6%. The individual bits
 differ after a few cycles, as expected of a loop that is sensitive to its initial state. The
 whole-circuit run still exceeds the plan's 1.5 s a cycle, and the modulator bench is given 45
-minutes in `signoff/lysdelta.toml`.
+minutes in `signoff/lysdelta.toml`, then 60 once xtrtol was given up.
 
 ## Timestep failures at slow and fast
 
-With `reltol=1e-3 xtrtol=7` alone, the modulator bench stopped with 'Timestep too small' on node
-refp during the calibration, at 2.78 us at slow and 1.94 us at fast. The same slow deck, cut at
-3.3 us, ran through with `reltol=1e-4 xtrtol=7`, with `reltol=1e-3` and the default trtol, and with
-`reltol=1e-3 xtrtol=7 gmin=1e-12 rshunt=1e12`. The project therefore adds `rshunt=1e12`, a 1 Tohm
-path from every node to ground. It leaks 1 pA at 1 V, which moves a floating 400 fF plate by
-50 nV in a 20 ns phase, far below any figure here.
+With `reltol=1e-3 xtrtol=7`, the modulator bench stopped with 'Timestep too small' on node refp
+during the calibration, at 2.78 us at slow and 1.94 us at fast. The same slow deck, cut at 3.3 us,
+ran through with `reltol=1e-4 xtrtol=7`, with `reltol=1e-3` and the default trtol, and with
+`reltol=1e-3 xtrtol=7 gmin=1e-12 rshunt=1e12`. With `rshunt=1e12` added, the full runs still
+stopped, at 10.9 us at slow and 11.5 us at fast, and 1 pF on each reference pin moved the stop
+earlier rather than removing it. ngspice lowers trtol for XSPICE devices on purpose, so the
+project gave up xtrtol and keeps the default, at twice the CPU time. `rshunt=1e12` stays: it is a
+1 Tohm path from every node to ground, which leaks 1 pA at 1 V and moves a floating 400 fF plate
+by 50 nV in a 20 ns phase, far below any figure here.
