@@ -97,7 +97,8 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - blocks a requirement
      - The header is built from 0.3/36 um units, so one code moves the current by at most 4.6% at
        the search code of any corner (2.7% at typical), and the replica pair is one 6 um² inverter
-       NMOS unit each. The mismatch run is repeated at slow and fast.
+       NMOS unit each. The mismatch run is repeated at slow and fast. Still open: at fast the
+       replica comparator's offset (about 7.7 mV sigma at 0.45 V) makes one code plus 3 sigma 34%.
      - The project's own row ``calibration_current_mismatch_corners``, 20 fixed seeds at slow and
        fast.
    * - R12

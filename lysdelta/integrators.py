@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lysdelta.measure import MeasureError, first_crossing, gain_db, overshoot_pct, plane_fit, sample
+from lysdelta.report import print_figures
 from lysdelta.waves import WaveError, read_wrdata
 
 NAMES = ["done", "out1", "g1", "out2", "g2", "vddl1", "vddl2"]
@@ -102,15 +103,9 @@ def main(argv=None):
                         help="run folder holding integrators.dat and integrators.par (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
-    try:
-        parameters = read_parameters(folder / "integrators.par", PARAMETERS)
-        result = figures(read_wrdata(folder / "integrators.dat", NAMES), parameters)
-    except (MeasureError, WaveError) as error:
-        print(f"integrators: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("integrators", lambda: figures(
+        read_wrdata(folder / "integrators.dat", NAMES),
+        read_parameters(folder / "integrators.par", PARAMETERS)))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ import numpy as np
 
 from lysdelta.measure import (MeasureError, crossings, density_error_pct, first_crossing,
                               mean_power_uw, sample, settle_time)
-from lysdelta.waves import WaveError, read_wrdata
+from lysdelta.report import print_figures
+from lysdelta.waves import read_wrdata
 
 NAMES = ["clk", "bs", "done", "p2", "supply_current", "vddl1", "vddl2", "vdd"]
 SKIP_CYCLES = 20
@@ -76,15 +77,8 @@ def main(argv=None):
     parser.add_argument("--data", default=None, help="waveform file (default: in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "modulator.dat"
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-        result = figures(read_wrdata(data, NAMES), supply, args.fraction)
-    except (KeyError, MeasureError, WaveError) as error:
-        print(f"modulator: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("modulator", lambda: figures(
+        read_wrdata(data, NAMES), float(os.environ["SIGNOFF_VDD"]), args.fraction))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from lysdelta.integrators import read_parameters
 from lysdelta.measure import MeasureError, first_crossing, line_value, sample, settling_error_mv, worst
-from lysdelta.waves import WaveError, read_wrdata
+from lysdelta.report import print_figures
+from lysdelta.waves import read_wrdata
 
 NAMES = ["done", "p1", "p2", "out1"]
 PARAMETERS = ["t_cycle", "v_half", "t_hold_up", "t_hold_down"]
@@ -73,15 +74,9 @@ def main(argv=None):
                         help="run folder holding settling.dat and settling.par (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
-    try:
-        parameters = read_parameters(folder / "settling.par", PARAMETERS)
-        result = figures(read_wrdata(folder / "settling.dat", NAMES), parameters)
-    except (MeasureError, WaveError) as error:
-        print(f"settling: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("settling", lambda: figures(
+        read_wrdata(folder / "settling.dat", NAMES),
+        read_parameters(folder / "settling.par", PARAMETERS)))
 
 
 if __name__ == "__main__":

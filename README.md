@@ -21,7 +21,32 @@ and switches the replica off.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on transistors, from the schematics with junction areas and estimated wire
+loads (nothing is drawn yet). The figures come from one run of `.ci/run`, which calls `make check`
+and so `signoff run signoff/lysdelta.toml`, with the circuits, benches and simulator options of
+this tree. That run took 36 minutes on 8 cores and ended in `SIGNOFF OPEN`. After a run, the values
+of each corner and seed are in `build/signoff/lysdelta/report.json`.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Quarter-scale density error (% of full scale) | at most 2 | 1.5 | 1.5 | 2.5 | **unmet at fast** |
+| Supply power (uW) | at most 140 (stretch 90) | 41.1 | | | met, stretch met |
+| Start-up to DONE and settled local supplies (us) | at most 20 | 4.04 | 4.32 | 5.76 | met |
+| Stage 1 inverter gain (dB) | at least 36 | 37.88 | 38.55 | 36.55 | met |
+| Stage 2 inverter gain (dB) | at least 36 | 39.00 | 38.96 | 36.52 | met |
+| Stage 1 small-step overshoot (%) | at most 5 | 0 | 0 | 0 | met |
+| Stage 2 small-step overshoot (%) | at most 5 | 0 | 0 | 0.18 | met |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 4.54 | | **unmet** |
+| Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
+| Replica current error (% of 5 uA) | at most 25 | 5.36 | 3.25 | 3.37 | met |
+| Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 13.9 | 8.83 | 21.86 | met; at fast one code plus 3 sigma is 34%, which is open |
+| SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | | | | not built: needs the model |
+| Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | | | | not built: needs the model |
+| Logic bench, reset test, OpenROAD flow | no failure, no slack below 0 | | | | not built |
+
+The quantizer's decision settles on D 1.62 ns before P2 rises at tt and 1.36 ns at fast (2.10 ns at slow). The IREF
+pin stays at 0.38 to 0.47 V after DONE. `signoff/pending` lists every open item with its reason,
+and `doc/notes/` holds the design notes behind each figure.
 
 ## Pins
 
@@ -44,14 +69,15 @@ code models, xschem, Icarus Verilog and Python 3 with pip. The project also need
 sign-off command of this design flow, on the path. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
-To run the whole modulator at the typical corner and print its figures:
+To run the whole modulator at the typical corner and print its figures (about 20 minutes on one
+thread):
 
 ```
 make modulator
 ```
 
 To run every test, as CI does (Python tests, then `signoff run` over every corner, then the list of
-open items):
+open items; about 40 minutes on 8 cores):
 
 ```
 make check

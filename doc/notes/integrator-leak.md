@@ -2,7 +2,7 @@
 
 ## What failed
 
-Stage 1 loses 6% of its state per cycle at tt, where the plan expected about 2.3% from the finite gain alone. Without a correction, the difference equations with that leak in both stages give a density of 0.2655 at a quarter of full scale, which uses 1.55% of the 2% quarter-scale row. A stage 1 and stage 2 pair with an ideal quantizer and ideal phases, run for 200 cycles in a development bench outside the project, gave +1.5% of full scale at tt, +2.5% at ff 85 C and +1.0% at ss 0 C.
+Stage 1 loses 6% of its state per cycle at tt, where the lysdelta architecture (Loop) expects about 2.3% from the finite gain alone. Without a correction, the difference equations with that leak in both stages give a density of 0.2655 at a quarter of full scale, which uses 1.55% of the 2% quarter-scale row. A stage 1 and stage 2 pair with an ideal quantizer and ideal phases, run for 200 cycles in a development bench outside the project, gave +1.5% of full scale at tt, +2.5% at ff 85 C and +1.0% at ss 0 C.
 
 ## Cause
 

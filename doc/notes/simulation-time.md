@@ -2,7 +2,7 @@
 
 The whole-circuit transient (`benches/modulator.sp`: supply ramp, calibration, then 220 cycles
 after DONE, 13.5 us in all) holds 302 MOSFETs, 47 MIM capacitors and the search logic in d_cosim.
-The plan budgeted about 1.5 s a clock cycle on one thread. The first cut needs 2 to 4 times that.
+The lysdelta architecture (Budgets) allows about 1.5 s a clock cycle on one thread. The first cut needs 2 to 4 times that.
 
 ## Runs
 
@@ -36,7 +36,7 @@ evaluation (PSP) is over 90% of the run, so the time follows the number of timep
 simulations run with `method=gear reltol=1e-3 rshunt=1e12`. The two 13.5 us runs above
 gave the same mean density (54 ones in 200 cycles) and power within 0.6%. The individual bits
 differ after a few cycles, as expected of a loop that is sensitive to its initial state. The
-whole-circuit run still exceeds the plan's 1.5 s a cycle, and the modulator bench is given 45
+whole-circuit run still exceeds that 1.5 s a cycle, and the modulator bench is given 45
 minutes in `signoff/lysdelta.toml`, then 60 once xtrtol was given up.
 
 ## Timestep failures at slow and fast
@@ -50,3 +50,22 @@ earlier rather than removing it. ngspice lowers trtol for XSPICE devices on purp
 project gave up xtrtol and keeps the default, at twice the CPU time. `rshunt=1e12` stays: it is a
 1 Tohm path from every node to ground, which leaks 1 pA at 1 V and moves a floating 400 fF plate
 by 50 nV in a 20 ns phase, far below any figure here.
+
+## Whole CI run
+
+One run of `.ci/run` on a fresh clone (build, Python tests, then `signoff run` with every bench at
+every corner and 60 mismatch samples) took 36 minutes of wall time on 8 cores and 273 minutes of
+CPU time. signoff runs the decks side by side, one thread each.
+
+| Run | Wall time with 8 runs side by side |
+|---|---|
+| modulator, tt | 22.0 min |
+| modulator, slow | 22.8 min |
+| modulator, fast | 21.4 min |
+| integrators, tt | 5.7 min |
+| settling, slow | 6.3 min |
+| calibration, tt (one seed) | 3.1 to 3.4 min |
+
+The whole-circuit run exceeds the 15 minutes on one thread that the lysdelta architecture (Budgets)
+allows. The run was not shortened for that, and the 60-minute limit in `signoff/lysdelta.toml`
+keeps a margin for a slower machine.

@@ -25,7 +25,7 @@ The script finds the search code at tt (code 20, VDDL 0.903 V), then runs integr
 | +25 to +75 | 20 | -0.439 |
 | +75 to +150 | 5 | -1.059 |
 
-The fit gives -11.1 mV per V of x1 on rising steps and -8.8 mV per V on falling steps, with a further 7.0 mV per V from the state of the cycle before. The dip is larger on rising steps, as the plan expected, but it is not one-sided, because falling steps also shift the supply through the change of inverter current.
+The fit gives -11.1 mV per V of x1 on rising steps and -8.8 mV per V on falling steps, with a further 7.0 mV per V from the state of the cycle before. The dip is larger on rising steps, as expected, but it is not one-sided, because falling steps also shift the supply through the change of inverter current.
 
 | Decoupling (pF) | SQNR at -6 dBFS with the supply step alone (dB) |
 |---|---|
@@ -34,7 +34,7 @@ The fit gives -11.1 mV per V of x1 on rising steps and -8.8 mV per V on falling 
 | 20 | 67.5 |
 | 40 | 73.2 |
 
-The plan's estimate for a fully one-sided dip was 51, 57 and 63 dB. The measured dependence is about 10 dB kinder, and 40 pF leaves 73 dB from this source, so 40 pF is kept. A smaller value would save MIM area at the cost of margin against the 62 dB row once noise and leak are added.
+The estimate of the lysdelta architecture (Integrator) for a fully one-sided dip was 51, 57 and 63 dB. The measured dependence is about 10 dB kinder, and 40 pF leaves 73 dB from this source, so 40 pF is kept. A smaller value would save MIM area at the cost of margin against the 62 dB row once noise and leak are added.
 
 ## Limits of this check
 
