@@ -9,7 +9,7 @@ lysdelta first integrator settling for a 0.2 V step in a real P1 to P2 transitio
 .param n_up=70
 .param n_pause=4
 .param n_down=3
-.param v_down=0.22
+.param v_down=0.246
 
 .include $ROOT/benches/sources.inc
 .include $ROOT/spice/lysdelta_trim.spice

@@ -104,12 +104,14 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
    * - R12
      - Found during design, not by the plan's reviewers. Stage 1 loses about 6% of its state per
        cycle, mostly through the inverter's gate-drain capacitance (about 14 fF against C2). With
-       the feedback through stage 2 that leak is a gain error of the loop, +1.5% of full scale at a
-       quarter of full scale at typical and +2.5% at fast.
+       the feedback through stage 2 that leak is a gain error of the loop. A development bench with
+       ideal phases and quantizer gave +1.5% of full scale at a quarter of full scale at typical and
+       +2.5% at fast (``doc/notes/integrator-leak.md``).
      - blocks a requirement
      - Two 3 fF input-only capacitors on stage 1's C1 bottom plate sample VIN in P1 and return to
        REFP and REFN in P2, so the input weight exceeds the feedback weight by the leak. The leak
        itself stays, and the model must carry both coefficients. This change of the architecture
        has not yet had a review by reviewers outside the design.
      - The ``quarter_scale`` rows, and the fitted coefficients printed by
-       ``benches/checks/supply_step.py`` (``doc/notes/integrator-leak.md``).
+       ``benches/checks/supply_step.py``. The CI run reads 1.5% at typical and slow and 2.5% at fast,
+       so the fast corner is still open.

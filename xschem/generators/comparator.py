@@ -34,7 +34,7 @@ def comparator():
     mos("p", "MKN", "CLKB", "INN", "CLKB", "VDD", 11.5, 0.4, 2, "matched to MKP")
 
     schematic.newrow("Isolating inverters")
-    mos("p", "MIPP", "OPB", "OP", "VDD", "VDD", 0.3, 0.13, 1, "wide PMOS lifts the threshold above the latch common mode")
+    mos("p", "MIPP", "OPB", "OP", "VDD", "VDD", 0.3, 0.13, 1, "narrow PMOS lowers the threshold, so the rising output trips it early")
     mos("n", "MIPN", "OPB", "OP", "VSS", "VSS", 1, 0.13, 1, "wide NMOS switches early on the rising output")
     mos("p", "MINVP", "ONB", "ON", "VDD", "VDD", 0.3, 0.13, 1, "same load on OP and ON whatever the latch holds")
     mos("n", "MINVN", "ONB", "ON", "VSS", "VSS", 1, 0.13, 1, "as MIPN")

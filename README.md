@@ -36,7 +36,7 @@ of each corner and seed are in `build/signoff/lysdelta/report.json`.
 | Stage 2 inverter gain (dB) | at least 36 | 39.00 | 38.96 | 36.52 | met |
 | Stage 1 small-step overshoot (%) | at most 5 | 0 | 0 | 0 | met |
 | Stage 2 small-step overshoot (%) | at most 5 | 0 | 0 | 0.18 | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 | | 4.54 | | **unmet** |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.29 | | **unmet** (from `signoff sim signoff/lysdelta.toml settling --corner slow` after the bench's down step was set to 0.2 V) |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
 | Replica current error (% of 5 uA) | at most 25 | 5.36 | 3.25 | 3.37 | met |
 | Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 13.9 | 8.83 | 21.86 | met; at fast one code plus 3 sigma is 34%, which is open |

@@ -10,7 +10,7 @@ The replica comparator's output latch is clocked by P1EB in every cycle, also wh
 
 ## Fix
 
-The bench now averages the search supply only from 0.6 to 0.9 of a cycle after each rising clock edge, inside P2 and away from every P1EB edge, in each of the last four verify cycles. The latch charge is still printed as `trim_idle_ua`, the whole-cycle mean after DONE.
+The bench now averages the search supply only from 0.6 to 0.9 of a cycle after each rising clock edge, inside P2 and away from every P1EB edge, in each of the last four verify cycles. The latch charge is still printed as `trim_idle_ua`, the whole-cycle mean after DONE. Later the latch was given REN as its enable in place of P1EB, so it no longer switches at all while the search runs or after DONE, and the quiet windows are kept only as a guard.
 
 ## Command
 
@@ -18,4 +18,4 @@ The bench now averages the search supply only from 0.6 to 0.9 of a cycle after e
 signoff sim signoff/lysdelta.toml calibration --corner tt --samples 0
 ```
 
-It prints `replica_current_ua` from the quiet windows and `trim_idle_ua` (0.42 uA at tt).
+It prints `replica_current_ua` from the quiet windows and `trim_idle_ua`, which read 0.42 uA at tt with the latch on P1EB and 0.031 uA with the latch on REN.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The settling bench reads 1.54 mV for a 202 mV step up and 4.56 mV for a 185 mV step down, 16 ns after P2 rises, at ss, 0 C and 1.14 V, against the 1 mV limit.
+The settling bench reads 1.53 mV for a 203 mV step up and 5.29 mV for a 200 mV step down, 16 ns after P2 rises, at ss, 0 C and 1.14 V, against the 1 mV limit. An earlier version of the bench moved VIN by 0.22 V and stepped down by only 182 mV, which read 4.54 mV. The bench now moves VIN by 0.246 V, so both steps are the 0.2 V that the row asks for.
 
 ## Cause
 
@@ -14,7 +14,7 @@ A step down needs the NMOS to sink the output charge. The trip point must stay a
 |---|---|---|---|
 | 1 | NMOS 2/5 um, PMOS 10/2 um | closed-loop time constant near 7.5 ns at tt, far beyond 1 mV | operating point of the tied inverter (integrator-first-unit-too-slow.md) |
 | 2 | NMOS 2/3 um, PMOS 24/0.35 um in 4 fingers | 2.7 mV | development bench with ideal phases; rejected because VDDL falls to 0.65 V at ff 85 C |
-| 3 | NMOS 2/3 um, PMOS 28/0.35 um in one finger | 4.56 mV (step down), 1.54 mV (step up) | `signoff sim signoff/lysdelta.toml settling --corner slow` |
+| 3 | NMOS 2/3 um, PMOS 28/0.35 um in one finger | 5.29 mV (200 mV step down), 1.53 mV (203 mV step up) | `signoff sim signoff/lysdelta.toml settling --corner slow` |
 
 ## Fix
 
