@@ -6,6 +6,9 @@ from schematic import Schematic
 # inverter and header units
 WN, LN = 2, 3
 WP, LP = 28, 0.35
+# Stage 2 has no settling row, so its inverter trades speed for gain and a smaller gate-drain overlap.
+WN2, LN2 = 2, 10
+WP2, LP2 = 4, 1
 HW, HL, H0 = 0.3, 36, 6
 DRIVER_N, DRIVER_P = 0.3, 0.6
 
@@ -93,12 +96,18 @@ def dummy(schematic, x, y, node, gate):
                   note="half-size dummy, absorbs the channel charge")
 
 
-def core(schematic, x0, y0, decoupling_pf, wires):
+def core(schematic, x0, y0, decoupling_pf, wires, first=True):
     schematic.text(x0, y0 - 80, "Inverter and precharge", 0.4)
-    schematic.fet("p", "MP", x0, y0, "OUT", "G", "VDDL", "VDDL", WP, LP,
-                  note="weak inversion for gm, L sets gain")
-    schematic.fet("n", "MN", x0, y0 + 150, "OUT", "G", "VSS", "VSS", WN, LN,
-                  note="long L for gain, keeps trip point up at ff")
+    if first:
+        schematic.fet("p", "MP", x0, y0, "OUT", "G", "VDDL", "VDDL", WP, LP,
+                      note="weak inversion for gm, L sets gain")
+        schematic.fet("n", "MN", x0, y0 + 150, "OUT", "G", "VSS", "VSS", WN, LN,
+                      note="long L for gain, keeps trip point up at ff")
+    else:
+        schematic.fet("p", "MP", x0, y0, "OUT", "G", "VDDL", "VDDL", WP2, LP2,
+                      note="narrow for 2 fF of overlap against C_AZ, long L for gain")
+        schematic.fet("n", "MN", x0, y0 + 150, "OUT", "G", "VSS", "VSS", WN2, LN2,
+                      note="long L for gain, trip point near 0.5 V")
     schematic.fet("p", "MPRE", x0 + 250, y0, "VDDL", "START", "VDD", "VDD", 1, 0.5,
                   note="precharge while START is low, L=0.5u for leakage")
 
@@ -182,7 +191,7 @@ def integrator1():
 def integrator2():
     schematic = Schematic(ports("IN"), "integrators")
     header(schematic, 300, 100)
-    core(schematic, 300, 700, 5, WIRES2)
+    core(schematic, 300, 700, 5, WIRES2, first=False)
     capacitors(schematic, 300, 1350, "IN")
     schematic.cap("CD2", 300 + 150 * 9, 1350, "CDT", "CB", 2.88, 2.88, note="C_D2 = C2/32")
 
