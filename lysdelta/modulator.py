@@ -14,6 +14,7 @@ from lysdelta.waves import read_wrdata
 
 NAMES = ["clk", "bs", "done", "p2", "supply_current", "vddl1", "vddl2", "vdd"]
 SKIP_CYCLES = 20
+TAIL_CYCLES = 20
 WINDOW_CYCLES = 200
 SETTLE_TOLERANCE = 2e-3
 SAMPLE_LEAD = 1e-9
@@ -26,32 +27,38 @@ def figures(waves, supply, fraction):
     ramp_end = first_crossing(time, vdd, (1 - 1e-6) * supply, 1)
     done_rise = first_crossing(*waves["done"], half, 1)
 
-    # measurement window
+    # start-up from the supply ramp to DONE and settled local supplies
     edges = crossings(*waves["clk"], half, 1)
-    edges = edges[edges > done_rise]
-    if edges.size < SKIP_CYCLES + WINDOW_CYCLES + 1:
-        raise MeasureError(f"only {edges.size} clock cycles after DONE, "
-                           f"{SKIP_CYCLES + WINDOW_CYCLES + 1} needed")
-    window = edges[SKIP_CYCLES:SKIP_CYCLES + WINDOW_CYCLES + 1]
+    edges = edges[edges > ramp_end]
+    tail = edges[-TAIL_CYCLES:]
+    if tail.size < TAIL_CYCLES or tail[0] <= done_rise:
+        raise MeasureError(f"fewer than {TAIL_CYCLES} clock cycles after DONE")
+    ready = done_rise
+    for name in ("vddl1", "vddl2"):
+        final = float(np.median(sample(*waves[name], tail)))
+        ready = max(ready, settle_time(edges, sample(*waves[name], edges), final, SETTLE_TOLERANCE))
+
+    # open the measurement window once the supplies have settled
+    after_done = edges[edges > done_rise]
+    if after_done.size <= SKIP_CYCLES:
+        raise MeasureError(f"only {after_done.size} clock cycles after DONE")
+    opening = max(after_done[SKIP_CYCLES], ready)
+    window = edges[edges >= opening][:WINDOW_CYCLES + 1]
+    if window.size < WINDOW_CYCLES + 1:
+        raise MeasureError(f"only {window.size - 1} clock cycles after the supplies settled, "
+                           f"{WINDOW_CYCLES} needed")
 
     # bitstream at the end of each P2
     levels = sample(*waves["bs"], window[1:] - SAMPLE_LEAD)
     bits = (levels > half).astype(int)
     result = {"quarter_density": float(bits.mean()),
-              "quarter_error_pct": density_error_pct(bits, fraction)}
+              "quarter_error_pct": density_error_pct(bits, fraction),
+              "window_start_us": (window[0] - ramp_end) * 1e6}
 
     # supply power over the window
     time, current = waves["supply_current"]
     result["power_uw"] = mean_power_uw(time, -current, supply, window[0], window[-1])
 
-    # start-up
-    all_edges = crossings(*waves["clk"], half, 1)
-    all_edges = all_edges[(all_edges > ramp_end) & (all_edges <= window[-1])]
-    ready = done_rise
-    for name in ("vddl1", "vddl2"):
-        levels = sample(*waves[name], all_edges)
-        final = float(np.median(sample(*waves[name], window)))
-        ready = max(ready, settle_time(all_edges, levels, final, SETTLE_TOLERANCE))
     result["ready_us"] = (ready - ramp_end) * 1e6
 
     # decision to P2 margin

@@ -11,7 +11,7 @@ PERIOD = 40e-9
 SUPPLY = 1.2
 
 
-def synthetic(pattern=(1, 0, 0, 0), done_at=4.02e-6, current=50e-6, tau=0.5e-6, cycles=330):
+def synthetic(pattern=(1, 0, 0, 0), done_at=4.02e-6, current=50e-6, tau=0.5e-6, cycles=420, early=None):
     """A bench record with a known density, power and start-up."""
     time = np.arange(0, cycles * PERIOD, 0.5e-9)
     phase = np.mod(time, PERIOD)
@@ -20,6 +20,10 @@ def synthetic(pattern=(1, 0, 0, 0), done_at=4.02e-6, current=50e-6, tau=0.5e-6, 
     # decision changes 0.1 ns after P1 ends, and holds through P2 and the next P1
     shifted = np.floor((time - PERIOD / 2 - 0.1e-9) / PERIOD).astype(int)
     bs = np.array([pattern[k % len(pattern)] for k in shifted]) * SUPPLY
+    if early is not None:
+        # another pattern while the local supplies still settle
+        settled = done_at + tau * np.log(100) + PERIOD
+        bs = np.where(time < settled, np.array([early[k % len(early)] for k in shifted]) * SUPPLY, bs)
     done = np.where(time > done_at, SUPPLY, 0.0)
     vdd = np.minimum(time / 1e-6, 1.0) * SUPPLY
     vddl = 0.95 + 0.2 * np.exp(-np.maximum(time - done_at, 0) / tau)
@@ -33,6 +37,14 @@ def test_quarter_pattern_is_exact():
     result = figures(synthetic(), SUPPLY, 0.25)
     assert result["quarter_density"] == pytest.approx(0.25)
     assert result["quarter_error_pct"] == pytest.approx(0.0)
+
+
+def test_window_opens_after_the_supplies_settle():
+    result = figures(synthetic(early=(1, 1, 1, 0)), SUPPLY, 0.25)
+    assert result["quarter_error_pct"] == pytest.approx(0.0)
+    assert result["window_start_us"] >= result["ready_us"]
+    result = figures(synthetic(tau=0.05e-6, early=(1, 1, 1, 0)), SUPPLY, 0.25)
+    assert result["window_start_us"] == pytest.approx(4.02 - 1.0 + 20 * PERIOD * 1e6, abs=PERIOD * 1e6)
 
 
 def test_density_error_against_another_fraction():
@@ -65,7 +77,7 @@ def test_decision_margin_known_answer():
 
 def test_short_record_fails():
     with pytest.raises(MeasureError):
-        figures(synthetic(cycles=150), SUPPLY, 0.25)
+        figures(synthetic(cycles=300), SUPPLY, 0.25)
 
 
 def test_missing_and_garbled_files_fail(tmp_path, monkeypatch, capsys):
