@@ -48,7 +48,7 @@ xi2 vdd vss out1 refp refn start code5 code4 code3 code2 code1 code0
 + p1 p1b p1e p1eb p2 p2b p2e p2eb cp2 cp2b d db out2 g2 integrator2
 
 * quantizer as a load on stage 2 and on the phases
-xq vdd vss out2 g2 qclk p1eb bs bsb comparator
+xq vdd vss out2 g2 qclk p1b bs bsb comparator
 cbsb bsb 0 20f
 
 .control

@@ -16,6 +16,8 @@ xi2 VDD VSS OUT1 REFP REFN START CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 
 * quantizer against stage 2's own trip point
 * The decision drives both DACs and the BS pin as one net.
-xq VDD VSS OUT2 G2 QCLK P1EB BS DB comparator
+* Its output latch opens on the late P1's fall, so that D never moves while stage 1's auto-zero switch and
+* stage 2's DAC plate switch are still closed. On P1E's fall the previous decision reached stage 1's state.
+xq VDD VSS OUT2 G2 QCLK P1B BS DB comparator
 
 .ends lysdelta
