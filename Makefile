@@ -8,7 +8,7 @@ CELLS := integrator1 integrator2 comparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
-.PHONY: all deps schematics netlists rtl test signoff check modulator clean
+.PHONY: all deps schematics netlists rtl test signoff check modulator crossings clean
 
 all: netlists rtl
 
@@ -47,6 +47,10 @@ check: deps all
 
 modulator: deps all
 	signoff sim signoff/lysdelta.toml modulator --corner tt
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI.
+crossings: deps all
+	$(PYTHON) -B benches/checks/crossings.py
 
 clean:
 	rm -rf build
