@@ -58,3 +58,5 @@ CP1 is high in P1 while DONE is low and low in P1 once DONE is high. CP2 behaves
 The supply power at tt is 45.8 uW, above the 40 uW that the lysdelta architecture (Budgets) gives the clock generator and switch drivers. About 24 uW of it charges the 0.66 pF of loads in the check.
 
 The timing window is used almost completely. The gap spreads from 1.01 ns (fast_cold, min) to 2.47 ns (slow, max), the QCLK lead is 1.01 ns at fast_cold and the early lead is 0.31 ns there. The delay cells are sized for these two corners, so you should rerun this check after any change to a delay cell or to the loads. Mismatch between the two sides of the core was not simulated.
+
+At the ss_hot_low crossing (ss, 85 C, 1.14 V, cap_wcs) the maximum gap is 2.73 ns and the QCLK lead 2.00 ns, so the gap window is missed there. The note Clock generator gap too long at slow and hot gives the cause, and the note Block benches at the range crossings gives every figure.
