@@ -3,7 +3,7 @@ lysdelta whole modulator at a quarter of full scale
 * input and run length
 .param vin_fraction=0.25
 .param vin_level={vrefn+vin_fraction*(vrefp-vrefn)}
-.csparam t_stop={1.5u+340/fclk}
+.csparam t_stop={1.5u+380/fclk}
 
 .include $ROOT/benches/sources.inc
 .include $ROOT/spice/lysdelta_trim.spice

@@ -17,6 +17,7 @@ SKIP_CYCLES = 20
 TAIL_CYCLES = 20
 WINDOW_CYCLES = 200
 SETTLE_TOLERANCE = 2e-3
+SETTLE_AVERAGE = 8
 SAMPLE_LEAD = 1e-9
 
 
@@ -33,10 +34,13 @@ def figures(waves, supply, fraction):
     tail = edges[-TAIL_CYCLES:]
     if tail.size < TAIL_CYCLES or tail[0] <= done_rise:
         raise MeasureError(f"fewer than {TAIL_CYCLES} clock cycles after DONE")
+    # Judge each supply by its mean over a few cycles, because its ripple follows the signal.
     ready = done_rise
+    kernel = np.ones(SETTLE_AVERAGE) / SETTLE_AVERAGE
     for name in ("vddl1", "vddl2"):
-        final = float(np.median(sample(*waves[name], tail)))
-        ready = max(ready, settle_time(edges, sample(*waves[name], edges), final, SETTLE_TOLERANCE))
+        levels = np.convolve(sample(*waves[name], edges), kernel, mode="valid")
+        final = float(np.median(levels[-TAIL_CYCLES:]))
+        ready = max(ready, settle_time(edges[SETTLE_AVERAGE - 1:], levels, final, SETTLE_TOLERANCE))
 
     # open the measurement window once the supplies have settled
     after_done = edges[edges > done_rise]

@@ -61,12 +61,22 @@ def test_power_known_answer():
 
 def test_ready_time_follows_the_slower_supply():
     # 0.2 exp(-t/tau) reaches 2 mV after tau ln 100, sampled on a clock edge
+    # the mean over 8 cycles ends 3.5 cycles after the middle of its span
     result = figures(synthetic(tau=0.5e-6), SUPPLY, 0.25)
-    expected = 4.02 - 1.0 + 0.5 * np.log(100)
-    assert result["ready_us"] == pytest.approx(expected, abs=PERIOD * 1e6)
+    expected = 4.02 - 1.0 + 0.5 * np.log(100) + 3.5 * PERIOD * 1e6
+    assert result["ready_us"] == pytest.approx(expected, abs=2 * PERIOD * 1e6)
     result = figures(synthetic(tau=0.25e-6), SUPPLY, 0.25)
-    expected = 4.02 - 1.0 + 0.25 * np.log(100)
-    assert result["ready_us"] == pytest.approx(expected, abs=PERIOD * 1e6)
+    expected = 4.02 - 1.0 + 0.25 * np.log(100) + 3.5 * PERIOD * 1e6
+    assert result["ready_us"] == pytest.approx(expected, abs=2 * PERIOD * 1e6)
+
+
+def test_ripple_about_a_settled_supply_is_not_start_up():
+    waves = synthetic(tau=0.25e-6)
+    time, vddl = waves["vddl2"]
+    ripple = vddl + 3e-3 * np.sign(np.sin(2 * np.pi * time / (3 * PERIOD)))
+    waves["vddl2"] = (time, ripple)
+    result = figures(waves, SUPPLY, 0.25)
+    assert result["ready_us"] < 4.02 - 1.0 + 0.25 * np.log(100) + 10 * PERIOD * 1e6
 
 
 def test_decision_margin_known_answer():
