@@ -161,17 +161,18 @@ def measure(build, workdir, code, vddl, cycles):
 
 def loop(u, trip_error, decap_pf, leak):
     # Run the difference equations with the trip-point shift of each P2 added to stage 1.
+    # Each stage keeps (1 - leak) of its state per cycle, as in the fit of the state update.
     # A shift e moves the summing node by e, which enters as -a1 e plus its first difference.
     x1 = x2 = 0.0
     v = 1.0
     error_prev = 0.0
     out = np.empty(len(u))
     for k in range(len(u)):
-        x1_new = (x1 + A1 * (u[k] - v)) / (1 + leak)
+        x1_new = (1 - leak) * x1 + A1 * (u[k] - v)
         error = trip_error(x1_new * 0.3, x1 * 0.3) * DECAP_PF / decap_pf / 0.3
         x1 = x1_new - A1 * error + error - error_prev
         error_prev = error
-        x2 = (x2 + A2 * x1 - B2 * v) / (1 + leak)
+        x2 = (1 - leak) * x2 + A2 * x1 - B2 * v
         v = 1.0 if x2 >= 0 else -1.0
         out[k] = v
     return out
