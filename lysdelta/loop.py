@@ -220,6 +220,9 @@ def transient_deck(header, netlist, supply, code, vddl, refn, mid, cycles):
     frequency = INPUT_PERIODS / (cycles * PERIOD)
     stop = cycles * PERIOD + 2e-9
     phases = "p1 p1b p1e p1eb p2 p2b p2e p2eb"
+    high = ("p1b", "p1eb", "p2", "p2e", "cp1", "cp2b")
+    phase_guess = " ".join(f"v({node})={supply if node in high else 0}"
+                           for node in phases.split() + ["cp1", "cp1b", "cp2", "cp2b", "qclk"])
     deck = deck_head("lysdelta loop bench clocked integrators with the clock generator and quantizer",
                      header, netlist)
     deck += f"""
@@ -253,10 +256,13 @@ xi2 vdd vss out1 refp refn start code5 code4 code3 code2 code1 code0 {phases} cp
 xq vdd vss out2 g2 qclk p1eb d db comparator
 
 .ic {" ".join(initial)}
+* Guess the clock generator's state for CLK low, because its operating point fails at slow without it.
+.nodeset {phase_guess}
 
 .control
 save v(out1) v(out2) v(g2) v(d) v(vin) v(p1) v(p1e) v(p2e)
-tran 0.1n {stop * 1e9:.1f}n 0 1n
+* Hold the step to 0.5 ns, because with 1 ns the run stopped with a too-small timestep at fast or slow.
+tran 0.1n {stop * 1e9:.1f}n 0 0.5n
 wrdata loop.dat v(out1) v(out2) v(g2) v(d) v(vin) v(p1) v(p1e) v(p2e)
 .endc
 .end
