@@ -1,6 +1,5 @@
 """Loop estimate from a clocked run of both integrators."""
 
-import math
 import os
 import re
 import resource

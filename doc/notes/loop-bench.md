@@ -56,7 +56,7 @@ Each run took about 2.5 CPU minutes of ngspice on one thread.
 
 Stage 1's fit leaves a residual of several mV and a leak well above the 6% that the supply-step check (`python3 benches/checks/supply_step.py`, ideal phases) measures at tt. Its residual falls by more than half when the decision of the cycle before is added, and the leak then returns to 4 to 6%. The previous decision enters stage 1 because D changes about 0.1 ns after P1E falls, while the late P1 is still high for another 0.4 ns. Stage 1's auto-zero switch and VIN switch, and stage 2's DAC plate switch, are on the late P1.
 
-To check this, the tt deck was rerun once by hand with the comparator's LE on P1B, so that D changes only after the late P1 has fallen. Stage 1 then fitted a_in1 = 0.236, a_fb1 = 0.218 and a leak of 6.6% with a 0.8 mV residual, the previous decision's weight fell from 0.020 to 0.002, and `sqnr_db` read 63.5 dB. That deck is not part of the project. The fix belongs to the comparator's latch enable or to the phase of the switches that D feeds, not to this bench.
+A copy of the tt deck with the comparator's LE on P1B, so that D changes only after the late P1 has fallen, was run once with `ngspice -b` outside signoff (maximum step 1 ns). Stage 1 then fitted a_in1 = 0.236, a_fb1 = 0.218 and a leak of 6.6% with a 0.8 mV residual, the previous decision's weight fell from 0.020 to 0.002, and `sqnr_db` read 63.5 dB. That deck is not part of the project. The fix belongs to the comparator's latch enable or to the phase of the switches that D feeds, not to this bench.
 
 ## Limits
 
