@@ -252,7 +252,7 @@ vcen cen 0 0
 xclk vdd vss clk done cen {phases} cp1 cp1b cp2 cp2b qclk cclk clockgen
 xi1 vdd vss vin refp refn start code5 code4 code3 code2 code1 code0 {phases} cp1 cp1b d db out1 g1 integrator1
 xi2 vdd vss out1 refp refn start code5 code4 code3 code2 code1 code0 {phases} cp2 cp2b d db out2 g2 integrator2
-xq vdd vss out2 g2 qclk p1eb d db comparator
+xq vdd vss out2 g2 qclk p1b d db comparator
 
 .ic {" ".join(initial)}
 * Guess the clock generator's state for CLK low, because its operating point fails at slow without it.
