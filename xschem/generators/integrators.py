@@ -7,8 +7,8 @@ from schematic import Schematic
 WN, LN = 2, 3
 WP, LP = 28, 0.35
 # Stage 2 has no settling row, so its inverter trades speed for gain and a smaller gate-drain overlap.
-WN2, LN2 = 2, 10
-WP2, LP2 = 4, 1
+WN2, LN2 = 2, 6
+WP2, LP2 = 6, 0.5
 HW, HL, H0 = 0.3, 36, 6
 DRIVER_N, DRIVER_P = 0.3, 0.6
 
@@ -105,9 +105,9 @@ def core(schematic, x0, y0, decoupling_pf, wires, first=True):
                       note="long L for gain, keeps trip point up at ff")
     else:
         schematic.fet("p", "MP", x0, y0, "OUT", "G", "VDDL", "VDDL", WP2, LP2,
-                      note="narrow for 2 fF of overlap against C_AZ, long L for gain")
+                      note="narrow for 3 fF of overlap against C_AZ, L for gain")
         schematic.fet("n", "MN", x0, y0 + 150, "OUT", "G", "VSS", "VSS", WN2, LN2,
-                      note="long L for gain, trip point near 0.5 V")
+                      note="long L for gain, still settles in 20 ns")
     schematic.fet("p", "MPRE", x0 + 250, y0, "VDDL", "START", "VDD", "VDD", 1, 0.5,
                   note="precharge while START is low, L=0.5u for leakage")
 
