@@ -261,8 +261,7 @@ xq vdd vss out2 g2 qclk p1b d db comparator
 .control
 save v(out1) v(out2) v(g2) v(d) v(vin) v(p1) v(p1e) v(p2e)
 * Hold the step to 0.5 ns, because with 1 ns the run stopped with a too-small timestep at fast or slow.
-* Start from the initial conditions, because the operating point of the whole loop failed at slow.
-tran 0.1n {stop * 1e9:.1f}n 0 0.5n uic
+tran 0.1n {stop * 1e9:.1f}n 0 0.5n
 wrdata loop.dat v(out1) v(out2) v(g2) v(d) v(vin) v(p1) v(p1e) v(p2e)
 .endc
 .end
