@@ -115,3 +115,91 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - The ``quarter_scale`` rows, and the fitted coefficients printed by
        ``benches/checks/supply_step.py``. The CI run reads 1.5% at typical and slow and 2.5% at fast,
        so the fast corner is still open.
+   * - R13
+     - The input-only capacitors correct the DC transfer only. A leak p moves both noise-transfer
+       zeros to z = 1 - p, and 6.7% in both stages leaves about 61 dB SQNR at -6 dBFS before any
+       noise. The design note's 65 dB came from a script that divided by 1 + p.
+     - blocks a requirement
+     - The loop bench fits both stages' weights, leak and offset at every corner in a clocked run
+       with the real clock generator and quantizer, and the project row ``loop_sqnr`` asks for
+       68 dB from the difference equations with those coefficients. The leak enters as
+       x <- (1 - p) x, also in ``benches/checks/supply_step.py``. Stage 2, which has no settling
+       row, got a longer inverter with a narrow PMOS (``doc/notes/integrator-leak.md``).
+     - The ``loop_sqnr`` row at tt, slow and fast. Still open, see ``signoff/pending``.
+   * - R14
+     - A model built from inverter gain, step table and offsets would miss the leak and read about
+       77 dB.
+     - blocks the model rows
+     - The loop bench's fit (``lysdelta/loop.py``) gives each stage's input weight, feedback
+       weight, leak and offset at each corner, for the model to take.
+     - Waits for the model and its agreement rows.
+   * - R15
+     - The whole modulator reads +1.5% of full scale at a quarter of full scale at tt and slow,
+       where the difference equations with the fitted weights predict near 0.
+     - blocks the quarter-scale row at fast
+     - Cause found in the loop bench's fits: stage 2's offset, 23 to 38 mV referred to OUT1,
+       reaches the input through stage 1's leak scaled by p1/a_in (about 0.27), which is 6 to 10
+       mV, and stage 1's own offset adds 3 to 4 mV. Together that is about 1.5% of full scale
+       (``doc/notes/integrator-leak.md``). The window of the quarter-scale figure also opens only
+       once both local supplies have settled. The offset of stage 2 itself is not yet reduced.
+     - The ``quarter_scale`` rows, and ``offset1_mv`` and ``offset2_mv`` of the loop bench.
+   * - R16
+     - With stage 1 leaking, stage 2's offset reaches the input scaled by p1/a_in.
+     - degrades a margin
+     - Confirmed by R15's figures. Stage 2 carries the same half-size dummy on X as stage 1. Its
+       remaining offset is measured per corner by the loop bench, for the model.
+     - The ``quarter_scale`` rows and the loop bench's ``offset2_mv``.
+   * - R17
+     - The DC condition of the compensation is a_in = a_fb + (2 C_D2/C1b) p, not a_in = a_fb (1 + p).
+     - degrades a margin
+     - No change to the 3 fF capacitors. With stage 2's leak cut the condition moves, and the
+       fitted weights at each corner are printed by the loop bench for the model.
+     - The ``quarter_scale`` rows.
+   * - R18
+     - Outside review of the stage 2 inverter change, first sizing (NMOS 2/10 um, PMOS 4/1 um):
+       clocked, it leaked 2.9 to 3.4% against the 2.4 to 2.9% estimate, because at 3.2 to 3.7 uA
+       with 194 fF of gate capacitance it did not settle in its 20 ns phase, and 3.4% with 6.7% in
+       stage 1 gives 66.6 to 67.3 dB.
+     - blocks a requirement
+     - Confirmed by the loop bench (56.5 dB at tt, with stage 2's fit carrying the previous
+       decision). Stage 2 was resized to 2/8 um and 6/0.7 um, which draws 4.0 to 4.2 uA with
+       153 fF of gate capacitance (``doc/notes/integrator-leak.md``).
+     - The ``loop_sqnr`` and ``gain_second`` rows.
+   * - R19
+     - Outside review: the first stage 2 sizing put its NMOS in strong inversion at 3.2 to
+       3.7 uA, 26 to 36% below the specification's 5 uA.
+     - blocks a requirement
+     - The final sizing draws 4.0 to 4.2 uA at the shared code. The NMOS runs at a gm/Id of
+       about 7 /V, close to stage 1's 7.5 to 9.5 /V. The departure from the replica is recorded
+       in ``doc/notes/integrator-leak.md``.
+     - The operating-point table of stage 2 in that note.
+   * - R20
+     - Outside review: a quarter-scale window that waits for the local supplies hides the
+       start-up interval, and a supply that never settles would leave no window.
+     - degrades a margin
+     - The start-up row already holds the time from the supply ramp to DONE and settled local
+       supplies at every corner. A supply that never settles, or a window that does not fit in
+       the run, fails the bench's measurement.
+     - The ``startup`` row and the tests of ``lysdelta/modulator.py``.
+   * - R21
+     - Outside review: the replica comparator's offset was taken from 12 seeds at fast only, and
+       the one-sided 95% bound on sigma is 1.55 times the sample value.
+     - degrades a margin
+     - The calibration rows run 20 fixed seeds at tt, slow and fast, and the budget of one code
+       plus 3 sigma is taken from those seeds (``doc/notes/calibration.md``).
+     - The three mismatch rows of the calibration.
+   * - R22
+     - Found by the loop bench, not by the reviewers: the quantizer's output latch opened on
+       P1E's fall while the late P1 still held stage 1's auto-zero and VIN switches and stage 2's
+       DAC plate switch closed, so the previous decision entered stage 1 with a weight of 0.02.
+     - degrades a margin
+     - The latch enable is now the inverse of the late P1. D must still be valid before P2 rises.
+     - ``d_margin_ns`` of the modulator bench and the loop bench's ``a_prev1``.
+
+The outside review of the stage 2 change (R18 to R21) had only the specification and a
+description of the change. It worked with the loop's difference equations and with clocked
+ngspice decks of stage 2 alone at 20 and 40 ns phases. It also listed two cases that it could not
+show without a run: the PMOS-input quantizer at stage 2's higher common mode near 0.5 V at slow,
+and whether the StrongARM still holds its decision when the latch enable rises. The modulator
+bench's ``d_margin_ns`` covers the second. The first is covered only by the ``quarter_scale`` rows,
+and the comparator's delay at 0.5 V was not run.

@@ -82,4 +82,4 @@ The whole state appears at the output every integrate phase, so the gate-drain c
 | Input offset | -2.3 mV |
 | DC transfer, input over feedback over (1 + leak) | 1.004 |
 
-A leak p in stage 1 alone would scale the DC transfer by 1/(1 + p), which reads as +1.5% of full scale at a quarter of full scale. Stage 1 therefore carries two input-only capacitors of 3 fF (6% of C1) whose tops sample VIN in P1 and return to REFP and REFN in P2. They raise the input weight over the feedback weight by the leak, and because the mean of REFP and REFN is mid-scale they add no offset. The difference equations with 6% leak in both stages still give 65 dB SQNR at -6 dBFS, so the model must carry the two coefficients and the leak. integrator-leak.md has the history.
+A leak p in stage 1 alone would scale the DC transfer by 1/(1 + p), which reads as +1.5% of full scale at a quarter of full scale. Stage 1 therefore carries two input-only capacitors of 3 fF (6% of C1) whose tops sample VIN in P1 and return to REFP and REFN in P2. They raise the input weight over the feedback weight by the leak, and because the mean of REFP and REFN is mid-scale they add no offset. The difference equations with 6% leak in both stages give only 63.6 to 64.6 dB SQNR at -6 dBFS (the 65 dB once written here came from a script that divided by 1 + p), so the leak itself must come down and the model must carry both coefficients and the leak. integrator-leak.md has the history.
