@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := integrator1 integrator2 comparator replica clockgen
+CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
@@ -13,7 +13,7 @@ RTL := rtl/lysdelta_cal.sv
 all: netlists rtl
 
 schematics:
-	for script in integrators replica comparator clockgen; do $(PYTHON) -B xschem/generators/$$script.py || exit 1; done
+	for script in integrators replica comparator refcomparator clockgen; do $(PYTHON) -B xschem/generators/$$script.py || exit 1; done
 
 netlists: $(NETLISTS)
 

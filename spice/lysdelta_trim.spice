@@ -5,7 +5,7 @@
 * replica and its comparator
 xrep VDD VSS IREF REN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VREP VREF replica
 * The output latch follows REN, so it stops switching once DONE has powered the replica down.
-xcmp VDD VSS VREP VREF CCLK REN CMP CMPB comparator
+xcmp VDD VSS VREP VREF CCLK REN CMP CMPB refcomparator
 
 * pins into the logic
 * The threshold is a fixed 0.6 V, which is 53% of the lowest supply (1.14 V) and 48% of the highest.

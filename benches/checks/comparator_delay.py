@@ -27,7 +27,7 @@ KICK_FIGURES = [f"kick_{side}_{when}_cm{cm}_fc" for cm in ("lo", "hi") for when 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
-def prepare(run, corner, deck, common_modes, seed=None):
+def prepare(run, corner, deck, common_modes, seed=None, cell="comparator"):
     """Write one run folder with its corner header, netlist and deck."""
     mos, cap, vdd, temp = CORNERS[corner]
     if seed is not None:
@@ -43,7 +43,12 @@ def prepare(run, corner, deck, common_modes, seed=None):
         ".option num_threads=1 method=gear reltol=1e-4\n"
         + (f".option seed={seed}\n" if seed is not None else ""))
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
-    shutil.copy(ROOT / "build/xschem/comparator.spice", run)
+    netlist = (ROOT / f"build/xschem/{cell}.spice").read_text()
+    # wrap another cell under the name the decks instantiate
+    if cell != "comparator":
+        netlist += ("\n.subckt comparator VDD VSS INP INN CLK LE OUT OUTB\n"
+                    f"xcell VDD VSS INP INN CLK LE OUT OUTB {cell}\n.ends comparator\n")
+    (run / "comparator.spice").write_text(netlist)
     shutil.copy(ROOT / "benches/checks" / deck, run)
 
 
@@ -63,13 +68,13 @@ def simulate(run, deck):
     return figures
 
 
-def delay(corners, common_modes, base):
+def delay(corners, common_modes, base, cell):
     rows = {}
     for corner in corners:
         print(f"delay and kickback at {corner}, common mode {common_modes[0]} and {common_modes[1]} V ...",
               flush=True)
         run = base / "delay" / corner
-        prepare(run, corner, "comparator_delay.sp", common_modes)
+        prepare(run, corner, "comparator_delay.sp", common_modes, cell=cell)
         figures = simulate(run, "comparator_delay.sp")
         extra = ["le_to_out_ps", "out_before_le_v", "power_uw", "idle_current_na"]
         missing = [name for name in DELAY_FIGURES + KICK_FIGURES + extra if name not in figures]
@@ -81,10 +86,10 @@ def delay(corners, common_modes, base):
     return rows
 
 
-def offset(corner, samples, common_modes, base):
+def offset(corner, samples, common_modes, base, cell):
     def one(seed):
         run = base / "offset" / corner / f"seed{seed}"
-        prepare(run, corner, "comparator_delay.offset.sp", common_modes, seed)
+        prepare(run, corner, "comparator_delay.offset.sp", common_modes, seed, cell)
         figures = simulate(run, "comparator_delay.offset.sp")
         values = tuple(figures[f"offset_cm{cm}_mv"] for cm in ("lo", "hi"))
         text = ["beyond 15 mV" if abs(value) > 15 else f"{value:+.3f} mV" for value in values]
@@ -110,21 +115,22 @@ def main():
     parser.add_argument("--cm", default="0.45,0.55", help="low and high input common mode (V)")
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples (seeds 1 to N) for the offset")
     parser.add_argument("--offset-corners", default="tt")
-    parser.add_argument("--out", default=str(ROOT / "build/checks/comparator"))
+    parser.add_argument("--cell", default="comparator", help="comparator or refcomparator")
+    parser.add_argument("--out", default=None)
     args = parser.parse_args()
-    base = Path(args.out)
+    base = Path(args.out or ROOT / "build/checks" / args.cell)
     common_modes = [float(value) for value in args.cm.split(",")]
     if len(common_modes) != 2:
         raise RuntimeError("--cm takes two common modes")
     if args.corners:
-        rows = delay(args.corners.split(","), common_modes, base)
+        rows = delay(args.corners.split(","), common_modes, base, args.cell)
         worst = max(max(row[name] for name in DELAY_FIGURES) for row in rows.values())
         kick = max(max(abs(row[name]) for name in KICK_FIGURES) for row in rows.values())
         print(f"delay_worst_ps = {worst:.0f}")
         print(f"kick_worst_fc = {kick:.2f}")
     if args.samples:
         for corner in args.offset_corners.split(","):
-            offset(corner, args.samples, common_modes, base)
+            offset(corner, args.samples, common_modes, base, args.cell)
 
 
 if __name__ == "__main__":
