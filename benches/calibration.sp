@@ -2,7 +2,7 @@ lysdelta bias calibration with the replica, its comparator and the search logic
 
 * run length and measurement windows
 .param vin_level=0.45
-.csparam t_stop={t_start+72/fclk}
+.csparam t_stop={t_start+69/fclk}
 .csparam t_cycle={1/fclk}
 .csparam v_half={vdd/2}
 .csparam i_target={iref}
@@ -41,7 +41,7 @@ rbs bs 0 1meg
 
 .control
 save v(start) v(done) v(iref) i(vtrim) v(cen) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.1n $&t_stop 0 0.5n
+tran 0.1n $&t_stop 0 2n
 
 * find the start and done edges
 meas tran t_start_rise when v(start)=$&v_half rise=1
