@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator cell is a PMOS-input StrongARM followed by an SR latch and an output buffer. It is used twice: as the quantizer (INP = OUT2, INN = G2, CLK = QCLK) and as the replica comparator (INP = VREP, INN = VREF, CLK = CCLK). Both instances get LE = P1EB. OUT is high when INP was above INN at the strobe.
+The comparator cell is a PMOS-input StrongARM followed by an SR latch and an output buffer. It is the quantizer (INP = OUT2, INN = G2, CLK = QCLK, LE = P1EB). OUT is high when INP was above INN at the strobe. The bias calibration has its own NMOS-input cell (see the note on the replica comparator).
 
 ## Ports
 
@@ -71,7 +71,7 @@ At the fast_low crossing (ff, 85 C, 1.14 V, `--corners fast_low`) the delay was 
 
 ## Calibration error from the offset
 
-The replica comparator's offset adds to the replica pair's (2.25 mV sigma for two 6 um2 NMOS). The search error is one code plus three sigma of the sum, converted with the NMOS gm/Id. At 0.45 V this gives 2.7% + 3 x 5.3 mV x 8.8 /V = 17% at tt, 0.8% + 3 x 3.8 mV x 9.4 /V = 11% at slow and 4.6% + 3 x 8.0 mV x 7.5 /V = 23% at fast, against the specification's 25%. This is an estimate from the separate figures, and the fast case is close to the limit because its common mode is 0.38 V, below the measured point.
+This cell served as the replica comparator at first. Its offset adds to the replica pair's (2.25 mV sigma for two 6 um2 NMOS), and the search error is one code plus three sigma of the sum, converted with the NMOS gm/Id. At fast, where VREF sits at 0.38 V, the 20 mismatch seeds of the calibration bench gave 4.4% + 30% = 34% against the specification's 25%. The calibration now uses the replica comparator cell, whose offset at 0.38 V is 2.8 mV sigma at fast against 7.7 mV for this cell at 0.45 V.
 
 ## Unmet figures
 

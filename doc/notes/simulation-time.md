@@ -69,3 +69,22 @@ CPU time. signoff runs the decks side by side, one thread each.
 The whole-circuit run exceeds the 15 minutes on one thread that the lysdelta architecture (Budgets)
 allows. The run was not shortened for that, and the 60-minute limit in `signoff/lysdelta.toml`
 keeps a margin for a slower machine.
+
+## Calibration bench
+
+The calibration bench (`benches/calibration.sp`) holds the replica, the replica comparator, clockgen and the search logic in d_cosim, about 170 MOSFETs. It runs once at each corner and once for each of the 20 mismatch seeds of the `calibration_current_mismatch` rows, 63 runs in all, so its cost per run counts three times over in CI.
+
+| Deck | Simulated | CPU time, nominal fast run alone | Figures at fast |
+|---|---|---|---|
+| 72 cycles after START, maximum step 0.5 ns, quantizer comparator as replica comparator | 4.38 us | 115 s | code 12, 4.832 uA, trim_idle_ua 0.104 |
+| as above, replica comparator cell | 4.38 us | 115 s | code 12, 4.851 uA, trim_idle_ua 0.0298 |
+| 69 cycles after START, maximum step 2 ns, replica comparator cell | 4.26 us | 104 s | code 12, 4.851 uA, trim_idle_ua 0.0298 |
+
+Each row is `/usr/bin/time signoff sim signoff/lysdelta.toml calibration --corner fast --samples 0 -j 1`, with the user time reported. The machine ran other simulations at the same time, so the times vary by a few percent. The figures of the last two rows agree to four digits (current_error_pct 2.9809 against 2.9804), so the coarser step does not move them.
+
+The run now ends 11.5 cycles after DONE, 1.5 cycles after the last window that the bench reads (the mean idle current from 2 to 10 cycles after DONE). The maximum step saves little, because the XSPICE devices hold trtol at 1 and the clock edges set the step, not the limit. The phase loads are plain capacitors and cost nothing to evaluate, so lighter loads would not help.
+
+Two larger savings were not tried, because each lies outside this bench or changes the accuracy of every run:
+
+- The shared bench sources start the clock at the end of the 1 us supply ramp, 0.5 us (12.5 cycles) before START rises. A START 2 cycles after the clock starts would save about 10 of the 81.5 clocked cycles (12%), and a 0.5 us ramp would save the quiet part of the ramp too. The start-up bench uses the same sources, so this belongs to them.
+- `.option xtrtol=7` in this deck alone would about halve the timepoints, as it did in the whole modulator. It was given up there after 'Timestep too small' failures at slow and fast, so it would have to pass every corner and seed here before it is kept.
