@@ -49,9 +49,8 @@ meas tran t_done_rise when v(done)=$&v_half rise=1
 let cycles = (t_done_rise - t_start_rise)/t_cycle
 
 * average the search supply in the quiet part of the last four verify cycles
-* Each window runs from 0.6 to 0.9 of a cycle after a rising clock edge, inside P2, because the comparator's
-* output latch draws a charge spike from this supply on every P1EB edge even while it is not strobed.
-* trim_idle_ua shows that charge as a mean after DONE.
+* Each window runs from 0.6 to 0.9 of a cycle after a rising clock edge, inside P2, away from the charge
+* that the clock edges draw from this supply. trim_idle_ua shows that charge as a mean after DONE.
 let t_begin = t_done_rise - 3.4*t_cycle
 let t_end = t_done_rise - 3.1*t_cycle
 meas tran i_window1 avg i(vtrim) from=$&t_begin to=$&t_end
@@ -78,7 +77,7 @@ meas tran i_leak avg i(vtrim) from=$&t_begin to=$&t_end
 let trim_leak_ua = -i_leak*1e6
 
 * take the leakage off the verify reading
-* The comparator and the header's gate inverters leak about 0.1 uA at fast, which is not replica current.
+* The comparator and the header's gate inverters leak about 0.03 uA at fast, which is not replica current.
 let i_replica = i_verify + i_leak
 let replica_current_ua = i_replica*1e6
 let current_error_pct = abs(i_replica - i_target)/i_target*100

@@ -83,7 +83,7 @@ Every figure here is on transistors: the schematics of replica, replica comparat
 
 | Corner | cycles | trim_code | replica_current_ua | current_error_pct | iref_pin_v | trim_idle_ua | trim_leak_ua |
 |---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | TT_NOMINAL |
+| tt (1.2 V, 27 C) | 57.50 | 20 | 4.881 | 2.39 | 0.427 | 0.010 | 0.007 |
 | slow (ss, 1.14 V, 0 C) | 57.50 | 51 | 4.899 | 2.02 | 0.471 | 0.013 | 0.007 |
 | fast (ff, 1.26 V, 85 C) | 57.50 | 12 | 4.851 | 2.98 | 0.381 | 0.030 | 0.026 |
 
@@ -95,25 +95,25 @@ Each run draws the kit's mismatch models with seeds 1 to 20. Every seed passes a
 
 | Corner | trim_code | Replica current (uA) | Sigma (% of 5 uA) | Worst current_error_pct |
 |---|---|---|---|---|
-TT_MISMATCH
+| tt | 18 to 22 | 4.60 to 5.14 | 2.59 | 8.05 (seed 4) |
 | slow | 46 to 60 | 4.66 to 5.24 | 2.70 | 6.75 (seed 15) |
 | fast | 11 to 13 | 4.62 to 5.07 | 2.19 | 7.52 (seed 11) |
 
-The command is `signoff sim signoff/lysdelta.toml calibration --corner CORNER`, with tt, slow or fast for CORNER, which runs the nominal case and the 20 seeds of the `calibration_current_mismatch` rows. The IREF pin stayed between TT_IREF V at tt, 0.469 and 0.475 V at slow and 0.379 and 0.386 V at fast in every seed, and `trim_idle_ua` stayed below TT_IDLE uA at tt, 0.014 uA at slow and 0.034 uA at fast.
+The command is `signoff sim signoff/lysdelta.toml calibration --corner CORNER`, with tt, slow or fast for CORNER, which runs the nominal case and the 20 seeds of the `calibration_current_mismatch` rows. The IREF pin stayed between 0.425 and 0.431 V at tt, 0.469 and 0.475 V at slow and 0.379 and 0.386 V at fast in every seed, and `trim_idle_ua` stayed below 0.011 uA at tt, 0.014 uA at slow and 0.034 uA at fast.
 
 ### Error budget
 
-The search leaves the replica up to one code low, and the offsets of the replica pair and the comparator add to that. Near the final code, one code moves the current by about TT_STEP at tt, about 1% at slow (codes 46 to 53 read 4.66 to 5.00 uA in the seeds) and about 4.5% at fast (codes 11, 12 and 13 read 4.63, 4.85 and 5.07 uA).
+The search leaves the replica up to one code low, and the offsets of the replica pair and the comparator add to that. Near the final code, one code moves the current by about 2.7% (codes 18 to 22 read 4.60, 4.74, 4.88, 5.03, 5.14 uA on average in the seeds) at tt, about 1% at slow (codes 46 to 53 read 4.66 to 5.00 uA in the seeds) and about 4.5% at fast (codes 11, 12 and 13 read 4.63, 4.85 and 5.07 uA).
 
 | Corner | One code | Three sigma of the seeds | Sum | Limit |
 |---|---|---|---|---|
-TT_BUDGET
+| tt | 2.7% | 7.8% | 10.5% | 25% |
 | slow | 1% | 8.1% | 9.1% | 25% |
 | fast | 4.5% | 6.6% | 11.1% | 25% |
 
 At fast the seeds fall on only three codes, so their sigma also reflects the step. The offsets alone give a similar figure there: 2.77 mV for the replica comparator at 0.38 V (see the note on the replica comparator) and 2.25 mV for the replica pair add to 3.6 mV, which is 2.7% of current at 7.5 /V, so one code plus three sigma is 4.5% + 8.0% = 12.5%.
 
-Without mismatch the search can end below the highest code at which V(VREP) < V(VREF) in the DC sweep of the replica (Inverter and header sizing, Header), which is code 20 at tt, 53 at slow and 12 at fast. With the replica comparator cell it ends at code TT_CODE at tt, 51 at slow and 12 at fast. A likely cause is that a trial code which follows a cleared bit is lower than the one before, so the replica settles from above and is still slightly high when it is strobed after 7 cycles. This was not checked further.
+Without mismatch the search can end below the highest code at which V(VREP) < V(VREF) in the DC sweep of the replica (Inverter and header sizing, Header), which is code 20 at tt, 53 at slow and 12 at fast. With the replica comparator cell it ends at exactly those codes at tt and fast, and two codes low at slow (51), which costs about 2% of current. A likely cause of the shortfall at slow is that a trial code which follows a cleared bit is lower than the one before, so the replica settles from above and is still slightly high when it is strobed after 7 cycles. This was not checked further.
 
 ### Attempts at the budget at fast
 
@@ -127,4 +127,4 @@ The first row used the earlier bench (72 cycles, 0.5 ns maximum step), whose fig
 ## Unmet and not run
 
 - The replica comparator's offset at tt and slow, and its delay at tt, were not run in the comparator check. The calibration seeds above contain it at every corner.
-- The replica comparator's output latch first followed P1EB and drew 0.4 to 0.5 uA after DONE (`trim_idle_ua`). It now follows REN, and with the replica comparator cell `trim_idle_ua` reads TT_IDLE_NOM uA at tt, which is leakage.
+- The replica comparator's output latch first followed P1EB and drew 0.4 to 0.5 uA after DONE (`trim_idle_ua`). It now follows REN, and with the replica comparator cell `trim_idle_ua` reads 0.010 uA at tt, which is leakage.

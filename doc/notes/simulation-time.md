@@ -72,7 +72,7 @@ keeps a margin for a slower machine.
 
 ## Calibration bench
 
-The calibration bench (`benches/calibration.sp`) holds the replica, the replica comparator, clockgen and the search logic in d_cosim, about 170 MOSFETs. It runs once at each corner and once for each of the 20 mismatch seeds of the `calibration_current_mismatch` rows, 63 runs in all, so its cost per run counts three times over in CI.
+The calibration bench (`benches/calibration.sp`) holds the replica, the replica comparator, clockgen and the search logic in d_cosim, about 170 MOSFETs. In CI it runs once at each corner and once for each of the 20 mismatch seeds at tt, slow and fast, 63 runs in all, so every second saved per run saves about a minute of CPU time.
 
 | Deck | Simulated | CPU time, nominal fast run alone | Figures at fast |
 |---|---|---|---|
@@ -80,7 +80,7 @@ The calibration bench (`benches/calibration.sp`) holds the replica, the replica 
 | as above, replica comparator cell | 4.38 us | 115 s | code 12, 4.851 uA, trim_idle_ua 0.0298 |
 | 69 cycles after START, maximum step 2 ns, replica comparator cell | 4.26 us | 104 s | code 12, 4.851 uA, trim_idle_ua 0.0298 |
 
-Each row is `/usr/bin/time signoff sim signoff/lysdelta.toml calibration --corner fast --samples 0 -j 1`, with the user time reported. The machine ran other simulations at the same time, so the times vary by a few percent. The figures of the last two rows agree to four digits (current_error_pct 2.9809 against 2.9804), so the coarser step does not move them.
+Each row is `/usr/bin/time signoff sim signoff/lysdelta.toml calibration --corner fast --samples 0 -j 1`, with the user time reported. With the last deck, the 21 runs of `signoff sim signoff/lysdelta.toml calibration --corner fast -j 2` took 2224 s of CPU time (106 s a run) and those at slow 2363 s (113 s a run), two at a time. The CI run of the first deck took 3.1 to 3.4 min a run with eight runs side by side. The machine ran other simulations at the same time, so the times vary by a few percent. The figures of the last two rows agree to four digits (current_error_pct 2.9809 against 2.9804), so the coarser step does not move them.
 
 The run now ends 11.5 cycles after DONE, 1.5 cycles after the last window that the bench reads (the mean idle current from 2 to 10 cycles after DONE). The maximum step saves little, because the XSPICE devices hold trtol at 1 and the clock edges set the step, not the limit. The phase loads are plain capacitors and cost nothing to evaluate, so lighter loads would not help.
 
