@@ -73,6 +73,8 @@ At the fast_low crossing (ff, 85 C, 1.14 V, `--corners fast_low`) the delay was 
 
 This cell served as the replica comparator at first. Its offset adds to the replica pair's (2.25 mV sigma for two 6 um2 NMOS), and the search error is one code plus three sigma of the sum, converted with the NMOS gm/Id. At fast, where VREF sits at 0.38 V, the 20 mismatch seeds of the calibration bench gave 4.4% + 30% = 34% against the specification's 25%. The calibration now uses the replica comparator cell, whose offset at 0.38 V is 2.8 mV sigma at fast against 7.7 mV for this cell at 0.45 V.
 
+This cell was left unchanged. After the change, `python3 benches/checks/comparator_delay.py --corners slow` gave 1074 ps at 0.45 V and 1125 ps at 0.55 V, LE to OUT 532 ps and a kick of 0.39 fC, as in the table above.
+
 ## Unmet figures
 
 - The offset sigma is above the 2 mV of the lysdelta architecture (Other blocks) at every corner and both common modes except slow at 0.55 V (2.01 mV). It is 4.82 mV at tt and 7.67 mV at fast at 0.45 V. Two resizing attempts did not lower it (see the notes on the two-stage dynamic comparator and on larger devices).
