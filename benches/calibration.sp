@@ -2,7 +2,7 @@ lysdelta bias calibration with the replica, its comparator and the search logic
 
 * run length and measurement windows
 .param vin_level=0.45
-.csparam t_stop={t_start+72/fclk}
+.csparam t_stop={t_start+69/fclk}
 .csparam t_cycle={1/fclk}
 .csparam v_half={vdd/2}
 .csparam i_target={iref}
@@ -41,7 +41,7 @@ rbs bs 0 1meg
 
 .control
 save v(start) v(done) v(iref) i(vtrim) v(cen) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.1n $&t_stop 0 0.5n
+tran 0.1n $&t_stop 0 2n
 
 * find the start and done edges
 meas tran t_start_rise when v(start)=$&v_half rise=1
@@ -49,9 +49,8 @@ meas tran t_done_rise when v(done)=$&v_half rise=1
 let cycles = (t_done_rise - t_start_rise)/t_cycle
 
 * average the search supply in the quiet part of the last four verify cycles
-* Each window runs from 0.6 to 0.9 of a cycle after a rising clock edge, inside P2, because the comparator's
-* output latch draws a charge spike from this supply on every P1EB edge even while it is not strobed.
-* trim_idle_ua shows that charge as a mean after DONE.
+* Each window runs from 0.6 to 0.9 of a cycle after a rising clock edge, inside P2, away from the charge
+* that the clock edges draw from this supply. trim_idle_ua shows that charge as a mean after DONE.
 let t_begin = t_done_rise - 3.4*t_cycle
 let t_end = t_done_rise - 3.1*t_cycle
 meas tran i_window1 avg i(vtrim) from=$&t_begin to=$&t_end
@@ -78,7 +77,7 @@ meas tran i_leak avg i(vtrim) from=$&t_begin to=$&t_end
 let trim_leak_ua = -i_leak*1e6
 
 * take the leakage off the verify reading
-* The comparator and the header's gate inverters leak about 0.1 uA at fast, which is not replica current.
+* The comparator and the header's gate inverters leak about 0.03 uA at fast, which is not replica current.
 let i_replica = i_verify + i_leak
 let replica_current_ua = i_replica*1e6
 let current_error_pct = abs(i_replica - i_target)/i_target*100
