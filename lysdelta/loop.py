@@ -257,6 +257,8 @@ xq vdd vss out2 g2 qclk p1b d db comparator
 .ic {" ".join(initial)}
 * Guess the clock generator's state for CLK low, because its operating point fails at slow without it.
 .nodeset {phase_guess}
+* Skip the first Newton pass of the operating point, because it ran into NaN at slow.
+.option noopiter
 
 .control
 save v(out1) v(out2) v(g2) v(d) v(vin) v(p1) v(p1e) v(p2e)
