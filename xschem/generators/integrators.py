@@ -7,8 +7,8 @@ from schematic import Schematic
 WN, LN = 2, 3
 WP, LP = 28, 0.35
 # Stage 2 has no settling row, so its inverter trades speed for gain and a smaller gate-drain overlap.
-WN2, LN2 = 2, 8
-WP2, LP2 = 6, 0.7
+WN2, LN2 = 2, 6
+WP2, LP2 = 6, 0.6
 HW, HL, H0 = 0.3, 36, 6
 DRIVER_N, DRIVER_P = 0.3, 0.6
 
