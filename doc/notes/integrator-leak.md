@@ -15,3 +15,27 @@ The leak itself stays, because a narrower PMOS with a longer NMOS (16/0.6 um and
 ## How it was shown
 
 `python3 benches/checks/supply_step.py` (add `--corner slow` or `--corner fast` for the other corners). It fits the input and feedback coefficients, the leak and the offset of stage 1, and prints the quarter-scale density of the difference equations with and without the fitted input weight.
+
+## Stage 2's own inverter
+
+The loop bench (`doc/notes/loop-bench.md`) fits both stages in a clocked run with the real clock generator and quantizer, and runs the difference equations with the fitted coefficients. It showed that the leak, not the DC transfer, limits the loop, and that stage 2 leaked as much as stage 1 while it used the same inverter. Stage 2 has no settling row, so it was given an inverter of its own with a narrow PMOS (less gate-drain overlap against C_AZ) and longer channels (more gain). It still shares the header and the code that the replica search sets, so its current differs from the replica's.
+
+| Attempt | Stage 2 inverter (NMOS, PMOS, W/L in um) | loop.sqnr_db tt / slow / fast | Stage 2 leak tt (fitted) | Stage 2 gain at fast (integrators bench) | Outcome |
+|---|---|---|---|---|---|
+| 0 | 2/3, 28/0.35 (the replica's), decision passed on P1E's fall | 60.7 / 60.0 / 55.8 | 3.1% (fit disturbed, see below) | 36.5 dB | the fit of stage 1 carried the previous decision |
+| 0b | 2/3, 28/0.35, decision passed on P1's fall | 65.9 / not run / not run | 5.3% | | the decision fault mended, the leak left |
+| 1 | 2/10, 4/1 | 56.5 / not run / not run | 18.5% (fit carries the previous decision) | | too slow: 3.5 uA into 190 fF of gate, it does not settle in its phase |
+| 2 | 2/10, 6/1 | 55.8 / not run / not run | 12.7% | | as attempt 1 |
+| 3 | 2/6, 6/0.5 | 72.0 / operating point failed / 67.3 | 1.9% | 35.93 dB | misses the gain_second row at fast |
+| 4 | 2/8, 6/0.7 | 67.2 / not run / 57.3 | 3.2% | 37.89 dB | slower, stage 2 fits 10.9% at fast |
+| 5 | 2/6, 6/0.6 (kept) | 68.5 / 62.3 / 69.3 | 3.0% (6.9% at slow, 2.8% at fast) | 36.38 dB | kept; slow still misses 68 dB |
+
+Every figure comes from `signoff sim signoff/lysdelta.toml loop --corner CORNER` or `signoff sim signoff/lysdelta.toml integrators --corner fast`, on the schematics, each run in a work tree holding only that sizing. The loop bench reads one start of the clock generator, and another start moved its estimate by up to 3 dB, so two attempts that differ by less than that are not told apart.
+
+The kept sizing draws about 4.5 uA at the shared code, with its trip point near 0.49 V at tt and 0.45 V at fast, from a DC operating point of the tied inverter under the header at each corner's search code (a development sweep outside the project). Its gate-drain capacitance is about 4.2 fF against 15 fF for the replica's inverter.
+
+The row `loop_sqnr` therefore stays open at slow with 62.3 dB, where stage 2's fitted leak is 6.9%. Stage 1 leaks 6.1 to 6.8% at every corner, and its settling row keeps it from a slower inverter. A leak cancellation in stage 1 (a small positive-feedback capacitor whose charge follows the previous state and not the trip point) was worked through on paper. It needs a node at the trip point during stage 1's integrate phase to keep the trip point out of the offset, which the circuit does not have, so it was not built.
+
+## Cause of the common +1.5% at a quarter of full scale
+
+The whole modulator read +1.5% of full scale at a quarter of full scale at tt and slow, where the difference equations with the fitted weights predict near zero. The loop bench's fitted offsets explain it. Stage 2's offset is 21 to 27 mV referred to OUT1 (23.1 mV at tt with the kept sizing), and with stage 1 leaking it reaches the input scaled by p1/a_in, about 0.06/0.236 = 0.26, which is 6 mV. Stage 1's own offset adds 3.4 mV at tt. Together that is about 9.4 mV at the input, 1.6% of the 600 mV full scale. Stage 2 already carries the same half-size dummy on X as stage 1, and the source of its larger offset was not isolated.
