@@ -33,30 +33,32 @@ The bench exits non-zero when ngspice fails, when the loop does not track its in
 
 ## Figures
 
-From `signoff sim signoff/lysdelta.toml loop --corner tt` (and slow, fast), schematic netlists:
+From `signoff sim signoff/lysdelta.toml loop --corner tt` (and slow, fast), schematic netlists, with stage 2's inverter at 2/6 um and 6/0.6 um and the decision passed on the late P1's fall:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| sqnr_db | 60.7 | 60.0 | 55.8 |
+| sqnr_db | 68.5 | 62.3 | 69.3 |
 | code, VDDL (V) | 20, 0.903 | 53, 1.018 | 12, 0.757 |
-| a_in1, a_fb1 | 0.269, 0.223 | 0.245, 0.223 | 0.289, 0.225 |
-| leak1_pct | 16.9 | 7.3 | 26.0 |
-| offset1_mv | -12.5 | -2.3 | -17.2 |
-| a_in2, b2 | 0.202, 0.0503 | 0.217, 0.0497 | 0.194, 0.0489 |
-| leak2_pct | 3.1 | 7.8 | 3.3 |
-| offset2_mv | +34.3 | +29.0 | +37.2 |
-| fit residual, stage 1 and 2 (mV) | 4.06, 1.41 | 1.91, 1.19 | 6.87, 1.58 |
-| sqnr_prev_db | 63.0 | 64.3 | 63.8 |
-| leak1_prev_pct, leak2_prev_pct | 5.3, 5.7 | 4.8, 6.3 | 3.9, 6.9 |
-| a_prev1 | 0.0190 | 0.0062 | 0.0367 |
+| a_in1, a_fb1 | 0.236, 0.220 | 0.238, 0.220 | 0.231, 0.215 |
+| leak1_pct | 6.1 | 6.4 | 6.8 |
+| offset1_mv | +3.4 | +0.8 | +3.6 |
+| a_in2, b2 | 0.202, 0.0468 | 0.217, 0.0465 | 0.190, 0.0432 |
+| leak2_pct | 3.0 | 6.9 | 2.8 |
+| offset2_mv | +23.1 | +20.5 | +26.8 |
+| fit residual, stage 1 and 2 (mV) | 0.93, 1.70 | 1.39, 1.65 | 0.86, 1.90 |
+| sqnr_prev_db | 70.5 | 66.9 | 66.2 |
+| leak1_prev_pct, leak2_prev_pct | 4.7, 2.8 | 5.4, 4.7 | 5.9, 3.4 |
+| a_prev2 | -0.0058 | -0.0056 | -0.0066 |
 
-Each run took about 2.5 CPU minutes of ngspice on one thread.
+Each run took about 2.5 CPU minutes of ngspice on one thread. The first runs, with stage 2 on the replica's inverter and the decision passed on P1E's fall, read 60.7, 60.0 and 55.8 dB, and the note on the integrator leak lists every sizing that was tried. Stage 2's fit still improves with a term for the previous decision (its residual falls from 1.7 to 0.3 mV), which points at incomplete settling in its phase. The row judges the four-term fit.
+
+The operating point of the slow deck ran into NaN with the resized stage 2, with or without the phase guesses and the initial conditions. The deck therefore sets `.option noopiter`, which finds it by gmin stepping alone. A start from initial conditions (`uic`) was tried first and gave stage 1 a negative feedback weight at fast, so it was dropped.
 
 ## Decision change during the late P1
 
 Stage 1's fit leaves a residual of several mV and a leak well above the 6% that the supply-step check (`python3 benches/checks/supply_step.py`, ideal phases) measures at tt. Its residual falls by more than half when the decision of the cycle before is added, and the leak then returns to 4 to 6%. The previous decision enters stage 1 because D changes about 0.1 ns after P1E falls, while the late P1 is still high for another 0.4 ns. Stage 1's auto-zero switch and VIN switch, and stage 2's DAC plate switch, are on the late P1.
 
-A copy of the tt deck with the comparator's LE on P1B, so that D changes only after the late P1 has fallen, was run once with `ngspice -b` outside signoff (maximum step 1 ns). Stage 1 then fitted a_in1 = 0.236, a_fb1 = 0.218 and a leak of 6.6% with a 0.8 mV residual, the previous decision's weight fell from 0.020 to 0.002, and `sqnr_db` read 63.5 dB. That deck is not part of the project. The fix belongs to the comparator's latch enable or to the phase of the switches that D feeds, not to this bench.
+A copy of the tt deck with the comparator's LE on P1B, so that D changes only after the late P1 has fallen, was run once with `ngspice -b` outside signoff (maximum step 1 ns). Stage 1 then fitted a_in1 = 0.236, a_fb1 = 0.218 and a leak of 6.6% with a 0.8 mV residual, the previous decision's weight fell from 0.020 to 0.002, and `sqnr_db` read 63.5 dB. That deck is not part of the project. The quantizer's latch enable is now the inverse of the late P1 in the modulator and in every bench.
 
 ## Limits
 
