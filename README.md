@@ -2,7 +2,7 @@
 
 lysdelta is one column of a column-parallel ADC for a CMOS image sensor, built on IHP SG13G2.
 It is a single-ended, second-order switched-capacitor delta-sigma modulator whose two integrator
-amplifiers are single sg13_lv CMOS inverters near 5 uA, each auto-zeroed on its own capacitor and
+amplifiers are single sg13_lv CMOS inverters near 5 uA (stage 2's with longer channels and a narrow PMOS for less leak), each auto-zeroed on its own capacitor and
 supplied through a 6-bit PMOS header. It samples the column voltage at 25 MHz and returns a
 bitstream whose mean is the input's place between REFN (0.3 V) and REFP (0.9 V), aimed at 62 dB
 SNDR in 100 kHz at an oversampling ratio of 125. At power-up a successive-approximation search sets
@@ -15,7 +15,7 @@ and switches the replica off.
  REFP ┴───┤      │CODE    REFP ─┤      │CODE       │           │ D (both DACs)
  REFN ────┘      │        REFN ─┘      │           │           │
  CLK ──[clockgen]── P1 P1E P2 P2E QCLK (and complements) ──────┘
- IREF ─[replica]─VREP,VREF─[comparator]─CMP─[calibration logic]─ CODE[5:0], DONE
+ IREF ─[replica]─VREP,VREF─[refcomparator]─CMP─[calibration logic]─ CODE[5:0], DONE
  START ─────────────────────────────────────────────┘   REN, CCLK ▲
 ```
 

@@ -29,6 +29,8 @@ The integrator, settling and calibration benches run through `signoff sim benche
 
 ## Results
 
+Stage 2's inverter and the replica comparator changed after this table was made, so its stage 2 figures are of the replica's inverter and its calibration figures of the PMOS-input comparator. Rerun `make crossings` for the present circuits.
+
 The run was made on commit aafce73, whose circuits, benches and measurement code are those of commit 50dce3e. The integrator and calibration cases at ss_passives_bcs were run first by hand with the same `signoff sim` command on 50dce3e, and were reused with `--keep`. The whole table took 3711 s of CPU time, or 28 minutes of wall time with two simulations side by side.
 
 | Block | Figure | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ff_passives_wcs | ss_passives_bcs |
