@@ -22,31 +22,33 @@ and switches the replica off.
 ## Results
 
 Every figure below is on transistors, from the schematics with junction areas and estimated wire
-loads (nothing is drawn yet). The figures come from one run of `.ci/run`, which calls `make check`
-and so `signoff run signoff/lysdelta.toml`, with the circuits, benches and simulator options of
-this tree. That run took 36 minutes on 8 cores and ended in `SIGNOFF OPEN`. After a run, the values
-of each corner and seed are in `build/signoff/lysdelta/report.json`.
+loads (nothing is drawn yet). Unless a row says otherwise, the figures come from the run of
+`.ci/run` on a fresh clone of commit 491e868 (`make check`, and so `signoff run
+signoff/lysdelta.toml`), read from its run folders before its last benches had finished, so that
+run's verdict and CPU time are not recorded here. After a run, the values of each corner and seed
+are in `build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Quarter-scale density error (% of full scale) | at most 2 | 1.5 | 1.5 | 2.5 | **unmet at fast** |
-| Supply power (uW) | at most 140 (stretch 90) | 41.1 | | | met, stretch met |
-| Start-up to DONE and settled local supplies (us) | at most 20 | 4.04 | 4.32 | 5.76 | met |
-| Stage 1 inverter gain (dB) | at least 36 | 37.88 | 38.55 | 36.55 | met |
-| Stage 2 inverter gain (dB) | at least 36 | 39.00 | 38.96 | 36.52 | met |
-| Stage 1 small-step overshoot (%) | at most 5 | 0 | 0 | 0 | met |
-| Stage 2 small-step overshoot (%) | at most 5 | 0 | 0 | 0.18 | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.29 | | **unmet** (from `signoff sim signoff/lysdelta.toml settling --corner slow` after the bench's down step was set to 0.2 V) |
+| Quarter-scale density error (% of full scale) | at most 2 | 1.5 | 1.0 | 2.5 | **unmet at fast** |
+| Supply power (uW) | at most 140 (stretch 90) | 40.6 | | | met, stretch met |
+| Start-up to DONE and settled local supplies (us) | at most 20 | 4.36 | 4.40 | 6.12 | met |
+| Stage 1 inverter gain (dB) | at least 36 | 37.87 | 38.55 | 36.55 | met |
+| Stage 2 inverter gain (dB) | at least 36 | 38.12 | 38.28 | 36.38 | met |
+| Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.27 | | **unmet** |
+| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 68.5 | 62.3 | 69.3 | **unmet at slow** (from `signoff sim signoff/lysdelta.toml loop --corner CORNER`) |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
-| Replica current error (% of 5 uA) | at most 25 | 5.36 | 3.25 | 3.37 | met |
-| Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 13.9 | 8.83 | 21.86 | met; at fast one code plus 3 sigma is 34%, which is open |
+| Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 8.05 | 6.75 | 7.52 | met (from `signoff sim signoff/lysdelta.toml calibration --corner CORNER`, doc/notes/calibration.md) |
 | SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | | | | not built: needs the model |
 | Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | | | | not built: needs the model |
 | Logic bench, reset test, OpenROAD flow | no failure, no slack below 0 | | | | not built |
 
-The quantizer's decision settles on D 1.62 ns before P2 rises at tt and 1.36 ns at fast (2.10 ns at slow). The IREF
-pin stays at 0.38 to 0.47 V after DONE. `signoff/pending` lists every open item with its reason,
-and `doc/notes/` holds the design notes behind each figure.
+The quantizer's decision settles on D 1.03 ns before P2 rises at tt, 1.33 ns at slow and 0.88 ns
+at fast, since its output latch opens on the late P1's fall. `signoff/pending` lists every open
+item with its reason, and `doc/notes/` holds the design notes behind each figure. The block
+benches at the crossings of the specification's ranges run with `make crossings`
+(doc/notes/crossings.md).
 
 ## Pins
 
