@@ -6,7 +6,7 @@ At ss, 85 C and 1.14 V with worst-case MIM (the ss_hot_low crossing), the non-ov
 
 ## Cause
 
-Every delay in the generator grows by about the same factor from ff, 0 C, 1.26 V to ss, 85 C, 1.14 V. The minimum gap grows by 2.01 (1.03 to 2.07 ns) and the early-phase lead by 1.89 (0.31 to 0.58 ns). The maximum gap is the minimum gap plus the early lead plus about 0.08 ns of driver skew. With the minimum gap held at 1 ns and the lead at 0.3 ns at ff_cold_high, the maximum gap at ss_hot_low is therefore at least 2.01 + 1.89 x 0.3 + 0.08 = 2.66 ns. No resizing of the MIM capacitors alone can close it, because the corner spread of the window (1.69 ns) is larger than the window (1.5 ns).
+Every delay in the generator grows by about the same factor from ff, 0 C, 1.26 V to ss, 85 C, 1.14 V. The minimum gap grows by 2.01 (1.03 to 2.07 ns) and the early-phase lead by 1.89 (0.31 to 0.58 ns). The maximum gap is the minimum gap plus the early lead plus about 0.08 ns of driver skew. With the minimum gap held at 1 ns and the early lead at 0.3 ns at ff_cold_high, the maximum gap at ss_hot_low is therefore at least 2.01 + 1.89 x 0.3 + 0.08 = 2.66 ns. No resizing of the MIM capacitors alone can close it, because the corner spread of the window (1.69 ns) is larger than the window (1.5 ns).
 
 ## Attempts
 
@@ -20,7 +20,7 @@ Each attempt changed only the gap delay cell (DLF1, DLF2) and was run at the two
 | 0.45, 0.15, 3, 1.5 | 1.90 | 3.41 | 1.79 | 0.32, 0.60 |
 | 0.9, 0.3, 4, 1.5 | 2.11 | 3.60 | 1.71 | 0.39, 0.73 |
 
-A longer channel in the delay inverter lowers the spread, but its larger gate also loads the early delay cell (DLE) and lengthens the lead at slow and hot. With the minimum gap and the lead at their limits at ff_cold_high, the window closes only if the whole chain spreads by no more than about 1.8. The logic and drivers alone spread by about 1.77 (the slowest edge goes from 0.14 to 0.24 ns), so lengthening the channels of both delay cells could at best meet the window with almost no margin. That was not tried.
+A longer channel in the delay inverter lowers the spread, but its larger gate also loads the early delay cell (DLE) and lengthens the early lead at slow and hot. With the minimum gap and the early lead at their limits at ff_cold_high, the window closes only if the whole chain spreads by no more than about 1.8. The logic and drivers alone spread by about 1.77 (the slowest edge goes from 0.14 to 0.24 ns), so lengthening the channels of both delay cells could at best meet the window with almost no margin. That was not tried.
 
 ## Fix
 
