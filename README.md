@@ -24,8 +24,9 @@ and switches the replica off.
 Every figure below is on transistors, from the schematics with junction areas and estimated wire
 loads (nothing is drawn yet). Unless a row says otherwise, the figures come from the run of
 `.ci/run` on a fresh clone of commit 491e868 (`make check`, and so `signoff run
-signoff/lysdelta.toml`), read from its run folders before its last benches had finished, so that
-run's verdict and CPU time are not recorded here. After a run, the values of each corner and seed
+signoff/lysdelta.toml`). That run took 31 minutes on 8 cores and ended in `SIGNOFF FAIL` on one
+item alone, the planted stage 2 fault, whose row still fails at slow without it. That item now
+stands in `signoff/pending`, so the same tree ends in `SIGNOFF OPEN`. After a run, the values of each corner and seed
 are in `build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |

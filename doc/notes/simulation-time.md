@@ -88,3 +88,10 @@ Two larger savings were not tried, because each lies outside this bench or chang
 
 - The shared bench sources start the clock at the end of the 1 us supply ramp, 0.5 us (12.5 cycles) before START rises. A START 2 cycles after the clock starts would save about 10 of the 81.5 clocked cycles (12%), and a 0.5 us ramp would save the quiet part of the ramp too. The start-up bench uses the same sources, so this belongs to them.
 - `.option xtrtol=7` in this deck alone would about halve the timepoints, as it did in the whole modulator. It was given up there after 'Timestep too small' failures at slow and fast, so it would have to pass every corner and seed here before it is kept.
+
+## Whole CI run with the loop bench
+
+One run of `.ci/run` on a fresh clone of commit 491e868, with HOME an empty folder, took 31 minutes
+of wall time on 8 cores, of which 26 minutes were the spec group of `signoff run` (1561 s) and 3
+minutes the planted fault (172 s). The modulator now runs 380 cycles. The CPU minutes of each bench
+were not read from that run.
