@@ -26,7 +26,7 @@ loads (nothing is drawn yet). Unless a row says otherwise, the figures come from
 `.ci/run` on a fresh clone of commit 491e868 (`make check`, and so `signoff run
 signoff/lysdelta.toml`). That run took 31 minutes on 8 cores and ended in `SIGNOFF FAIL` on one
 item alone, the planted stage 2 fault, whose row still fails at slow without it. That item now
-stands in `signoff/pending`, so the same tree ends in `SIGNOFF OPEN`. After a run, the values of each corner and seed
+stands in `signoff/pending`, so the same tree should end in `SIGNOFF OPEN`, which was not run again. After a run, the values of each corner and seed
 are in `build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |
