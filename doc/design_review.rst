@@ -137,9 +137,9 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - The whole modulator reads +1.5% of full scale at a quarter of full scale at tt and slow,
        where the difference equations with the fitted weights predict near 0.
      - blocks the quarter-scale row at fast
-     - Cause found in the loop bench's fits: stage 2's offset, 23 to 38 mV referred to OUT1,
-       reaches the input through stage 1's leak scaled by p1/a_in (about 0.27), which is 6 to 10
-       mV, and stage 1's own offset adds 3 to 4 mV. Together that is about 1.5% of full scale
+     - Cause found in the loop bench's fits: stage 2's offset, 20 to 27 mV referred to OUT1 with
+       the final stage 2, reaches the input through stage 1's leak scaled by p1/a_in (about 0.26),
+       which is 5 to 7 mV, and stage 1's own offset adds 1 to 4 mV. Together that is about 1.5% of full scale
        (``doc/notes/integrator-leak.md``). The window of the quarter-scale figure also opens only
        once both local supplies have settled. The offset of stage 2 itself is not yet reduced.
      - The ``quarter_scale`` rows, and ``offset1_mv`` and ``offset2_mv`` of the loop bench.
@@ -162,15 +162,15 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        stage 1 gives 66.6 to 67.3 dB.
      - blocks a requirement
      - Confirmed by the loop bench (56.5 dB at tt, with stage 2's fit carrying the previous
-       decision). Stage 2 was resized to 2/8 um and 6/0.7 um, which draws 4.0 to 4.2 uA with
-       153 fF of gate capacitance (``doc/notes/integrator-leak.md``).
+       decision). Stage 2 was resized to 2/6 um and 6/0.6 um, which draws 4.45 to 4.59 uA with
+       113 to 118 fF of gate capacitance (``doc/notes/integrator-leak.md``).
      - The ``loop_sqnr`` and ``gain_second`` rows.
    * - R19
      - Outside review: the first stage 2 sizing put its NMOS in strong inversion at 3.2 to
        3.7 uA, 26 to 36% below the specification's 5 uA.
      - blocks a requirement
-     - The final sizing draws 4.0 to 4.2 uA at the shared code. The NMOS runs at a gm/Id of
-       about 7 /V, close to stage 1's 7.5 to 9.5 /V. The departure from the replica is recorded
+     - The final sizing draws 4.45 to 4.59 uA at the shared code. The NMOS runs at a gm/Id of
+       5.8 to 7.3 /V, below stage 1's 7.5 to 9.5 /V. The departure from the replica is recorded
        in ``doc/notes/integrator-leak.md``.
      - The operating-point table of stage 2 in that note.
    * - R20

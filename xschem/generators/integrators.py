@@ -107,7 +107,7 @@ def core(schematic, x0, y0, decoupling_pf, wires, first=True):
         schematic.fet("p", "MP", x0, y0, "OUT", "G", "VDDL", "VDDL", WP2, LP2,
                       note="narrow for 3 fF of overlap against C_AZ, L for gain")
         schematic.fet("n", "MN", x0, y0 + 150, "OUT", "G", "VSS", "VSS", WN2, LN2,
-                      note="long L for gain, still settles in 20 ns")
+                      note="long L for gain, 10 um did not settle in its phase")
     schematic.fet("p", "MPRE", x0 + 250, y0, "VDDL", "START", "VDD", "VDD", 1, 0.5,
                   note="precharge while START is low, L=0.5u for leakage")
 

@@ -38,7 +38,7 @@ are in `build/signoff/lysdelta/report.json`.
 | Stage 2 inverter gain (dB) | at least 36 | 38.12 | 38.28 | 36.38 | met |
 | Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
 | Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.27 | | **unmet** |
-| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 68.5 | 62.3 | 69.3 | **unmet at slow** (from `signoff sim signoff/lysdelta.toml loop --corner CORNER`) |
+| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 71.7 | 62.3 | 68.8 | **unmet at slow** |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
 | Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 8.05 | 6.75 | 7.52 | met (from `signoff sim signoff/lysdelta.toml calibration --corner CORNER`, doc/notes/calibration.md) |
 | SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | | | | not built: needs the model |

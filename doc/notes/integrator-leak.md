@@ -28,11 +28,11 @@ The loop bench (`doc/notes/loop-bench.md`) fits both stages in a clocked run wit
 | 2 | 2/10, 6/1 | 55.8 / not run / not run | 12.7% | | as attempt 1 |
 | 3 | 2/6, 6/0.5 | 72.0 / operating point failed / 67.3 | 1.9% | 35.93 dB | misses the gain_second row at fast |
 | 4 | 2/8, 6/0.7 | 67.2 / not run / 57.3 | 3.2% | 37.89 dB | slower, stage 2 fits 10.9% at fast |
-| 5 | 2/6, 6/0.6 (kept) | 68.5 / 62.3 / 69.3 | 3.0% (6.9% at slow, 2.8% at fast) | 36.38 dB | kept; slow still misses 68 dB |
+| 5 | 2/6, 6/0.6 (kept) | 68.5 / 62.3 / 69.3, and 71.7 / 62.3 / 68.8 in the CI run of commit 491e868 | 3.0% (6.9% at slow, 2.8% at fast) | 36.38 dB | kept; slow still misses 68 dB |
 
 Every figure comes from `signoff sim signoff/lysdelta.toml loop --corner CORNER` or `signoff sim signoff/lysdelta.toml integrators --corner fast`, on the schematics, each run in a work tree holding only that sizing. The loop bench reads one start of the clock generator, and another start moved its estimate by up to 3 dB, so two attempts that differ by less than that are not told apart.
 
-The kept sizing draws about 4.5 uA at the shared code, with its trip point near 0.49 V at tt and 0.45 V at fast, from a DC operating point of the tied inverter under the header at each corner's search code (a development sweep outside the project). Its gate-drain capacitance is about 4.2 fF against 15 fF for the replica's inverter.
+The kept sizing draws 4.51, 4.59 and 4.45 uA at tt, slow and fast at the shared code, with its trip point at 0.488, 0.525 and 0.455 V, from a DC operating point of the tied inverter under the header at each corner's search code (a development sweep outside the project). Its gate-drain capacitance is 4.1 to 4.4 fF against 15 fF for the replica's inverter, and its gate capacitance 113 to 118 fF.
 
 The row `loop_sqnr` therefore stays open at slow with 62.3 dB, where stage 2's fitted leak is 6.9%. Stage 1 leaks 6.1 to 6.8% at every corner, and its settling row keeps it from a slower inverter. A leak cancellation in stage 1 (a small positive-feedback capacitor whose charge follows the previous state and not the trip point) was worked through on paper. It needs a node at the trip point during stage 1's integrate phase to keep the trip point out of the offset, which the circuit does not have, so it was not built.
 

@@ -50,7 +50,7 @@ From `signoff sim signoff/lysdelta.toml loop --corner tt` (and slow, fast), sche
 | leak1_prev_pct, leak2_prev_pct | 4.7, 2.8 | 5.4, 4.7 | 5.9, 3.4 |
 | a_prev2 | -0.0058 | -0.0056 | -0.0066 |
 
-Each run took about 2.5 CPU minutes of ngspice on one thread. The first runs, with stage 2 on the replica's inverter and the decision passed on P1E's fall, read 60.7, 60.0 and 55.8 dB, and the note on the integrator leak lists every sizing that was tried. Stage 2's fit still improves with a term for the previous decision (its residual falls from 1.7 to 0.3 mV), which points at incomplete settling in its phase. The row judges the four-term fit.
+The tt and fast columns were run before the deck set `.option noopiter` (below). The CI run of commit 491e868, with it, read 71.7 dB at tt (stage 2 leak 1.7%), 62.3 dB at slow and 68.8 dB at fast (stage 2 leak 2.7%), so the start of the run alone moves the estimate by about 3 dB. Each run took about 2.5 CPU minutes of ngspice on one thread. The first runs, with stage 2 on the replica's inverter and the decision passed on P1E's fall, read 60.7, 60.0 and 55.8 dB, and the note on the integrator leak lists every sizing that was tried. Stage 2's fit still improves with a term for the previous decision (its residual falls from 1.7 to 0.3 mV), which points at incomplete settling in its phase. The row judges the four-term fit.
 
 The operating point of the slow deck ran into NaN with the resized stage 2, with or without the phase guesses and the initial conditions. The deck therefore sets `.option noopiter`, which finds it by gmin stepping alone. A start from initial conditions (`uic`) was tried first and gave stage 1 a negative feedback weight at fast, so it was dropped.
 
