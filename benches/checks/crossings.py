@@ -122,7 +122,12 @@ def parse(text, prefix):
     figures = {}
     for line in text.splitlines():
         if line.startswith(prefix):
-            for item in line[len(prefix):].split(", "):
+            # skip the error lines that signoff sim prints with the same prefix
+            items = line[len(prefix):].split(", ")
+            if not all(re.fullmatch(r"[a-z][a-z0-9_]*=[-+0-9.eE.]+|[a-z][a-z0-9_]*=nan", item.strip())
+                       for item in items):
+                continue
+            for item in items:
                 name, _, value = item.partition("=")
                 # a range (low..high) keeps its high end
                 figures[name.strip()] = float(value.split("..")[-1])
@@ -179,6 +184,7 @@ def main():
             if crossing not in CROSSINGS or block not in SIGNOFF_BENCHES + CHECKS:
                 raise RuntimeError(f"unknown block or crossing: {block} {crossing}")
             jobs.put((block, crossing))
+    cases = list(jobs.queue)
     results = {}
 
     # work through the queue, each worker in its own signoff folder
@@ -190,8 +196,12 @@ def main():
                 return
             print(f"{block} at {crossing} ...", flush=True)
             start = time.time()
-            figures, cpu, code = run_job(block, crossing, lane, args.keep)
-            misses = judge(block, figures, code)
+            # count a crashed case as a miss
+            try:
+                figures, cpu, code = run_job(block, crossing, lane, args.keep)
+                misses = judge(block, figures, code)
+            except Exception as error:
+                figures, cpu, misses = {}, 0.0, [f"the case crashed: {error}"]
             results[(block, crossing)] = (figures, cpu, misses)
             verdict = "met" if not misses else "MISSED: " + "; ".join(misses)
             print(f"  {block} at {crossing}: {verdict} ({cpu:.0f} s CPU, {time.time() - start:.0f} s wall)",
@@ -213,6 +223,7 @@ def main():
         print(f"{block} | {crossing} | {text} | {cpu:.0f} | {'met' if not misses else 'missed: ' + '; '.join(misses)}")
     print(f"cpu_total_s = {total:.0f}")
     missed = sum(1 for _, _, misses in results.values() if misses)
+    missed += len(cases) - len(results)
     print(f"cases_missed = {missed}")
     return 1 if missed else 0
 
