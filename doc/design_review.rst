@@ -137,17 +137,20 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - The whole modulator reads +1.5% of full scale at a quarter of full scale at tt and slow,
        where the difference equations with the fitted weights predict near 0.
      - blocks the quarter-scale row at fast
-     - Cause found in the loop bench's fits: stage 2's offset, 20 to 27 mV referred to OUT1 with
-       the final stage 2, reaches the input through stage 1's leak scaled by p1/a_in (about 0.26),
-       which is 5 to 7 mV, and stage 1's own offset adds 1 to 4 mV. Together that is about 1.5% of full scale
-       (``doc/notes/integrator-leak.md``). The window of the quarter-scale figure also opens only
-       once both local supplies have settled. The offset of stage 2 itself is not yet reduced.
+     - Cause found with the loop bench and development copies of the netlists in which one
+       switch at a time was ideal: in stage 1 the charge that S_AZ leaves on G after X already
+       floats, and the charge that S2 leaves on C1's bottom plate while C1 still holds VIN
+       (together about +15 mV at VIN at fast), and in stage 2 the quantizer's kick on G2, which
+       reaches the input through stage 1's leak. Each stage now has a half-size dummy pair on G
+       and a half-size dummy on C1's bottom plate (``doc/notes/quarter-scale-offset.md``). The
+       window of the quarter-scale figure opens only once both local supplies have settled.
      - The ``quarter_scale`` rows, and ``offset1_mv`` and ``offset2_mv`` of the loop bench.
    * - R16
      - With stage 1 leaking, stage 2's offset reaches the input scaled by p1/a_in.
      - degrades a margin
-     - Confirmed by R15's figures. Stage 2 carries the same half-size dummy on X as stage 1. Its
-       remaining offset is measured per corner by the loop bench, for the model.
+     - Confirmed by R15's figures. Stage 2 carries the same dummies on X, G and C1b's bottom
+       plate as stage 1. Its remaining offset, mostly the quantizer's kick, is measured per corner
+       by the loop bench, for the model.
      - The ``quarter_scale`` rows and the loop bench's ``offset2_mv``.
    * - R17
      - The DC condition of the compensation is a_in = a_fb + (2 C_D2/C1b) p, not a_in = a_fb (1 + p).
@@ -195,6 +198,15 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - degrades a margin
      - The latch enable is now the inverse of the late P1. D must still be valid before P2 rises.
      - ``d_margin_ns`` of the modulator bench and the loop bench's ``a_prev1``.
+   * - R23
+     - Found by the quarter-scale row, not by the reviewers: S_AZ opens after S5, so the charge
+       that it leaves on G stays in the state, and S2 opens while S1 still holds C1's top plate
+       on VIN, so its charge is sampled with VIN. At fast the two gave about +9 and +6 mV at VIN.
+     - blocks a requirement
+     - A half-size NMOS and PMOS dummy pair on G, gated opposite to S_AZ, and a half-size NMOS
+       dummy on C1's bottom plate, gated opposite to S2, in both stages. They add about 5 fF on G,
+       and stage 1's settling error at slow rose from 5.29 to 5.73 mV.
+     - The ``quarter_scale`` rows and the ``settling_first`` row.
 
 The outside review of the stage 2 change (R18 to R21) had only the specification and a
 description of the change. It worked with the loop's difference equations and with clocked

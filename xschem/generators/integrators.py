@@ -91,9 +91,16 @@ def switch(schematic, name, x, y, a, b, on, on_bar, size, note):
     transmission_gate(schematic, name, x, y, a, b, on, on_bar, *SWITCHES[size], note=note)
 
 
-def dummy(schematic, x, y, node, gate):
-    schematic.fet("n", "DS5", x, y, node, gate, node, "VSS", 0.5, 0.13,
-                  note="half-size dummy, absorbs the channel charge")
+def dummy(schematic, name, x, y, node, gate, note="half-size dummy, absorbs the channel charge"):
+    schematic.fet("n", name, x, y, node, gate, node, "VSS", 0.5, 0.13, note=note)
+
+
+def gate_dummies(schematic, x, y, phase, phase_bar):
+    # Cancel S_AZ's charge on G, because X already floats when S_AZ opens and G's charge stays in the state.
+    schematic.fet("n", "DAZN", x, y, "G", phase_bar, "G", "VSS", 1, 0.13,
+                  note="half of S_AZ's NMOS, takes back its channel charge")
+    schematic.fet("p", "DAZP", x + 110, y, "G", phase, "G", "VDD", 1, 0.13,
+                  note="half of S_AZ's PMOS", note_dy=75)
 
 
 def core(schematic, x0, y0, decoupling_pf, wires, first=True):
@@ -165,7 +172,9 @@ def integrator1():
     switch(schematic, "S5", 550, y, "X", "REFN", "P1E", "P1EB", "S5", "S5, early edge")
     switch(schematic, "SAZ", 800, y, "G", "OUT", "P1", "P1B", "SAZ", "S_AZ, wide for ss auto-zero")
     switch(schematic, "SCP", 1050, y, "Z", "X", "CP", "CPB", "SCP", "S_CP")
-    dummy(schematic, 1300, y, "X", "P1EB")
+    dummy(schematic, "DS5", 1300, y, "X", "P1EB")
+    dummy(schematic, "DS2", 1550, y, "CB", "P1EB", note="half-size dummy of S2, C1 still holds VIN")
+    gate_dummies(schematic, 1300, y + 200, "P1", "P1B")
 
     side = mim_side(COMPENSATION_FF / 2)
     schematic.text(1300, 1240, "Leak compensation", 0.4)
@@ -203,7 +212,9 @@ def integrator2():
     switch(schematic, "SAZ", 1050, y, "G", "OUT", "P2", "P2B", "SAZ", "S_AZ")
     y += 200
     switch(schematic, "SCP", 300, y, "Z", "X", "CP", "CPB", "SCP", "S_CP")
-    dummy(schematic, 1300, y, "X", "P2EB")
+    dummy(schematic, "DS5", 1300, y, "X", "P2EB")
+    dummy(schematic, "DS2", 1550, y, "CB", "P2EB", note="half-size dummy of S2")
+    gate_dummies(schematic, 1300, y + 200, "P2", "P2B")
     switch(schematic, "SDO", 550, y, "CDT", "RO", "P2", "P2B", "SD", "C_D2 to the opposite reference in P2")
     switch(schematic, "SDD", 800, y, "CDT", "RD", "P1", "P1B", "SD", "C_D2 to the reference of D in P1")
 

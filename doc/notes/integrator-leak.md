@@ -36,6 +36,17 @@ The kept sizing draws 4.51, 4.59 and 4.45 uA at tt, slow and fast at the shared 
 
 The row `loop_sqnr` therefore stays open at slow with 62.3 dB, where stage 2's fitted leak is 6.9%. Stage 1 leaks 6.1 to 6.8% at every corner, and its settling row keeps it from a slower inverter. A leak cancellation in stage 1 (a small positive-feedback capacitor whose charge follows the previous state and not the trip point) was worked through on paper. It needs a node at the trip point during stage 1's integrate phase to keep the trip point out of the offset, which the circuit does not have, so it was not built.
 
+## Stage 2 at slow and fast
+
+Two development runs of the loop bench, in a copy of the project outside it, show what is left.
+
+- At slow, the same circuit clocked at half the rate (80 ns a cycle) fitted stage 1's leak at 4.7% and stage 2's at 4.4% (6.4% and 6.9% at 40 ns), and the estimate rose from 62.3 to 67.9 dB. Both stages therefore still settle incompletely in their 18 ns phases at slow, and that is most of stage 2's leak there.
+- At fast, stage 2's state (OUT2 at the end of its integrate phase minus its auto-zero level) sits at a mean of about 53 mV with a spread of about 30 mV, because the quantizer's kick on G2 acts as an offset that the leak holds. The leak and the offset terms of the fit are then nearly collinear, and the four-term fit of stage 2 leaves a residual of 1.7 to 2.0 mV against 0.3 to 0.5 mV once the decision of the cycle before is added. Small changes that cannot move the leak much moved its fitted value from 2 to 9% and the estimate from 59 to 70 dB at fast (the kick-dummy widths tried in the note Quarter-scale error from switch charge on the floating nodes).
+
+After the dummies of that note were added, the loop bench reads 67.3, 63.3 and 61.4 dB at tt, slow and fast (70.2, 66.0 and 63.7 dB with the decision of the cycle before), from `signoff sim signoff/lysdelta.toml loop --corner CORNER`. Before them it read 71.7, 62.3 and 68.8 dB (69.6, 66.9 and 66.6 dB). The dummies add about 5 fF on G and should not move the leak by much. Whether the estimate or the loop moved is decided by a transistor spectrum, and LOOP_SPECTRUM
+
+The row `loop_sqnr` stays open with these figures.
+
 ## Cause of the common +1.5% at a quarter of full scale
 
-The whole modulator read +1.5% of full scale at a quarter of full scale at tt and slow, where the difference equations with the fitted weights predict near zero. The loop bench's fitted offsets explain it. Stage 2's offset is 21 to 27 mV referred to OUT1 (23.1 mV at tt with the kept sizing), and with stage 1 leaking it reaches the input scaled by p1/a_in, about 0.06/0.236 = 0.26, which is 6 mV. Stage 1's own offset adds 3.4 mV at tt. Together that is about 9.4 mV at the input, 1.6% of the 600 mV full scale. Stage 2 already carries the same half-size dummy on X as stage 1, and the source of its larger offset was not isolated.
+The note Quarter-scale error from switch charge on the floating nodes gives the cause and the fix.

@@ -20,6 +20,10 @@ A step down needs the NMOS to sink the output charge. The trip point must stay a
 
 None within the specification's capacitors and bias. The unit was chosen for the best settling that meets the gain, trip-point and local-supply limits at every corner (inverter-sizing.md). The row stays unmet with its figure.
 
+## Charge-injection dummies
+
+The dummies on G and on C1's bottom plate (note Quarter-scale error from switch charge on the floating nodes) add about 5 fF on G. With them the bench reads 5.73 mV for a 204 mV step down and 1.63 mV for a 199 mV step up. They were kept, because they bring the quarter-scale error at fast from 2.5% to 0.5% of full scale.
+
 ## How it was shown
 
 `signoff sim signoff/lysdelta.toml settling --corner slow`
