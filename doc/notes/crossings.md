@@ -29,20 +29,18 @@ The integrator, settling and calibration benches run through `signoff sim benche
 
 ## Results
 
-Stage 2's inverter and the replica comparator changed after this table was made, so its stage 2 figures are of the replica's inverter and its calibration figures of the PMOS-input comparator. Rerun `make crossings` for the present circuits.
-
-The run was made on commit aafce73, whose circuits, benches and measurement code are those of commit 50dce3e. The integrator and calibration cases at ss_passives_bcs were run first by hand with the same `signoff sim` command on 50dce3e, and were reused with `--keep`. The whole table took 3711 s of CPU time, or 28 minutes of wall time with two simulations side by side.
+The integrator, settling and calibration rows below were run on the present circuits (stage 2's own inverter, the charge-injection dummies and the replica comparator), with `python3 -B benches/checks/crossings.py --blocks integrators`, `--blocks settling` and `--blocks calibration` after `make all`. Each ran on commit 2ce5a4c with the changes of commits 2dc2502 and 34a1637 in the working tree, and the calibration before the dummies were added, which it does not hold. These three runs took 1599 s, 1437 s and 693 s of CPU time. The comparator and clock generator rows come from the first run of the table, on commit aafce73 (circuits of commit 50dce3e), because neither cell has changed since. That run took 3711 s of CPU time.
 
 | Block | Figure | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|---|---|---|---|
-| integrators | stage 1 gain (dB) | at least 36 | 38.55 | 37.91 | 36.57 | 37.52 | 36.54 | 38.55 |
-| integrators | stage 2 gain (dB) | at least 36 | 39.32 | 37.90 | 36.97 | 38.70 | 37.06 | 39.26 |
+| integrators | stage 1 gain (dB) | at least 36 | 38.55 | 37.90 | 36.60 | 37.54 | 36.58 | 38.55 |
+| integrators | stage 2 gain (dB) | at least 36 | 38.67 | 37.30 | 36.31 | 37.77 | 37.44 | 38.60 |
 | integrators | stage 1 overshoot (%) | at most 5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| integrators | stage 2 overshoot (%) | at most 5 | 0 | 0 | 0 | 0 | 0.10 | 0 |
-| settling | stage 1 error at 16 ns, step up (mV) | 1, a row at slow only | 0.97 | 5.11 | 1.23 | 0.29 | 1.42 | 0.64 |
-| settling | stage 1 error at 16 ns, step down (mV) | 1, a row at slow only | **4.22** | **14.69** | **3.34** | **1.34** | **4.78** | **2.11** |
+| integrators | stage 2 overshoot (%) | at most 5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| settling | stage 1 error at 16 ns, step up (mV) | 1, a row at slow only | 1.05 | 5.35 | 1.34 | 0.32 | 1.52 | 0.70 |
+| settling | stage 1 error at 16 ns, step down (mV) | 1, a row at slow only | **4.63** | **15.47** | **3.62** | **1.51** | **5.12** | **2.37** |
 | calibration | cycles | at most 64 | 57.5 | 57.5 | 57.5 | 57.5 | 57.5 | 57.5 |
-| calibration | current error (%) | at most 25 | 3.77 | 2.62 | 2.31 | 4.03 | 3.38 | 3.23 |
+| calibration | current error (%) | at most 25 | 3.54 | 2.27 | 1.93 | 3.79 | 2.99 | 2.99 |
 | calibration | final code | | 21 | 44 | 19 | 10 | 12 | 50 |
 | comparator | CLK to output, 1 mV, worst (ps) | 1000 (architecture) | 783 | **1014** | 599 | 496 | 502 | **1117** |
 | comparator | largest kick (fC) | 2 (architecture) | 0.39 | 0.83 | 1.52 | 0.19 | 1.34 | 0.37 |
@@ -58,7 +56,7 @@ Every CP1, CP2 and CCLK level was correct at every crossing. The integrators and
 
 ## Misses
 
-Stage 1 settling misses 1 mV at every crossing, as it does at slow (5.29 mV). The settling row is the specification's at slow only, so these are recorded and not rows. The step down is the slow direction, for the reason given in the note Stage 1 settling at slow misses 1 mV: the NMOS is in moderate inversion and sinks the output charge slowly. Two crossings are worse than slow. At ss_hot_low the error is 14.69 mV. Read as one exponential of a 200 mV step (an estimate), it corresponds to a time constant of 6.1 ns against 4.4 ns at slow, a ratio of 1.39. At the 5 uA that the calibration holds, the inverter's gm falls with the thermal voltage, which rises by 1.31 from 0 to 85 C, so most of the loss follows from temperature alone. At ff_passives_wcs the error is 4.78 mV, against 2.11 mV at ss_passives_bcs, so the MIM corner moves the error by more than a factor of 2 at either transistor corner. The worst case of the specification's ranges for settling is therefore slow and hot at low supply, not the slow corner that the row names. This was not mended, because the cause is the inverter unit of both integrators.
+Stage 1 settling misses 1 mV at every crossing, as it does at slow (5.73 mV). The settling row is the specification's at slow only, so these are recorded and not rows. The step down is the slow direction, for the reason given in the note Stage 1 settling at slow misses 1 mV: the NMOS is in moderate inversion and sinks the output charge slowly. Two crossings are worse than slow. At ss_hot_low the error is 15.47 mV. Read as one exponential of a 200 mV step (an estimate), it corresponds to a time constant of 6.2 ns against 4.5 ns at slow, a ratio of 1.39. At the 5 uA that the calibration holds, the inverter's gm falls with the thermal voltage, which rises by 1.31 from 0 to 85 C, so most of the loss follows from temperature alone. At ff_passives_wcs the error is 5.12 mV, against 2.37 mV at ss_passives_bcs, so the MIM corner moves the error by more than a factor of 2 at either transistor corner. The worst case of the specification's ranges for settling is therefore slow and hot at low supply, not the slow corner that the row names. This was not mended, because the cause is the inverter unit of both integrators.
 
 The comparator misses its 1 ns budget at ss_hot_low (1014 ps) and ss_passives_bcs (1117 ps). It misses it at slow already (1125 ps), and neither crossing is worse than slow. This is the miss already listed in the Comparator note.
 
