@@ -129,9 +129,8 @@ def dummy(schematic, name, kind, x, y, node, gate, width, notes):
     bulk = "VSS" if kind == "n" else "VDD"
     pins = schematic.mos(kind, name, x, y + 80, {"D": node, "G": gate, "S": node, "B": bulk}, width, 0.13,
                          D="up", G="left")
-    top, bottom = ("D", "S") if pins["D"][1] < pins["S"][1] else ("S", "D")
-    schematic.wire(node, (x + 20, y), pins[top])
-    schematic.wire(node, pins[bottom], (x + 20, y + 130), (x + 80, y + 130), (x + 80, y))
+    schematic.wire(node, (x + 20, y), pins["D"])
+    schematic.wire(node, pins["S"], (x + 20, y + 130), (x + 80, y + 130), (x + 80, y))
     schematic.label(*pins["B"], bulk, flip=1)
     schematic.label(*pins["G"], gate)
     caption(schematic, x - 40, y + 145, [f"{name}  {kind.upper()} {width:g}"] + notes)
@@ -337,7 +336,7 @@ def integrator1():
     inverter(schematic, "IP", 2280, ARRAYS, "P2DB", "P2D")
     nand(schematic, "GN", 2560, ARRAYS, "P2", "DB", "P2NB", "GNM")
     inverter(schematic, "IN", 2940, ARRAYS, "P2NB", "P2N")
-    arrays(schematic, 40, WIRES1, 300, ARRAYS + 650)
+    arrays(schematic, 40, WIRES1, 300, ARRAYS + 540)
     schematic.write("integrator1")
 
 
