@@ -33,24 +33,24 @@ The bench exits non-zero when ngspice fails, when the loop does not track its in
 
 ## Figures
 
-From `signoff sim signoff/lysdelta.toml loop --corner tt` (and slow, fast), schematic netlists, with stage 2's inverter at 2/6 um and 6/0.6 um and the decision passed on the late P1's fall:
+From `signoff sim signoff/lysdelta.toml loop --corner tt` (and slow, fast), schematic netlists of commit 34a1637: stage 2's inverter at 2/6 um and 6/0.6 um, the decision passed on the late P1's fall, and the charge-injection dummies on G and C1's bottom plate in both stages.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| sqnr_db | 68.5 | 62.3 | 69.3 |
+| sqnr_db | 67.3 | 63.3 | 61.4 |
 | code, VDDL (V) | 20, 0.903 | 53, 1.018 | 12, 0.757 |
-| a_in1, a_fb1 | 0.236, 0.220 | 0.238, 0.220 | 0.231, 0.215 |
-| leak1_pct | 6.1 | 6.4 | 6.8 |
-| offset1_mv | +3.4 | +0.8 | +3.6 |
-| a_in2, b2 | 0.202, 0.0468 | 0.217, 0.0465 | 0.190, 0.0432 |
-| leak2_pct | 3.0 | 6.9 | 2.8 |
-| offset2_mv | +23.1 | +20.5 | +26.8 |
-| fit residual, stage 1 and 2 (mV) | 0.93, 1.70 | 1.39, 1.65 | 0.86, 1.90 |
-| sqnr_prev_db | 70.5 | 66.9 | 66.2 |
-| leak1_prev_pct, leak2_prev_pct | 4.7, 2.8 | 5.4, 4.7 | 5.9, 3.4 |
-| a_prev2 | -0.0058 | -0.0056 | -0.0066 |
+| a_in1, a_fb1 | 0.235, 0.219 | 0.239, 0.220 | 0.231, 0.214 |
+| leak1_pct | 6.1 | 6.7 | 7.3 |
+| offset1_mv | -3.9 | -4.2 | -7.9 |
+| a_in2, b2 | 0.202, 0.0461 | 0.215, 0.0470 | 0.193, 0.0414 |
+| leak2_pct | 3.7 | 5.6 | 6.4 |
+| offset2_mv | +10.4 | +8.8 | +19.7 |
+| fit residual, stage 1 and 2 (mV) | 0.91, 1.70 | 1.38, 1.68 | 0.95, 2.02 |
+| sqnr_prev_db | 70.2 | 66.0 | 63.7 |
+| leak1_prev_pct, leak2_prev_pct | 5.2, 3.1 | 5.3, 4.2 | 6.2, 5.2 |
+| a_prev2 | -0.0058 | -0.0055 | -0.0068 |
 
-The tt and fast columns were run before the deck set `.option noopiter` (below). The CI run of commit 491e868, with it, read 71.7 dB at tt (stage 2 leak 1.7%), 62.3 dB at slow and 68.8 dB at fast (stage 2 leak 2.7%), so the start of the run alone moves the estimate by about 3 dB. Each run took about 2.5 CPU minutes of ngspice on one thread. The first runs, with stage 2 on the replica's inverter and the decision passed on P1E's fall, read 60.7, 60.0 and 55.8 dB, and the note on the integrator leak lists every sizing that was tried. Stage 2's fit still improves with a term for the previous decision (its residual falls from 1.7 to 0.3 mV), which points at incomplete settling in its phase. The row judges the four-term fit.
+Before the dummies, the CI run of commit 491e868 read 71.7, 62.3 and 68.8 dB, and single runs read 69.6, 66.9 and 66.6 dB with the previous decision. A different start of the clock generator moved the estimate by up to 3 dB in earlier runs. Each run takes about 2.5 to 4 CPU minutes of ngspice on one thread. The first runs, with stage 2 on the replica's inverter and the decision passed on P1E's fall, read 60.7, 60.0 and 55.8 dB, and the note on the integrator leak lists every sizing that was tried, the slow corner at half the clock rate, and why stage 2's four-term fit is ill-conditioned at fast. Stage 2's fit improves with a term for the previous decision (its residual falls from 1.7 to 2.0 mV to 0.3 to 0.5 mV). The row judges the four-term fit.
 
 The operating point of the slow deck ran into NaN with the resized stage 2, with or without the phase guesses and the initial conditions. The deck therefore sets `.option noopiter`, which finds it by gmin stepping alone. A start from initial conditions (`uic`) was tried first and gave stage 1 a negative feedback weight at fast, so it was dropped.
 
