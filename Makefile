@@ -4,11 +4,12 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
-.PHONY: all deps schematics netlists rtl test signoff check modulator crossings clean
+.PHONY: all deps schematics netlists rtl layout test signoff check modulator crossings clean
 
 all: netlists rtl
 
@@ -23,6 +24,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Drop the estimated wire loads (CW*), which the drawn layout replaces.
+build/xschem/integrator1_drawn.spice: build/xschem/integrator1.spice
+	sed '/^XCW/d' $< > $@
+
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1_drawn.spice
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1_drawn.spice $@
 
 rtl: build/rtl/lysdelta_cal.vvp
 

@@ -1,0 +1,525 @@
+# integrator1 layout
+
+import os
+import re
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+NETLIST, GDS = sys.argv[1], sys.argv[2]
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+WIRE = 0.24
+TRACK_PITCH = 0.5
+COLUMN_SPACE = 0.45
+UNIT = 8.1
+UNIT_GAP = 3.3
+UNIT_PITCH = UNIT + UNIT_GAP
+DECAP_GAP = 1.0
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("integrator1")
+pcells = {}
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(name, x, y, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def via(lower, upper, x, y):
+    """Stack of vias from one metal to another, with pads that meet the minimum areas."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last):
+        square(VIAS[level], x, y, 0.19)
+    for level in range(first, last + 1):
+        if level == 0:
+            box("Metal1", x - 0.14, y - 0.17, x + 0.14, y + 0.17)
+        else:
+            box(METALS[level], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def metres(text):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+0-9.e]+)([unpf]?)", text.strip().lower())
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+# read the drawn netlist
+ports, devices = [], []
+with open(NETLIST) as deck:
+    lines = deck.read().replace("\n+", " ").splitlines()
+for line in lines:
+    words = line.split()
+    if not words or words[0].startswith("*"):
+        continue
+    if words[0].lower() == ".subckt":
+        ports = words[2:]
+    elif words[0][0] in "Xx":
+        values = dict(word.split("=") for word in words if "=" in word)
+        nets = [word for word in words[1:] if "=" not in word]
+        devices.append({"name": words[0][1:], "model": nets[-1], "nets": nets[:-1],
+                        "w": metres(values["w"]) * 1e6, "l": metres(values["l"]) * 1e6,
+                        "ng": int(values.get("ng", 1))})
+print(f"integrator1: {len(devices)} devices, {len(ports)} ports")
+
+header = [d for d in devices if d["model"] == "sg13_lv_pmos" and d["l"] > 30]
+inverter = {d["name"]: d for d in devices if d["name"] in ("MP", "MN")}
+capacitors = [d for d in devices if d["model"] == "cap_cmim"]
+decaps = [d for d in capacitors if d["name"].startswith("CDEC")]
+units = [d for d in capacitors if abs(d["w"] - UNIT) < 1e-3]
+small_caps = [d for d in capacitors if d not in decaps and d not in units]
+rows = {"p": [], "n": []}
+for device in devices:
+    if device["model"].startswith("sg13_lv") and device not in header and device["name"] not in inverter:
+        rows["p" if device["model"].endswith("pmos") else "n"].append(device)
+
+
+# router: each pin drops a column to its net's track in one channel
+class Channel:
+    def __init__(self, name):
+        self.name, self.nets, self.pins = name, [], []
+
+    def add(self, net, x, y, layer):
+        if net not in self.nets:
+            self.nets.append(net)
+        self.pins.append((net, snap(x), snap(y), layer))
+        if self.name == "analog":
+            ty = analog_height - TRACK_PITCH * (self.nets.index(net) + 1)
+            register(layer, snap(x), min(y, ty) - 0.145, max(y, ty) + 0.145)
+
+
+analog, above, below = Channel("analog"), Channel("clock_above"), Channel("clock_below")
+
+
+def order_analog(nets):
+    first = ["G", "X", "Z", "OUT", "CT", "CB", "CUTP", "CUTN", "VIN", "REFP", "REFN"]
+    last = ["VDD", "VDDL", "VSS"]
+    return ([n for n in first if n in nets] + [n for n in nets if n not in first + last]
+            + [n for n in last if n in nets])
+
+
+# column registry, to keep columns on one layer apart
+columns = {"Metal2": [], "Metal4": []}
+
+
+def register(layer, x, y1, y2):
+    y1, y2 = sorted((y1, y2))
+    for other_x, other_1, other_2 in columns[layer]:
+        if abs(other_x - x) < COLUMN_SPACE - 1e-6 and y1 < other_2 + 0.205 and other_1 < y2 + 0.205:
+            raise SystemExit(f"integrator1: {layer} columns at x={x:.3f} and x={other_x:.3f} collide")
+    columns[layer].append((x, y1, y2))
+
+
+def column(layer, x, y1, y2):
+    register(layer, x, y1, y2)
+    box(layer, x - WIRE / 2, min(y1, y2), x + WIRE / 2, max(y1, y2))
+
+
+# device geometry of the kit's single-finger PCells
+def mos_geometry(device):
+    length = device["l"]
+    return {"width": 0.68 + length, "left": 0.15, "right": 0.53 + length, "gate": 0.34 + length / 2}
+
+
+def gate_pad(x, edge, direction, length):
+    """Poly pad, contact and Metal1 beyond the end of the gate, with a via to Metal2. Returns the via's y."""
+    far = edge + direction * 0.52
+    half = max(0.15, length / 2)
+    box("GatPoly", x - length / 2, edge, x + length / 2, edge + direction * 0.3)
+    box("GatPoly", x - half, edge + direction * 0.22, x + half, far)
+    centre = edge + direction * 0.37
+    square("Cont", x, centre, 0.16)
+    box("Metal1", x - 0.18, centre - 0.13, x + 0.18, centre + 0.13)
+    square("Via1", x, centre, 0.19)
+    return centre
+
+
+def sd_via(x, y):
+    square("Via1", x, y, 0.19)
+    box("Metal1", x - 0.14, y - 0.17, x + 0.14, y + 0.17)
+
+
+# channel heights follow from the nets on each side
+for device in rows["p"] + rows["n"]:
+    drain, gate, source, _ = device["nets"]
+    analog.nets += [n for n in (drain, source) if n not in analog.nets]
+    side = above if device in rows["p"] else below
+    side.nets += [gate] if gate not in side.nets else []
+for net in ["G", "OUT", "VSS", "VDD", "VDDL", "X", "Z", "CT", "CB", "CUTP", "CUTN"] + [d["nets"][1] for d in header]:
+    if net not in analog.nets:
+        analog.nets.append(net)
+analog.nets = order_analog(analog.nets)
+analog_height = TRACK_PITCH * (len(analog.nets) + 1)
+
+# floor plan
+X0 = 0.0
+p_bottom = analog_height + 1.2
+n_top = -1.2
+
+# decoupling plates, VDDL on top, VSS on a common Metal5 sheet
+decap_size = decaps[0]["w"]
+decap_pitch = decap_size + DECAP_GAP
+grid = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1)]
+grid_right = X0 - 8.0
+grid_left = grid_right - 3 * decap_pitch + DECAP_GAP
+grid_bottom = analog_height / 2 - decap_pitch + DECAP_GAP / 2
+for column_index, row_index in grid:
+    x = grid_left + column_index * decap_pitch
+    y = grid_bottom + row_index * decap_pitch
+    place("cmim", x, y, w=f"{decap_size}u", l=f"{decap_size}u")
+lower_top = grid_bottom + decap_size + 0.04
+upper_right = grid_left + 2 * decap_pitch - DECAP_GAP + 0.04
+box("TopMetal1", grid_left - 0.04, grid_bottom - 0.04, grid_right + 0.04, lower_top)
+box("TopMetal1", grid_left - 0.04, lower_top - 1, upper_right, grid_bottom + decap_pitch + decap_size + 0.04)
+box("Metal5", grid_left - 0.6, grid_bottom - 0.6, grid_right + 0.6, grid_bottom + decap_size + 0.6)
+box("Metal5", grid_left - 0.6, grid_bottom, grid_left + 2 * decap_pitch - DECAP_GAP + 0.6,
+    grid_bottom + decap_pitch + decap_size + 0.6)
+
+# tab from the lower right plate's top plate out to a Metal5 island
+tab_y = analog_height / 2 - 2.5
+island_x = grid_right + 3.2
+box("TopMetal1", grid_right - 6, tab_y - 0.82, island_x + 0.82, tab_y + 0.82)
+square("TopVia1", island_x, tab_y, 0.42)
+square("Metal5", island_x, tab_y, 0.62)
+square("Via4", island_x, tab_y, 0.19)
+analog.add("VDDL", island_x, tab_y, "Metal4")
+sheet_x = grid_right - 1.2
+via("Metal4", "Metal5", sheet_x, tab_y - 3.5)
+analog.add("VSS", sheet_x, tab_y - 3.5, "Metal4")
+
+# capacitor array: C1 in the middle, C2 and C_AZ alternating around it, a ring of dummies
+roles = {}
+c2 = [d for d in units if d["name"].startswith("C2")]
+caz = [d for d in units if d["name"].startswith("CAZ")]
+c1 = [d for d in units if d["name"] == "C1"]
+roles[(2, 2)] = c1[0]
+for (i, j), device in zip([(1, 1), (3, 1), (3, 3), (1, 3)], c2):
+    roles[(i, j)] = device
+for (i, j), device in zip([(2, 1), (3, 2), (2, 3), (1, 2)], caz):
+    roles[(i, j)] = device
+array_x = X0 + 0.6
+array_y = p_bottom + 1.2
+lanes = {}
+for i in range(5):
+    for j in range(5):
+        x, y = array_x + i * UNIT_PITCH, array_y + j * UNIT_PITCH
+        place("cmim", x, y, w=f"{UNIT}u", l=f"{UNIT}u")
+        device = roles.get((i, j))
+        if device is None:
+            continue
+        top_net, bottom_net = device["nets"]
+        lane = lanes.setdefault(i, 0)
+        lanes[i] += 2
+        top_x = x + 1.2 + 0.9 * lane
+        bottom_x = top_x + 0.9
+        # bottom plate down to Metal4
+        via("Metal4", "Metal5", bottom_x, y + UNIT / 2)
+        analog.add(bottom_net, bottom_x, y + UNIT / 2, "Metal4")
+        # top plate through a tab into the gap below
+        island_y = y - 1.2
+        box("TopMetal1", top_x - 0.82, island_y - 0.63, top_x + 0.82, y + 1.0)
+        square("TopVia1", top_x, island_y, 0.42)
+        square("Metal5", top_x, island_y, 0.62)
+        square("Via4", top_x, island_y, 0.19)
+        analog.add(top_net, top_x, island_y, "Metal4")
+
+# dummies: both plates joined into one ring, tied to VSS
+ring = [(i, j) for i in range(5) for j in range(5) if (i, j) not in roles]
+for i, j in ring:
+    x, y = array_x + i * UNIT_PITCH, array_y + j * UNIT_PITCH
+    if (i + 1, j) in ring and j in (0, 4):
+        box("TopMetal1", x + UNIT - 1, y + 0.27, x + UNIT_PITCH + 1, y + UNIT - 0.27)
+        box("Metal5", x + UNIT, y - 0.6, x + UNIT_PITCH, y + UNIT + 0.6)
+    if (i, j + 1) in ring and i in (0, 4):
+        box("TopMetal1", x + 0.27, y + UNIT - 1, x + UNIT - 0.27, y + UNIT_PITCH + 1)
+        box("Metal5", x - 0.6, y + UNIT, x + UNIT + 0.6, y + UNIT_PITCH)
+box("Metal5", array_x - 3.2, array_y - 0.6, array_x, array_y + UNIT + 0.6)
+box("TopMetal1", array_x - 2.9, array_y + 1.0, array_x + 1.0, array_y + 2.64)
+square("TopVia1", array_x - 2.0, array_y + 1.82, 0.42)
+via("Metal4", "Metal5", array_x - 2.0, array_y + UNIT / 2 + 1.0)
+analog.add("VSS", array_x - 2.0, array_y + UNIT / 2 + 1.0, "Metal4")
+array_right = array_x + 4 * UNIT_PITCH + UNIT + 0.6
+
+# charge-cancelling capacitors beside the array
+for index, device in enumerate(small_caps):
+    size = device["w"]
+    x = array_right + 2.0 + index * 6.0
+    y = array_y + 6.0
+    place("cmim", x, y, w=f"{size}u", l=f"{size}u")
+    top_net, bottom_net = device["nets"]
+    centre = x + size / 2
+    via("Metal4", "Metal5", centre + 0.6, y + size / 2)
+    analog.add(bottom_net, centre + 0.6, y + size / 2, "Metal4")
+    island_y = y - 0.6 - 0.21 - 0.31 - 0.3
+    box("TopMetal1", centre - 0.82, island_y - 0.63, centre + 0.82, y + size - 0.075)
+    tab_x = centre
+    square("TopVia1", tab_x, island_y, 0.42)
+    square("Metal5", tab_x, island_y, 0.62)
+    square("Via4", tab_x, island_y, 0.19)
+    analog.add(top_net, tab_x, island_y, "Metal4")
+small_right = array_right + 2.0 + len(small_caps) * 6.0
+
+
+# the inverter: gates on the far side, brought to the analog channel on Metal4
+def ntap(x1, y1, x2, y2):
+    box("Activ", x1, y1, x2, y2)
+    box("Metal1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+    contacts(x1, y1, x2, y2)
+
+
+def ptap(x1, y1, x2, y2):
+    ntap(x1, y1, x2, y2)
+    box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def contacts(x1, y1, x2, y2):
+    count_x = max(1, int((x2 - x1 - 0.14 + 0.18) / 0.36))
+    count_y = max(1, int((y2 - y1 - 0.14 + 0.18) / 0.36))
+    start_x = (x1 + x2) / 2 - (count_x - 1) * 0.18
+    start_y = (y1 + y2) / 2 - (count_y - 1) * 0.18
+    for a in range(count_x):
+        for b in range(count_y):
+            square("Cont", start_x + 0.36 * a, start_y + 0.36 * b, 0.16)
+
+
+def far_gate_device(device, x, y, kind):
+    geometry = mos_geometry(device)
+    place(kind, x, y, w=f"{device['w']}u", l=f"{device['l']}u", ng=1)
+    drain, gate, source, _ = device["nets"]
+    for net, offset in ((drain, geometry["left"]), (source, geometry["right"])):
+        sd_via(x + offset, y + 0.17)
+        analog.add(net, x + offset, y + 0.17, "Metal2")
+    centre = gate_pad(x + geometry["gate"], y + device["w"], 1, device["l"])
+    via("Metal1", "Metal4", x + geometry["gate"], centre)
+    analog.add(gate, x + geometry["gate"], centre, "Metal4")
+    return geometry["width"]
+
+
+mp_x = small_right + 3.0
+width = far_gate_device(inverter["MP"], mp_x, p_bottom, "pmos")
+ntap(mp_x + width + 0.6, p_bottom, mp_x + width + 1.0, p_bottom + inverter["MP"]["w"])
+box("NWell", mp_x - 0.5, p_bottom - 0.5, mp_x + width + 1.5, p_bottom + inverter["MP"]["w"] + 0.5)
+sd_via(mp_x + width + 0.8, p_bottom + 0.17)
+analog.add(inverter["MP"]["nets"][2], mp_x + width + 0.8, p_bottom + 0.17, "Metal2")
+mn_x = mp_x + width + 4.0
+width = far_gate_device(inverter["MN"], mn_x, p_bottom, "nmos")
+ptap(mn_x + width + 0.75, p_bottom, mn_x + width + 1.15, p_bottom + 1.2)
+sd_via(mn_x + width + 0.95, p_bottom + 0.17)
+analog.add("VSS", mn_x + width + 0.95, p_bottom + 0.17, "Metal2")
+inverter_right = mn_x + width + 1.5
+
+# header: single 0.3/36 um fingers in two columns, spread so that each device's fingers cover the array
+fingers = []
+for device in header:
+    fingers += [device] * device["ng"]
+slots_per_column = (len(fingers) + 1) // 2
+order, placed = [], {d["name"]: 0 for d in header}
+for slot in range(len(fingers)):
+    choice = max(header, key=lambda d: d["ng"] * (slot + 1) / len(fingers) - placed[d["name"]])
+    placed[choice["name"]] += 1
+    order.append(choice)
+finger_length = header[0]["l"]
+finger_span = finger_length + 0.68
+tap_width, tap_gap = 0.4, 0.6
+header_left = X0 + 0.6
+column_left = [header_left + tap_width + tap_gap, header_left + 2 * (tap_width + tap_gap) + finger_span + tap_gap]
+header_pitch = 1.2
+header_top = -1.8
+header_bottom = header_top - slots_per_column * header_pitch
+gate_nets = [d["nets"][1] for d in header]
+for slot, device in enumerate(order):
+    side, row_index = divmod(slot, slots_per_column)
+    x = column_left[side]
+    y = header_top - (row_index + 1) * header_pitch
+    place("pmos", x, y, w="0.3u", l=f"{finger_length}u", ng=1)
+    pad_x = x + 4.0 + 2.0 * gate_nets.index(device["nets"][1])
+    box("GatPoly", pad_x - 0.15, y + 0.37, pad_x + 0.15, y + 0.67)
+    square("Cont", pad_x, y + 0.52, 0.16)
+    box("Metal1", pad_x - 0.18, y + 0.39, pad_x + 0.18, y + 0.65)
+    square("Via1", pad_x, y + 0.52, 0.19)
+for side, x in enumerate(column_left):
+    for index, net in enumerate(gate_nets):
+        pad_x = x + 4.0 + 2.0 * index
+        box("Metal2", pad_x - WIRE / 2, header_bottom, pad_x + WIRE / 2, header_top + 0.5)
+        analog.add(net, pad_x, header_top + 0.5, "Metal2")
+    box("pSD", x - 0.18, header_bottom - 0.3, x + finger_span + 0.18, header_top + 0.3)
+    ends = {"left": x + 0.15, "right": x + finger_span - 0.15}
+    nets = ("VDDL", "VDD") if side == 0 else ("VDD", "VDDL")
+    for (_, bar_x), net in zip(ends.items(), nets):
+        box("Metal1", bar_x - 0.08, header_bottom, bar_x + 0.08, header_top + 0.4)
+        sd_via(bar_x, header_top + 0.4)
+        analog.add(net, bar_x, header_top + 0.4, "Metal2")
+tap_columns = [header_left, column_left[0] + finger_span + tap_gap, column_left[1] + finger_span + tap_gap]
+for x in tap_columns:
+    ntap(x, header_bottom, x + tap_width, header_top - 0.6)
+    sd_via(x + tap_width / 2, header_top - 0.8)
+    analog.add("VDD", x + tap_width / 2, header_top - 0.8, "Metal2")
+header_right = tap_columns[-1] + tap_width
+box("NWell", header_left - 0.6, header_bottom - 0.6, header_right + 0.6, header_top + 0.6)
+
+# switch and logic rows: PMOS above the analog channel with gates up, NMOS below with gates down
+rows_left = max(header_right, inverter_right) + 3.0
+tap_every = 8
+
+
+def place_row(members, kind):
+    direction = 1 if kind == "pmos" else -1
+    x = rows_left
+    items = []
+    for index, device in enumerate(members):
+        if index % tap_every == 0:
+            items.append(None)
+        items.append(device)
+    items.append(None)
+    gate_channel = above if kind == "pmos" else below
+    gate_ends = []
+    for item in items:
+        if item is None:
+            offsets = [0.2]
+            width = 0.4
+        else:
+            geometry = mos_geometry(item)
+            offsets = [geometry["left"], geometry["right"]]
+            width = geometry["width"]
+        while not all(abs(other - (x + o)) >= COLUMN_SPACE for o in offsets for other, _, _ in columns["Metal2"]):
+            x += 0.05
+        x = snap(x)
+        if item is None:
+            height = 1.0
+            y1 = p_bottom if kind == "pmos" else n_top - height
+            (ntap if kind == "pmos" else ptap)(x, y1, x + width, y1 + height)
+            via_y = y1 + 0.2 if kind == "pmos" else y1 + height - 0.2
+            sd_via(x + 0.2, via_y)
+            analog.add("VDD" if kind == "pmos" else "VSS", x + 0.2, via_y, "Metal2")
+        else:
+            w = item["w"]
+            y1 = p_bottom if kind == "pmos" else n_top - w
+            place(kind, x, y1, w=f"{w}u", l=f"{item['l']}u", ng=1)
+            drain, gate, source, _ = item["nets"]
+            via_y = y1 + 0.17 if kind == "pmos" else y1 + w - 0.17
+            for net, offset in ((drain, geometry["left"]), (source, geometry["right"])):
+                sd_via(x + offset, via_y)
+                analog.add(net, x + offset, via_y, "Metal2")
+            edge = y1 + w if kind == "pmos" else y1
+            centre = gate_pad(x + geometry["gate"], edge, direction, item["l"])
+            gate_ends.append((gate, x + geometry["gate"], centre))
+        x += width + 0.75
+    return x, gate_ends
+
+
+p_right, p_gates = place_row(rows["p"], "pmos")
+n_right, n_gates = place_row(rows["n"], "nmos")
+p_height = max(d["w"] for d in rows["p"])
+n_height = max(d["w"] for d in rows["n"])
+box("NWell", rows_left - 0.6, p_bottom - 0.6, p_right, p_bottom + p_height + 0.4)
+above_base = p_bottom + p_height + 1.4
+below_base = n_top - n_height - 1.4
+for net, x, y in p_gates:
+    above.add(net, x, y, "Metal2")
+for net, x, y in n_gates:
+    below.add(net, x, y, "Metal2")
+
+# tracks, columns to them, and a Metal4 spine for nets on several channels
+track_y = {}
+for index, net in enumerate(analog.nets):
+    track_y[("analog", net)] = analog_height - TRACK_PITCH * (index + 1)
+for index, net in enumerate(above.nets):
+    track_y[("clock_above", net)] = above_base + TRACK_PITCH * index
+for index, net in enumerate(below.nets):
+    track_y[("clock_below", net)] = below_base - TRACK_PITCH * index
+spine_left = max(p_right, n_right) + 1.0
+shared = [net for net in analog.nets + above.nets + below.nets
+          if sum(net in channel.nets for channel in (analog, above, below)) > 1]
+spine = {}
+for net in shared:
+    if net not in spine:
+        spine[net] = spine_left + 0.6 * len(spine)
+
+extent = {}
+for channel in (analog, above, below):
+    for net, x, y, layer in channel.pins:
+        ty = track_y[(channel.name, net)]
+        if layer == "Metal2":
+            if channel is not analog:
+                register("Metal2", x, min(y, ty) - 0.145, max(y, ty) + 0.145)
+            box("Metal2", x - WIRE / 2, min(y, ty) - 0.145, x + WIRE / 2, max(y, ty) + 0.145)
+            square("Via2", x, ty, 0.19)
+        else:
+            if channel is not analog:
+                register("Metal4", x, min(y, ty) - 0.145, max(y, ty) + 0.145)
+            box("Metal4", x - WIRE / 2, min(y, ty) - 0.145, x + WIRE / 2, max(y, ty) + 0.145)
+            square("Via3", x, ty, 0.19)
+        low, high = extent.get((channel.name, net), (x, x))
+        extent[(channel.name, net)] = (min(low, x), max(high, x))
+for net, x in spine.items():
+    ys = [y for (name, other), y in track_y.items() if other == net]
+    column("Metal4", x, min(ys) - 0.145, max(ys) + 0.145)
+    for (name, other), y in track_y.items():
+        if other == net:
+            square("Via3", x, y, 0.19)
+            low, high = extent.get((name, net), (x, x))
+            extent[(name, net)] = (min(low, x), max(high, x))
+for (name, net), (low, high) in extent.items():
+    y = track_y[(name, net)]
+    high = max(high, low + 0.6)
+    extent[(name, net)] = (low, high)
+    box("Metal3", low - 0.15, y - WIRE / 2, high + 0.15, y + WIRE / 2)
+
+# port labels on the tracks
+for port in ports:
+    for name in ("analog", "clock_above", "clock_below"):
+        if (name, port) in extent:
+            low, _ = extent[(name, port)]
+            y = track_y[(name, port)]
+            box_layer = layout.layer(30, 2)
+            top.shapes(box_layer).insert(pya.DBox(snap(low - 0.1), snap(y - WIRE / 2 + 0.02), snap(low + 0.3), snap(y + WIRE / 2 - 0.02)))
+            top.shapes(layout.layer(30, 25)).insert(pya.DText(port, pya.DTrans(snap(low), snap(y))))
+            break
+    else:
+        raise SystemExit(f"integrator1: port {port} has no track")
+
+# flatten, drop the PCells' own texts, and write
+top.flatten(-1, True)
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    if (info.layer, info.datatype) != (30, 25):
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            top.shapes(index).erase(shape)
+os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
+layout.write(GDS)
+
+# report the size
+bbox = top.dbbox()
+mim = pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS["MIM"])))
+print(f"integrator1: bounding box {bbox.width():.2f} um x {bbox.height():.2f} um = {bbox.width() * bbox.height():.0f} um2")
+print(f"integrator1: MIM total {mim.area() * layout.dbu ** 2:.0f} um2")
+print(f"integrator1: wrote {GDS}")
