@@ -225,7 +225,7 @@ for (i, j), device in zip([(1, 1), (3, 1), (3, 3), (1, 3)], c2):
     roles[(i, j)] = device
 for (i, j), device in zip([(2, 1), (3, 2), (2, 3), (1, 2)], caz):
     roles[(i, j)] = device
-array_x = X0 + 0.6
+array_x = grid_left + 2 * decap_pitch + 5.0
 array_y = p_bottom + 1.2
 lanes = {}
 for i in range(5):
@@ -336,7 +336,64 @@ sd_via(mn_x + width + 0.95, p_bottom + 0.17)
 analog.add("VSS", mn_x + width + 0.95, p_bottom + 0.17, "Metal2")
 inverter_right = mn_x + width + 1.5
 
-# header: single 0.3/36 um fingers in two columns, spread so that each device's fingers cover the array
+# switch and logic rows: PMOS above the analog channel with gates up, NMOS below with gates down
+rows_left = inverter_right + 3.0
+tap_every = 8
+
+
+def place_item(item, kind, x):
+    """Place a transistor, or a well tap for None, at the first x whose columns are free. Returns its right edge."""
+    direction = 1 if kind == "pmos" else -1
+    if item is None:
+        offsets, width = [0.2], 0.4
+    else:
+        geometry = mos_geometry(item)
+        offsets, width = [geometry["left"], geometry["right"]], geometry["width"]
+    while not all(abs(other - (x + o)) >= COLUMN_SPACE for o in offsets for other, _, _ in columns["Metal2"]):
+        x += 0.05
+    x = snap(x)
+    if item is None:
+        height = 1.0
+        y1 = p_bottom if kind == "pmos" else n_top - height
+        (ntap if kind == "pmos" else ptap)(x, y1, x + width, y1 + height)
+        via_y = y1 + 0.2 if kind == "pmos" else y1 + height - 0.2
+        sd_via(x + 0.2, via_y)
+        analog.add("VDD" if kind == "pmos" else "VSS", x + 0.2, via_y, "Metal2")
+        return x + width
+    w = item["w"]
+    y1 = p_bottom if kind == "pmos" else n_top - w
+    place(kind, x, y1, w=f"{w}u", l=f"{item['l']}u", ng=1)
+    drain, gate, source, _ = item["nets"]
+    via_y = y1 + 0.17 if kind == "pmos" else y1 + w - 0.17
+    for net, offset in ((drain, geometry["left"]), (source, geometry["right"])):
+        sd_via(x + offset, via_y)
+        analog.add(net, x + offset, via_y, "Metal2")
+    edge = y1 + w if kind == "pmos" else y1
+    centre = gate_pad(x + geometry["gate"], edge, direction, item["l"])
+    (above if kind == "pmos" else below).add(gate, x + geometry["gate"], centre, "Metal2")
+    return x + width
+
+
+# both rows are placed together, so that their columns interleave
+queues = {}
+for kind, members in (("pmos", rows["p"]), ("nmos", rows["n"])):
+    queue = []
+    for index, device in enumerate(members):
+        queue += [None] * (index % tap_every == 0) + [device]
+    queues[kind] = queue + [None]
+cursor = {"pmos": rows_left, "nmos": rows_left}
+while any(queues.values()):
+    kind = min((k for k in queues if queues[k]), key=lambda k: cursor[k])
+    cursor[kind] = place_item(queues[kind].pop(0), kind, cursor[kind]) + 0.75
+p_right, n_right = cursor["pmos"], cursor["nmos"]
+p_height = max(d["w"] for d in rows["p"])
+n_height = max(d["w"] for d in rows["n"])
+box("NWell", rows_left - 0.6, p_bottom - 0.6, p_right, p_bottom + p_height + 0.4)
+above_base = p_bottom + p_height + 1.4
+below_base = n_top - n_height - 1.4
+
+# header: single 0.3/36 um fingers in two columns under the clock channel, spread so that each
+# device's fingers cover the array, and brought up to the analog channel on Metal4
 fingers = []
 for device in header:
     fingers += [device] * device["ng"]
@@ -349,10 +406,10 @@ for slot in range(len(fingers)):
 finger_length = header[0]["l"]
 finger_span = finger_length + 0.68
 tap_width, tap_gap = 0.4, 0.6
-header_left = X0 + 0.6
+header_left = rows_left
 column_left = [header_left + tap_width + tap_gap, header_left + 2 * (tap_width + tap_gap) + finger_span + tap_gap]
 header_pitch = 1.2
-header_top = -1.8
+header_top = below_base - TRACK_PITCH * len(below.nets) - 1.5
 header_bottom = header_top - slots_per_column * header_pitch
 gate_nets = [d["nets"][1] for d in header]
 for slot, device in enumerate(order):
@@ -369,83 +426,22 @@ for side, x in enumerate(column_left):
     for index, net in enumerate(gate_nets):
         pad_x = x + 4.0 + 2.0 * index
         box("Metal2", pad_x - WIRE / 2, header_bottom, pad_x + WIRE / 2, header_top + 0.5)
-        analog.add(net, pad_x, header_top + 0.5, "Metal2")
+        via("Metal2", "Metal4", pad_x, header_top + 0.5)
+        analog.add(net, pad_x, header_top + 0.5, "Metal4")
     box("pSD", x - 0.18, header_bottom - 0.3, x + finger_span + 0.18, header_top + 0.3)
-    ends = {"left": x + 0.15, "right": x + finger_span - 0.15}
+    ends = (x + 0.15, x + finger_span - 0.15)
     nets = ("VDDL", "VDD") if side == 0 else ("VDD", "VDDL")
-    for (_, bar_x), net in zip(ends.items(), nets):
+    for bar_x, net in zip(ends, nets):
         box("Metal1", bar_x - 0.08, header_bottom, bar_x + 0.08, header_top + 0.4)
-        sd_via(bar_x, header_top + 0.4)
-        analog.add(net, bar_x, header_top + 0.4, "Metal2")
+        via("Metal1", "Metal4", bar_x, header_top + 0.4)
+        analog.add(net, bar_x, header_top + 0.4, "Metal4")
 tap_columns = [header_left, column_left[0] + finger_span + tap_gap, column_left[1] + finger_span + tap_gap]
 for x in tap_columns:
     ntap(x, header_bottom, x + tap_width, header_top - 0.6)
-    sd_via(x + tap_width / 2, header_top - 0.8)
-    analog.add("VDD", x + tap_width / 2, header_top - 0.8, "Metal2")
+    via("Metal1", "Metal4", x + tap_width / 2, header_top - 0.8)
+    analog.add("VDD", x + tap_width / 2, header_top - 0.8, "Metal4")
 header_right = tap_columns[-1] + tap_width
 box("NWell", header_left - 0.6, header_bottom - 0.6, header_right + 0.6, header_top + 0.6)
-
-# switch and logic rows: PMOS above the analog channel with gates up, NMOS below with gates down
-rows_left = max(header_right, inverter_right) + 3.0
-tap_every = 8
-
-
-def place_row(members, kind):
-    direction = 1 if kind == "pmos" else -1
-    x = rows_left
-    items = []
-    for index, device in enumerate(members):
-        if index % tap_every == 0:
-            items.append(None)
-        items.append(device)
-    items.append(None)
-    gate_channel = above if kind == "pmos" else below
-    gate_ends = []
-    for item in items:
-        if item is None:
-            offsets = [0.2]
-            width = 0.4
-        else:
-            geometry = mos_geometry(item)
-            offsets = [geometry["left"], geometry["right"]]
-            width = geometry["width"]
-        while not all(abs(other - (x + o)) >= COLUMN_SPACE for o in offsets for other, _, _ in columns["Metal2"]):
-            x += 0.05
-        x = snap(x)
-        if item is None:
-            height = 1.0
-            y1 = p_bottom if kind == "pmos" else n_top - height
-            (ntap if kind == "pmos" else ptap)(x, y1, x + width, y1 + height)
-            via_y = y1 + 0.2 if kind == "pmos" else y1 + height - 0.2
-            sd_via(x + 0.2, via_y)
-            analog.add("VDD" if kind == "pmos" else "VSS", x + 0.2, via_y, "Metal2")
-        else:
-            w = item["w"]
-            y1 = p_bottom if kind == "pmos" else n_top - w
-            place(kind, x, y1, w=f"{w}u", l=f"{item['l']}u", ng=1)
-            drain, gate, source, _ = item["nets"]
-            via_y = y1 + 0.17 if kind == "pmos" else y1 + w - 0.17
-            for net, offset in ((drain, geometry["left"]), (source, geometry["right"])):
-                sd_via(x + offset, via_y)
-                analog.add(net, x + offset, via_y, "Metal2")
-            edge = y1 + w if kind == "pmos" else y1
-            centre = gate_pad(x + geometry["gate"], edge, direction, item["l"])
-            gate_ends.append((gate, x + geometry["gate"], centre))
-        x += width + 0.75
-    return x, gate_ends
-
-
-p_right, p_gates = place_row(rows["p"], "pmos")
-n_right, n_gates = place_row(rows["n"], "nmos")
-p_height = max(d["w"] for d in rows["p"])
-n_height = max(d["w"] for d in rows["n"])
-box("NWell", rows_left - 0.6, p_bottom - 0.6, p_right, p_bottom + p_height + 0.4)
-above_base = p_bottom + p_height + 1.4
-below_base = n_top - n_height - 1.4
-for net, x, y in p_gates:
-    above.add(net, x, y, "Metal2")
-for net, x, y in n_gates:
-    below.add(net, x, y, "Metal2")
 
 # tracks, columns to them, and a Metal4 spine for nets on several channels
 track_y = {}
@@ -460,8 +456,15 @@ shared = [net for net in analog.nets + above.nets + below.nets
           if sum(net in channel.nets for channel in (analog, above, below)) > 1]
 spine = {}
 for net in shared:
-    if net not in spine:
-        spine[net] = spine_left + 0.6 * len(spine)
+    if net in spine:
+        continue
+    ys = [y for (name, other), y in track_y.items() if other == net]
+    x = spine_left
+    while any(abs(other - x) < COLUMN_SPACE and min(ys) - 0.4 < high and low < max(ys) + 0.4
+              for other, low, high in columns["Metal4"]):
+        x += 0.05
+    spine[net] = snap(x)
+    register("Metal4", spine[net], min(ys) - 0.145, max(ys) + 0.145)
 
 extent = {}
 for channel in (analog, above, below):
@@ -481,7 +484,7 @@ for channel in (analog, above, below):
         extent[(channel.name, net)] = (min(low, x), max(high, x))
 for net, x in spine.items():
     ys = [y for (name, other), y in track_y.items() if other == net]
-    column("Metal4", x, min(ys) - 0.145, max(ys) + 0.145)
+    box("Metal4", x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
     for (name, other), y in track_y.items():
         if other == net:
             square("Via3", x, y, 0.19)
