@@ -119,11 +119,31 @@ class Channel:
 analog, above, below = Channel("analog"), Channel("clock_above"), Channel("clock_below")
 
 
+SENSITIVE = ["G", "X", "Z", "OUT", "CT", "CB", "CUTP", "CUTN", "VIN", "REFP", "REFN"]
+SUPPLIES = ["VDD", "VDDL", "VSS"]
+GATED = ["P2D", "P2DB", "P2N", "P2NB", "GPM", "GNM"]
+
+
 def order_analog(nets):
-    first = ["G", "X", "Z", "OUT", "CT", "CB", "CUTP", "CUTN", "VIN", "REFP", "REFN"]
-    last = ["VDD", "VDDL", "VSS"]
-    return ([n for n in first if n in nets] + [n for n in nets if n not in first + last]
-            + [n for n in last if n in nets])
+    """Sensitive nets next to the capacitor array, the gated clocks beyond the supplies."""
+    middle = [n for n in nets if n not in SENSITIVE + SUPPLIES + GATED]
+    return [n for n in SENSITIVE + middle + SUPPLIES + GATED if n in nets]
+
+
+def rank(device):
+    """Switches on X, Z and G first, then the other switches, the code inverters, and the gating logic last."""
+    nets = set(device["nets"][:3])
+    if nets & {"X", "Z", "G"}:
+        return 0
+    if nets & set(GATED):
+        return 3
+    if nets & set(SENSITIVE):
+        return 1
+    return 2
+
+
+for members in rows.values():
+    members.sort(key=rank)
 
 
 # column registry, to keep columns on one layer apart
@@ -210,6 +230,7 @@ box("TopMetal1", grid_right - 6, tab_y - 0.82, island_x + 0.82, tab_y + 0.82)
 square("TopVia1", island_x, tab_y, 0.42)
 square("Metal5", island_x, tab_y, 0.62)
 square("Via4", island_x, tab_y, 0.19)
+box("Metal4", island_x - 0.15, tab_y - 0.25, island_x + 0.15, tab_y + 0.25)
 analog.add("VDDL", island_x, tab_y, "Metal4")
 sheet_x = grid_right - 1.2
 via("Metal4", "Metal5", sheet_x, tab_y - 3.5)
@@ -249,6 +270,7 @@ for i in range(5):
         square("TopVia1", top_x, island_y, 0.42)
         square("Metal5", top_x, island_y, 0.62)
         square("Via4", top_x, island_y, 0.19)
+        box("Metal4", top_x - 0.15, island_y - 0.25, top_x + 0.15, island_y + 0.25)
         analog.add(top_net, top_x, island_y, "Metal4")
 
 # dummies: both plates joined into one ring, tied to VSS
@@ -284,6 +306,7 @@ for index, device in enumerate(small_caps):
     square("TopVia1", tab_x, island_y, 0.42)
     square("Metal5", tab_x, island_y, 0.62)
     square("Via4", tab_x, island_y, 0.19)
+    box("Metal4", tab_x - 0.15, island_y - 0.25, tab_x + 0.15, island_y + 0.25)
     analog.add(top_net, tab_x, island_y, "Metal4")
 small_right = array_right + 2.0 + len(small_caps) * 6.0
 
