@@ -9,7 +9,7 @@ CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
-.PHONY: all deps schematics netlists rtl layout test signoff check modulator crossings clean
+.PHONY: all deps schematics netlists rtl layout snapshot test signoff check modulator crossings clean
 
 all: netlists rtl
 
@@ -34,6 +34,9 @@ layout: build/gds/integrator1.gds
 build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1_drawn.spice
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1_drawn.spice $@
+
+snapshot: build/gds/integrator1.gds
+	$(KLAYOUT_PYTHON) -B layout/snapshot.py $< doc/integrator1.png
 
 rtl: build/rtl/lysdelta_cal.vvp
 

@@ -127,7 +127,13 @@ GATED = ["P2D", "P2DB", "P2N", "P2NB", "GPM", "GNM"]
 def order_analog(nets):
     """Sensitive nets next to the capacitor array, the gated clocks beyond the supplies."""
     middle = [n for n in nets if n not in SENSITIVE + SUPPLIES + GATED]
-    return [n for n in SENSITIVE + middle + SUPPLIES + GATED if n in nets]
+    ordered = []
+    for net in [n for n in SENSITIVE + middle + SUPPLIES + GATED if n in nets]:
+        # leave a free track between the nets that the capacitors load, for less coupling along the run
+        if net in SENSITIVE[:6] and ordered:
+            ordered.append(f"spacer{len(ordered)}")
+        ordered.append(net)
+    return ordered
 
 
 def rank(device):
