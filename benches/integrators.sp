@@ -11,6 +11,13 @@ lysdelta integrator gain and step response in held integrate phases
 .include $ROOT/benches/sources.inc
 .include $ROOT/spice/lysdelta_trim.spice
 
+* the other blocks, for a configuration that lists integrator1 alone
+.include $ROOT/build/xschem/clockgen.spice
+.include $ROOT/build/xschem/integrator2.spice
+.include $ROOT/build/xschem/comparator.spice
+.include $ROOT/build/xschem/refcomparator.spice
+.include $ROOT/build/xschem/replica.spice
+
 * timing of the holds
 * Each hold starts and ends while the bench clock already sits at the held level, so no edge is cut.
 .param t_hold2={t_ramp+n_hold/fclk+5n}
