@@ -55,7 +55,7 @@ def place(name, x, y, **params):
 
 
 def via(lower, upper, x, y):
-    """Stack of vias from one metal to another, with pads that meet the minimum areas."""
+    """A stack of vias between two metals, with pads that meet the minimum areas."""
     first, last = METALS.index(lower), METALS.index(upper)
     for level in range(first, last):
         square(VIAS[level], x, y, 0.19)
@@ -64,6 +64,14 @@ def via(lower, upper, x, y):
             box("Metal1", x - 0.14, y - 0.17, x + 0.14, y + 0.17)
         else:
             box(METALS[level], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def landing(x, y):
+    """A TopVia1 from a top-plate tab onto a Metal5 island, and a Via4 down to Metal4."""
+    square("TopVia1", x, y, 0.42)
+    square("Metal5", x, y, 0.62)
+    square("Via4", x, y, 0.19)
+    box("Metal4", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
 
 
 def metres(text):
@@ -90,6 +98,7 @@ for line in lines:
                         "ng": int(values.get("ng", 1))})
 print(f"integrator1: {len(devices)} devices, {len(ports)} ports")
 
+# sort the devices by role
 header = [d for d in devices if d["model"] == "sg13_lv_pmos" and d["l"] > 30]
 inverter = {d["name"]: d for d in devices if d["name"] in ("MP", "MN")}
 capacitors = [d for d in devices if d["model"] == "cap_cmim"]
@@ -102,12 +111,13 @@ for device in devices:
         rows["p" if device["model"].endswith("pmos") else "n"].append(device)
 
 
-# router: each pin drops a column to its net's track in one channel
+# route each pin on a column of its own to its net's track in one channel
 class Channel:
     def __init__(self, name):
         self.name, self.nets, self.pins = name, [], []
 
     def add(self, net, x, y, layer):
+        """A pin. Pins on the analog channel claim their column at once, so that the rows can avoid it."""
         if net not in self.nets:
             self.nets.append(net)
         self.pins.append((net, snap(x), snap(y), layer))
@@ -152,7 +162,7 @@ for members in rows.values():
     members.sort(key=rank)
 
 
-# column registry, to keep columns on one layer apart
+# keep the columns on each layer apart
 columns = {"Metal2": [], "Metal4": []}
 
 
@@ -164,19 +174,14 @@ def register(layer, x, y1, y2):
     columns[layer].append((x, y1, y2))
 
 
-def column(layer, x, y1, y2):
-    register(layer, x, y1, y2)
-    box(layer, x - WIRE / 2, min(y1, y2), x + WIRE / 2, max(y1, y2))
-
-
-# device geometry of the kit's single-finger PCells
+# measure the kit's single-finger PCells
 def mos_geometry(device):
     length = device["l"]
     return {"width": 0.68 + length, "left": 0.15, "right": 0.53 + length, "gate": 0.34 + length / 2}
 
 
 def gate_pad(x, edge, direction, length):
-    """Poly pad, contact and Metal1 beyond the end of the gate, with a via to Metal2. Returns the via's y."""
+    """A poly pad, contact and Metal1 beyond the end of the gate, with a via to Metal2. Returns the via's y."""
     far = edge + direction * 0.52
     half = max(0.15, length / 2)
     box("GatPoly", x - length / 2, edge, x + length / 2, edge + direction * 0.3)
@@ -193,7 +198,7 @@ def sd_via(x, y):
     box("Metal1", x - 0.14, y - 0.17, x + 0.14, y + 0.17)
 
 
-# channel heights follow from the nets on each side
+# size the channels from the nets on each side
 for device in rows["p"] + rows["n"]:
     drain, gate, source, _ = device["nets"]
     analog.nets += [n for n in (drain, source) if n not in analog.nets]
@@ -205,16 +210,15 @@ for net in ["G", "OUT", "VSS", "VDD", "VDDL", "X", "Z", "CT", "CB", "CUTP", "CUT
 analog.nets = order_analog(analog.nets)
 analog_height = TRACK_PITCH * (len(analog.nets) + 1)
 
-# floor plan
-X0 = 0.0
+# set the rows beside the analog channel
 p_bottom = analog_height + 1.2
 n_top = -1.2
 
-# decoupling plates, VDDL on top, VSS on a common Metal5 sheet
+# place the decoupling plates left of the origin, VDDL on TopMetal1, VSS on one Metal5 sheet
 decap_size = decaps[0]["w"]
 decap_pitch = decap_size + DECAP_GAP
 grid = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1)]
-grid_right = X0 - 8.0
+grid_right = -8.0
 grid_left = grid_right - 3 * decap_pitch + DECAP_GAP
 grid_bottom = analog_height / 2 - decap_pitch + DECAP_GAP / 2
 for column_index, row_index in grid:
@@ -229,20 +233,19 @@ box("Metal5", grid_left - 0.6, grid_bottom - 0.6, grid_right + 0.6, grid_bottom 
 box("Metal5", grid_left - 0.6, grid_bottom, grid_left + 2 * decap_pitch - DECAP_GAP + 0.6,
     grid_bottom + decap_pitch + decap_size + 0.6)
 
-# tab from the lower right plate's top plate out to a Metal5 island
+# bring VDDL out on a tab of the lower right plate, and VSS down from the sheet
 tab_y = analog_height / 2 - 2.5
 island_x = grid_right + 3.2
 box("TopMetal1", grid_right - 6, tab_y - 0.82, island_x + 0.82, tab_y + 0.82)
-square("TopVia1", island_x, tab_y, 0.42)
-square("Metal5", island_x, tab_y, 0.62)
-square("Via4", island_x, tab_y, 0.19)
-box("Metal4", island_x - 0.15, tab_y - 0.25, island_x + 0.15, tab_y + 0.25)
+landing(island_x, tab_y)
 analog.add("VDDL", island_x, tab_y, "Metal4")
 sheet_x = grid_right - 1.2
 via("Metal4", "Metal5", sheet_x, tab_y - 3.5)
 analog.add("VSS", sheet_x, tab_y - 3.5, "Metal4")
 
-# capacitor array: C1 in the middle, C2 and C_AZ alternating around it, a ring of dummies
+print("integrator1: capacitor array")
+
+# place C1 in the middle of the free slot, with C2 and C_AZ alternating around it
 roles = {}
 c2 = [d for d in units if d["name"].startswith("C2")]
 caz = [d for d in units if d["name"].startswith("CAZ")]
@@ -267,19 +270,16 @@ for i in range(5):
         lanes[i] += 2
         top_x = x + 1.2 + 0.9 * lane
         bottom_x = top_x + 0.9
-        # bottom plate down to Metal4
+        # drop the bottom plate to Metal4
         via("Metal4", "Metal5", bottom_x, y + UNIT / 2)
         analog.add(bottom_net, bottom_x, y + UNIT / 2, "Metal4")
-        # top plate through a tab into the gap below
+        # take the top plate out on a tab into the gap below
         island_y = y - 1.2
         box("TopMetal1", top_x - 0.82, island_y - 0.63, top_x + 0.82, y + 1.0)
-        square("TopVia1", top_x, island_y, 0.42)
-        square("Metal5", top_x, island_y, 0.62)
-        square("Via4", top_x, island_y, 0.19)
-        box("Metal4", top_x - 0.15, island_y - 0.25, top_x + 0.15, island_y + 0.25)
+        landing(top_x, island_y)
         analog.add(top_net, top_x, island_y, "Metal4")
 
-# dummies: both plates joined into one ring, tied to VSS
+# join both plates of the dummies into one ring on VSS
 ring = [(i, j) for i in range(5) for j in range(5) if (i, j) not in roles]
 for i, j in ring:
     x, y = array_x + i * UNIT_PITCH, array_y + j * UNIT_PITCH
@@ -296,7 +296,7 @@ via("Metal4", "Metal5", array_x - 2.0, array_y + UNIT / 2 + 1.0)
 analog.add("VSS", array_x - 2.0, array_y + UNIT / 2 + 1.0, "Metal4")
 array_right = array_x + 4 * UNIT_PITCH + UNIT + 0.6
 
-# charge-cancelling capacitors beside the array
+# place the charge-cancelling capacitors beside the array
 for index, device in enumerate(small_caps):
     size = device["w"]
     x = array_right + 2.0 + index * 6.0
@@ -308,16 +308,11 @@ for index, device in enumerate(small_caps):
     analog.add(bottom_net, centre + 0.6, y + size / 2, "Metal4")
     island_y = y - 0.6 - 0.21 - 0.31 - 0.3
     box("TopMetal1", centre - 0.82, island_y - 0.63, centre + 0.82, y + size - 0.075)
-    tab_x = centre
-    square("TopVia1", tab_x, island_y, 0.42)
-    square("Metal5", tab_x, island_y, 0.62)
-    square("Via4", tab_x, island_y, 0.19)
-    box("Metal4", tab_x - 0.15, island_y - 0.25, tab_x + 0.15, island_y + 0.25)
-    analog.add(top_net, tab_x, island_y, "Metal4")
+    landing(centre, island_y)
+    analog.add(top_net, centre, island_y, "Metal4")
 small_right = array_right + 2.0 + len(small_caps) * 6.0
 
 
-# the inverter: gates on the far side, brought to the analog channel on Metal4
 def ntap(x1, y1, x2, y2):
     box("Activ", x1, y1, x2, y2)
     box("Metal1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
@@ -340,6 +335,7 @@ def contacts(x1, y1, x2, y2):
 
 
 def far_gate_device(device, x, y, kind):
+    """A transistor above the analog channel whose gate reaches it on Metal4."""
     geometry = mos_geometry(device)
     place(kind, x, y, w=f"{device['w']}u", l=f"{device['l']}u", ng=1)
     drain, gate, source, _ = device["nets"]
@@ -352,6 +348,8 @@ def far_gate_device(device, x, y, kind):
     return geometry["width"]
 
 
+# place the inverter with its gate on the far side, each device in its own well or beside its own tie
+print("integrator1: inverter, switches and header")
 mp_x = small_right + 3.0
 width = far_gate_device(inverter["MP"], mp_x, p_bottom, "pmos")
 ntap(mp_x + width + 0.6, p_bottom, mp_x + width + 1.0, p_bottom + inverter["MP"]["w"])
@@ -365,7 +363,7 @@ sd_via(mn_x + width + 0.95, p_bottom + 0.17)
 analog.add("VSS", mn_x + width + 0.95, p_bottom + 0.17, "Metal2")
 inverter_right = mn_x + width + 1.5
 
-# switch and logic rows: PMOS above the analog channel with gates up, NMOS below with gates down
+# place the PMOS row above the analog channel with gates up, and the NMOS row below with gates down
 rows_left = inverter_right + 3.0
 tap_every = 8
 
@@ -403,7 +401,7 @@ def place_item(item, kind, x):
     return x + width
 
 
-# both rows are placed together, so that their columns interleave
+# place both rows together, so that their columns interleave
 queues = {}
 for kind, members in (("pmos", rows["p"]), ("nmos", rows["n"])):
     queue = []
@@ -421,8 +419,7 @@ box("NWell", rows_left - 0.6, p_bottom - 0.6, p_right, p_bottom + p_height + 0.4
 above_base = p_bottom + p_height + 1.4
 below_base = n_top - n_height - 1.4
 
-# header: single 0.3/36 um fingers in two columns under the clock channel, spread so that each
-# device's fingers cover the array, and brought up to the analog channel on Metal4
+# spread the header's fingers over one array under the lower clock channel, in proportion to each device
 fingers = []
 for device in header:
     fingers += [device] * device["ng"]
@@ -441,6 +438,8 @@ header_pitch = 1.2
 header_top = below_base - TRACK_PITCH * len(below.nets) - 1.5
 header_bottom = header_top - slots_per_column * header_pitch
 gate_nets = [d["nets"][1] for d in header]
+
+# draw the fingers with a gate contact on each net's own column
 for slot, device in enumerate(order):
     side, row_index = divmod(slot, slots_per_column)
     x = column_left[side]
@@ -451,6 +450,7 @@ for slot, device in enumerate(order):
     square("Cont", pad_x, y + 0.52, 0.16)
     box("Metal1", pad_x - 0.18, y + 0.39, pad_x + 0.18, y + 0.65)
     square("Via1", pad_x, y + 0.52, 0.19)
+# bring the gate columns, the source and drain bars and the ties up to the analog channel on Metal4
 for side, x in enumerate(column_left):
     for index, net in enumerate(gate_nets):
         pad_x = x + 4.0 + 2.0 * index
@@ -472,7 +472,8 @@ for x in tap_columns:
 header_right = tap_columns[-1] + tap_width
 box("NWell", header_left - 0.6, header_bottom - 0.6, header_right + 0.6, header_top + 0.6)
 
-# tracks, columns to them, and a Metal4 spine for nets on several channels
+# give each net a track in each channel, and join the channels of a shared net on a Metal4 spine
+print("integrator1: tracks")
 track_y = {}
 for index, net in enumerate(analog.nets):
     track_y[("analog", net)] = analog_height - TRACK_PITCH * (index + 1)
@@ -495,6 +496,7 @@ for net in shared:
     spine[net] = snap(x)
     register("Metal4", spine[net], min(ys) - 0.145, max(ys) + 0.145)
 
+# draw the columns and the tracks
 extent = {}
 for channel in (analog, above, below):
     for net, x, y, layer in channel.pins:
@@ -525,7 +527,7 @@ for (name, net), (low, high) in extent.items():
     extent[(name, net)] = (low, high)
     box("Metal3", low - 0.15, y - WIRE / 2, high + 0.15, y + WIRE / 2)
 
-# port labels on the tracks
+# label the ports on their tracks
 for port in ports:
     for name in ("analog", "clock_above", "clock_below"):
         if (name, port) in extent:
