@@ -4,14 +4,14 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON)
 CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
 .PHONY: all deps schematics netlists rtl layout snapshot test signoff check modulator crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 schematics:
 	for script in integrators replica comparator refcomparator clockgen; do $(PYTHON) -B xschem/generators/$$script.py || exit 1; done
@@ -25,15 +25,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Drop the estimated wire loads (CW*), which the drawn layout replaces.
-build/xschem/integrator1_drawn.spice: build/xschem/integrator1.spice
-	sed '/^XCW/d' $< > $@
-
 layout: build/gds/integrator1.gds
 
-build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1_drawn.spice
+build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1.spice
 	@mkdir -p build/gds
-	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1_drawn.spice $@
+	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1.spice $@
 
 snapshot: build/gds/integrator1.gds
 	$(KLAYOUT_PYTHON) -B layout/snapshot.py $< doc/integrator1.png
@@ -51,12 +47,14 @@ test: all
 	$(PYTHON) -m pytest tests
 
 signoff: all
+	signoff run signoff/integrator1.toml
 	signoff run signoff/lysdelta.toml
 
 # Print the open items after the run, whatever its verdict, and keep its exit code.
 check: deps all
 	$(PYTHON) -m pytest tests
-	status=0; signoff run signoff/lysdelta.toml || status=$$?; \
+	status=0; signoff run signoff/integrator1.toml || status=$$?; \
+	signoff run signoff/lysdelta.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Succeed when the bench printed its own figures, because signoff sim also exits non-zero for the
