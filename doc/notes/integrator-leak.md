@@ -43,7 +43,7 @@ Two development runs of the loop bench, in a copy of the project outside it, sho
 - At slow, the same circuit clocked at half the rate (80 ns a cycle) fitted stage 1's leak at 4.7% and stage 2's at 4.4% (6.4% and 6.9% at 40 ns), and the estimate rose from 62.3 to 67.9 dB. Both stages therefore still settle incompletely in their 18 ns phases at slow, and that is most of stage 2's leak there.
 - At fast, stage 2's state (OUT2 at the end of its integrate phase minus its auto-zero level) sits at a mean of about 53 mV with a spread of about 30 mV, because the quantizer's kick on G2 acts as an offset that the leak holds. The leak and the offset terms of the fit are then nearly collinear, and the four-term fit of stage 2 leaves a residual of 1.7 to 2.0 mV against 0.3 to 0.5 mV once the decision of the cycle before is added. Small changes that cannot move the leak much moved its fitted value from 2 to 9% and the estimate from 59 to 70 dB at fast (the kick-dummy widths tried in the note Quarter-scale error from switch charge on the floating nodes).
 
-After the dummies of that note were added, the loop bench reads 67.3, 63.3 and 61.4 dB at tt, slow and fast (70.2, 66.0 and 63.7 dB with the decision of the cycle before), from `signoff sim signoff/lysdelta.toml loop --corner CORNER`. Before them it read 71.7, 62.3 and 68.8 dB (69.6, 66.9 and 66.6 dB). The dummies add about 5 fF on G and should not move the leak by much. Whether the estimate or the loop moved is decided by a transistor spectrum, and LOOP_SPECTRUM
+After the dummies of that note were added, the loop bench reads 67.3, 63.3 and 61.4 dB at tt, slow and fast (70.2, 66.0 and 63.7 dB with the decision of the cycle before), from `signoff sim signoff/lysdelta.toml loop --corner CORNER`. Before them it read 71.7, 62.3 and 68.8 dB (69.6, 66.9 and 66.6 dB). The dummies add about 5 fF on G and should not move the leak by much. Whether the estimate or the loop moved was decided by a transistor spectrum at fast, run outside the project: the loop bench's deck (both integrators, the clock generator and the quantizer, code 12) run for 4112 cycles with an 18.3 kHz tone at -6 dBFS (3 periods in 4096 cycles), once without and once with the dummies, with `ngspice -b` on one thread (about 105 CPU minutes each). The decisions of the last 4096 cycles, taken from the raw bitstream with a Blackman-Harris window over 0 to 100 kHz, read 58.3 dB without the dummies and 57.9 dB with them. The difference equations of the two fits, through the same estimate, read 68.4 and 63.7 dB. So the dummies did not move the loop, and the loop at fast is about 58 dB on transistors, below both estimates and below the specification's 62 dB SNDR row. The loop bench's fit misses what limits the loop at fast.
 
 The row `loop_sqnr` stays open with these figures.
 

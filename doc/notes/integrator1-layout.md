@@ -2,7 +2,7 @@
 
 ## Design
 
-The first integrator is drawn by `layout/integrator1.py`, a Python script for the klayout module that reads the drawn netlist and writes `build/gds/integrator1.gds`. The devices are the kit's PCells (single-finger `nmos` and `pmos`, `cmim`), and the script draws the gate contacts, well taps and every wire. The drawn netlist is the schematic's netlist without the estimated wire loads (the CW* capacitors), which the layout replaces.
+The first integrator is drawn by `layout/integrator1.py`, a Python script for the klayout module that reads the schematic's netlist and writes `build/gds/integrator1.gds`. The devices are the kit's PCells (single-finger `nmos` and `pmos`, `cmim`), and the script draws the gate contacts, well taps and every wire. The schematic of integrator1 no longer carries estimated wire loads, because the extraction replaces them.
 
 ![integrator1](../integrator1.png)
 
@@ -44,7 +44,7 @@ The script prints the bounding box and the MIM total. `signoff extract signoff/i
 | LVS (Magic and netgen) | 78 devices and 26 ports match |
 | Extracted wiring capacitance (integrator1.wiring_fF) | 1104 fF |
 
-The extracted block meets gain_first, the inverter's gain in the integrators bench, at every corner. The schematic with its estimated wire loads gave 37.87, 38.55 and 36.55 dB.
+The extracted block meets gain_first, the inverter's gain in the integrators bench, at every corner, in a run of `signoff run -j 2 signoff/integrator1.toml` on commit 75efb9f. The schematic with its estimated wire loads gave 37.87, 38.55 and 36.55 dB.
 
 | Corner | gain_first (dB, at least 36) |
 |---|---|
@@ -52,10 +52,14 @@ The extracted block meets gain_first, the inverter's gain in the integrators ben
 | slow | 38.47 |
 | fast | 36.50 |
 
-`signoff run signoff/integrator1.toml` ends in `SIGNOFF PASS` (about 11 minutes on two cores, nearly all of it the three bench runs). The bench includes the netlists of the blocks that this configuration does not list, so you must run `make netlists rtl` first.
+`signoff run signoff/integrator1.toml` ends in `SIGNOFF PASS` (about 11 minutes on two cores, nearly all of it the three bench runs). The bench includes the netlists of the blocks that this configuration does not list, so you must run `make all` first.
 
 In the extracted netlist no clock line couples more than 0.1 fF to X, Z or G. The largest couplings on those nets come from the run of about 90 um between the array and the switches. They are 17 fF between OUT and Z and 16 fF between G and X, which lie across C2 and C_AZ (400 fF each), and 14 fF between X and Z.
 
 ## Limits
 
-The modulator's configuration (signoff/lysdelta.toml) still simulates the schematic of integrator1 with its estimated wire loads, and the settling bench has not been run on the extracted block. The extracted wiring includes 1,104 fF in all, most of it on the supplies, and the header gates carry up to 131 fF of poly and wiring to VDD (HB5), which the code inverters drive once at start-up. Antenna rules are not checked.
+The extracted wiring includes 1,104 fF in all, most of it on the supplies, and the header gates carry up to 131 fF of poly and wiring to VDD (HB5), which the code inverters drive once at start-up. Antenna rules are not checked.
+
+## Planted fault
+
+`tests/faults/c2_unit_without_via.patch` leaves the via off the bottom plate of one C2 unit. In a copy of the project with the patch applied, `signoff run signoff/integrator1.toml --only drc,lvs` passed DRC and failed LVS (7 MIM devices in the layout against 6 in the schematic, and Z unmatched). Its `[[fault]]` entry in signoff/integrator1.toml asks for that LVS failure.
