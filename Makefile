@@ -25,11 +25,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# Drop the estimated wire loads (CW*), which the drawn layout replaces.
+build/xschem/integrator1_drawn.spice: build/xschem/integrator1.spice
+	sed '/^XCW/d' $< > $@
+
 layout: build/gds/integrator1.gds
 
-build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1.spice
+build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1_drawn.spice
 	@mkdir -p build/gds
-	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1.spice $@
+	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1_drawn.spice $@
 
 snapshot: build/gds/integrator1.gds
 	$(KLAYOUT_PYTHON) -B layout/snapshot.py $< doc/integrator1.png
