@@ -22,6 +22,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 WIRE = 0.24
 TRACK_PITCH = 0.5
 COLUMN_SPACE = 0.45
+ROW_COLUMN_SPACE = 1.0
 UNIT = 8.1
 UNIT_GAP = 3.3
 UNIT_PITCH = UNIT + UNIT_GAP
@@ -118,6 +119,11 @@ class Channel:
 
     def add(self, net, x, y, layer):
         """A pin. Pins on the analog channel claim their column at once, so that the rows can avoid it."""
+        # follow the pin's detour on Metal4, and start its column where the detour ends
+        path = detours.pop((snap(x), snap(y)), [])
+        for (x1, y1), (x2, y2) in zip([(x, y)] + path, path):
+            box("Metal4", min(x1, x2) - WIRE / 2, min(y1, y2) - WIRE / 2, max(x1, x2) + WIRE / 2, max(y1, y2) + WIRE / 2)
+        x, y = path[-1] if path else (x, y)
         if net not in self.nets:
             self.nets.append(net)
         self.pins.append((net, snap(x), snap(y), layer))
@@ -127,6 +133,7 @@ class Channel:
 
 
 analog, above, below = Channel("analog"), Channel("clock_above"), Channel("clock_below")
+detours = {}
 
 
 SENSITIVE = ["G", "X", "Z", "OUT", "CT", "CB", "CUTP", "CUTN", "VIN", "REFP", "REFN"]
@@ -134,14 +141,19 @@ SUPPLIES = ["VDD", "VDDL", "VSS"]
 GATED = ["P2D", "P2DB", "P2N", "P2NB", "GPM", "GNM"]
 
 
+TOP = ["G", "X", "CT", "VIN", "REFP", "REFN"]
+BOTTOM = ["CUTN", "CUTP", "CB", "OUT", "Z"]
+
+
 def order_analog(nets):
-    """Sensitive nets next to the capacitor array, the gated clocks beyond the supplies."""
+    """G and X at the top, and the nets that switches join to them at the bottom, so that the two
+    columns of a switch part at once. The gated clocks lie between the supplies and the bottom group."""
     middle = [n for n in nets if n not in SENSITIVE + SUPPLIES + GATED]
     ordered = []
-    for net in [n for n in SENSITIVE + middle + SUPPLIES + GATED if n in nets]:
-        # leave a free track between the nets that the capacitors load, for less coupling along the run
-        if net in SENSITIVE[:6] and ordered:
-            ordered.append(f"spacer{len(ordered)}")
+    for net in [n for n in TOP + middle + SUPPLIES + GATED + BOTTOM if n in nets]:
+        # shield every sensitive track from the one above it with a VSS track
+        if net in SENSITIVE[:10] and ordered:
+            ordered.append(f"shield{len(ordered)}")
         ordered.append(net)
     return ordered
 
@@ -251,31 +263,71 @@ c2 = [d for d in units if d["name"].startswith("C2")]
 caz = [d for d in units if d["name"].startswith("CAZ")]
 c1 = [d for d in units if d["name"] == "C1"]
 roles[(2, 2)] = c1[0]
-for (i, j), device in zip([(1, 1), (3, 1), (3, 3), (1, 3)], c2):
+for (i, j), device in zip([(2, 1), (3, 2), (2, 3), (1, 2)], c2):
     roles[(i, j)] = device
-for (i, j), device in zip([(2, 1), (3, 2), (2, 3), (1, 2)], caz):
+for (i, j), device in zip([(1, 1), (3, 1), (3, 3), (1, 3)], caz):
     roles[(i, j)] = device
 array_x = grid_left + 2 * decap_pitch + 5.0
 array_y = p_bottom + 1.2
-lanes = {}
+
+
+def unit_corner(i, j):
+    return array_x + i * UNIT_PITCH, array_y + j * UNIT_PITCH
+
+
+# Lead every pin out under the dummies or along a gap, never under a unit of another net, because
+# a Metal4 run under a bottom plate couples to it as much as 0.7 fF per unit.
+# The outer columns are ordered by the height of their pins, so that no detour crosses a column.
+left_x, _ = unit_corner(0, 0)
+right_x, _ = unit_corner(4, 0)
+outer = {(2, 3): (left_x + 0.4, left_x + 1.1), (1, 3): (left_x + 2.9, left_x + 3.6),
+         (1, 2): (left_x + 5.4, left_x + 6.1), (1, 1): (left_x + 7.9, left_x + 8.6),
+         (3, 3): (right_x + 8.6, right_x + 7.9), (3, 2): (right_x + 6.1, right_x + 5.4),
+         (3, 1): (right_x + 3.6, right_x + 2.9)}
+# start each shield at the height of the lower group beside it, below the detours of the higher one
+shields = [(left_x + 2.0, 3), (left_x + 4.5, 2), (left_x + 7.0, 1), (right_x + 7.0, 2), (right_x + 4.5, 1)]
+for shield_column, row in shields:
+    analog.add("VSS", shield_column, array_y + row * UNIT_PITCH + UNIT / 2, "Metal4")
+
 for i in range(5):
     for j in range(5):
-        x, y = array_x + i * UNIT_PITCH, array_y + j * UNIT_PITCH
+        x, y = unit_corner(i, j)
         place("cmim", x, y, w=f"{UNIT}u", l=f"{UNIT}u")
         device = roles.get((i, j))
         if device is None:
             continue
         top_net, bottom_net = device["nets"]
-        lane = lanes.setdefault(i, 0)
-        lanes[i] += 2
+        # keep the pins of the right-hand units near the side they leave by
+        lane = 5 if i == 3 else 0
         top_x = x + 1.2 + 0.9 * lane
         bottom_x = top_x + 0.9
+        gap_below = y - UNIT_GAP / 2
+        if (i, j) in outer:
+            bottom_column, top_column = outer[(i, j)]
+            if j == 3 and i == 2:
+                turn = y + UNIT_PITCH + UNIT / 2
+                detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_x, turn), (bottom_column, turn)]
+                gap_above = y + UNIT + UNIT_GAP / 2
+                detours[(snap(top_x), snap(y + UNIT + 1.2))] = [(top_x, gap_above), (top_column, gap_above)]
+            else:
+                detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_column, y + UNIT / 2)]
+                detours[(snap(top_x), snap(y - 1.2))] = [(top_x, gap_below), (top_column, gap_below)]
+        elif device in c1:
+            # take C1 out along the gaps on either side of the CAZ unit below it
+            left_gap, right_gap = x - UNIT_GAP / 2, x + UNIT + UNIT_GAP / 2
+            detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(right_gap, y + UNIT / 2)]
+            detours[(snap(top_x), snap(y - 1.2))] = [(top_x, gap_below), (left_gap, gap_below)]
         # drop the bottom plate to Metal4
         via("Metal4", "Metal5", bottom_x, y + UNIT / 2)
         analog.add(bottom_net, bottom_x, y + UNIT / 2, "Metal4")
         # take the top plate out on a tab into the gap below
         island_y = y - 1.2
-        box("TopMetal1", top_x - 0.82, island_y - 0.63, top_x + 0.82, y + 1.0)
+        if (i, j) == (2, 3):
+            # the unit above is a dummy, so this tab can go up instead
+            island_y = y + UNIT + 1.2
+            box("TopMetal1", top_x - 0.82, y + UNIT - 1.0, top_x + 0.82, island_y + 0.63)
+        else:
+            box("TopMetal1", top_x - 0.82, island_y - 0.63, top_x + 0.82, y + 1.0)
         landing(top_x, island_y)
         analog.add(top_net, top_x, island_y, "Metal4")
 
@@ -292,8 +344,9 @@ for i, j in ring:
 box("Metal5", array_x - 3.2, array_y - 0.6, array_x, array_y + UNIT + 0.6)
 box("TopMetal1", array_x - 2.9, array_y + 1.0, array_x + 1.0, array_y + 2.64)
 square("TopVia1", array_x - 2.0, array_y + 1.82, 0.42)
-via("Metal4", "Metal5", array_x - 2.0, array_y + UNIT / 2 + 1.0)
-analog.add("VSS", array_x - 2.0, array_y + UNIT / 2 + 1.0, "Metal4")
+shield_x = array_x - 2.0
+via("Metal4", "Metal5", shield_x, array_y + UNIT / 2 + 1.0)
+analog.add("VSS", shield_x, array_y + UNIT / 2 + 1.0, "Metal4")
 array_right = array_x + 4 * UNIT_PITCH + UNIT + 0.6
 
 # place the charge-cancelling capacitors beside the array
@@ -304,12 +357,14 @@ for index, device in enumerate(small_caps):
     place("cmim", x, y, w=f"{size}u", l=f"{size}u")
     top_net, bottom_net = device["nets"]
     centre = x + size / 2
-    via("Metal4", "Metal5", centre + 0.6, y + size / 2)
-    analog.add(bottom_net, centre + 0.6, y + size / 2, "Metal4")
+    # part the two plates' columns and run a VSS shield between them down past CB's track
+    via("Metal4", "Metal5", centre + 1.0, y + size / 2)
+    analog.add(bottom_net, centre + 1.0, y + size / 2, "Metal4")
+    analog.add(analog.nets[analog.nets.index("CB") + 1], centre + 0.2, y + size / 2, "Metal4")
     island_y = y - 0.6 - 0.21 - 0.31 - 0.3
-    box("TopMetal1", centre - 0.82, island_y - 0.63, centre + 0.82, y + size - 0.075)
-    landing(centre, island_y)
-    analog.add(top_net, centre, island_y, "Metal4")
+    box("TopMetal1", centre - 1.42, island_y - 0.63, centre + 0.22, y + size - 0.075)
+    landing(centre - 0.6, island_y)
+    analog.add(top_net, centre - 0.6, island_y, "Metal4")
 small_right = array_right + 2.0 + len(small_caps) * 6.0
 
 
@@ -376,7 +431,7 @@ def place_item(item, kind, x):
     else:
         geometry = mos_geometry(item)
         offsets, width = [geometry["left"], geometry["right"]], geometry["width"]
-    while not all(abs(other - (x + o)) >= COLUMN_SPACE for o in offsets for other, _, _ in columns["Metal2"]):
+    while not all(abs(other - (x + o)) >= ROW_COLUMN_SPACE for o in offsets for other, _, _ in columns["Metal2"]):
         x += 0.05
     x = snap(x)
     if item is None:
@@ -521,6 +576,13 @@ for net, x in spine.items():
             square("Via3", x, y, 0.19)
             low, high = extent.get((name, net), (x, x))
             extent[(name, net)] = (min(low, x), max(high, x))
+# run each shield from the VSS column left of the array to the end of its longer neighbour
+for index, net in enumerate(analog.nets):
+    if net.startswith("shield"):
+        neighbours = [extent[("analog", other)] for other in analog.nets[index - 1:index + 2:2]]
+        own = extent.get(("analog", net), (shield_x, shield_x))
+        extent[("analog", net)] = (shield_x, max([high for _, high in neighbours] + [own[1]]))
+        square("Via3", shield_x, track_y[("analog", net)], 0.19)
 for (name, net), (low, high) in extent.items():
     y = track_y[(name, net)]
     high = max(high, low + 0.6)
