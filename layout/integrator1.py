@@ -301,22 +301,20 @@ for i in range(5):
         lane = 5 if i == 3 else 0
         top_x = x + 1.2 + 0.9 * lane
         bottom_x = top_x + 0.9
-        gap_below = y - UNIT_GAP / 2
         if (i, j) in outer:
             bottom_column, top_column = outer[(i, j)]
             if j == 3 and i == 2:
                 turn = y + UNIT_PITCH + UNIT / 2
                 detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_x, turn), (bottom_column, turn)]
-                gap_above = y + UNIT + UNIT_GAP / 2
-                detours[(snap(top_x), snap(y + UNIT + 1.2))] = [(top_x, gap_above), (top_column, gap_above)]
+                detours[(snap(top_x), snap(y + UNIT + 1.2))] = [(top_column, y + UNIT + 1.2)]
             else:
                 detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_column, y + UNIT / 2)]
-                detours[(snap(top_x), snap(y - 1.2))] = [(top_x, gap_below), (top_column, gap_below)]
+                detours[(snap(top_x), snap(y - 1.2))] = [(top_column, y - 1.2)]
         elif device in c1:
             # take C1 out along the gaps on either side of the CAZ unit below it
             left_gap, right_gap = x - UNIT_GAP / 2, x + UNIT + UNIT_GAP / 2
             detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(right_gap, y + UNIT / 2)]
-            detours[(snap(top_x), snap(y - 1.2))] = [(top_x, gap_below), (left_gap, gap_below)]
+            detours[(snap(top_x), snap(y - 1.2))] = [(left_gap, y - 1.2)]
         # drop the bottom plate to Metal4
         via("Metal4", "Metal5", bottom_x, y + UNIT / 2)
         analog.add(bottom_net, bottom_x, y + UNIT / 2, "Metal4")
@@ -362,7 +360,7 @@ for index, device in enumerate(small_caps):
     analog.add(bottom_net, centre + 1.0, y + size / 2, "Metal4")
     analog.add(analog.nets[analog.nets.index("CB") + 1], centre + 0.2, y + size / 2, "Metal4")
     island_y = y - 0.6 - 0.21 - 0.31 - 0.3
-    box("TopMetal1", centre - 1.42, island_y - 0.63, centre + 0.22, y + size - 0.075)
+    box("TopMetal1", centre - 1.42, island_y - 0.63, centre + 0.82, y + size - 0.075)
     landing(centre - 0.6, island_y)
     analog.add(top_net, centre - 0.6, island_y, "Metal4")
 small_right = array_right + 2.0 + len(small_caps) * 6.0
@@ -583,6 +581,10 @@ for index, net in enumerate(analog.nets):
         own = extent.get(("analog", net), (shield_x, shield_x))
         extent[("analog", net)] = (shield_x, max([high for _, high in neighbours] + [own[1]]))
         square("Via3", shield_x, track_y[("analog", net)], 0.19)
+        box("Metal4", shield_x - 0.15, track_y[("analog", net)] - 0.25, shield_x + 0.15, track_y[("analog", net)] + 0.25)
+# carry the VSS column at the left down to the lowest shield
+lowest = min(track_y[("analog", net)] for net in analog.nets if net.startswith("shield"))
+box("Metal4", shield_x - WIRE / 2, lowest - 0.25, shield_x + WIRE / 2, track_y[("analog", "VSS")])
 for (name, net), (low, high) in extent.items():
     y = track_y[(name, net)]
     high = max(high, low + 0.6)
