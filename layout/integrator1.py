@@ -339,6 +339,12 @@ for i, j in ring:
     if (i, j + 1) in ring and i in (0, 4):
         box("TopMetal1", x + 0.27, y + UNIT - 1, x + UNIT - 0.27, y + UNIT_PITCH + 1)
         box("Metal5", x - 0.6, y + UNIT, x + UNIT + 0.6, y + UNIT_PITCH)
+# run VSS strips on Metal5 through the inner gaps, between the bottom plates of neighbouring units
+for index in (1, 2):
+    x = array_x + index * UNIT_PITCH + UNIT + UNIT_GAP / 2
+    box("Metal5", x - 0.25, array_y + UNIT / 2, x + 0.25, array_y + 4 * UNIT_PITCH + UNIT / 2)
+    y = array_y + index * UNIT_PITCH + UNIT
+    box("Metal5", array_x + UNIT / 2, y + 0.95, array_x + 4 * UNIT_PITCH + UNIT / 2, y + 1.35)
 box("Metal5", array_x - 3.2, array_y - 0.6, array_x, array_y + UNIT + 0.6)
 box("TopMetal1", array_x - 2.9, array_y + 1.0, array_x + 1.0, array_y + 2.64)
 square("TopVia1", array_x - 2.0, array_y + 1.82, 0.42)
