@@ -130,10 +130,11 @@ class Channel:
         if self.name == "analog":
             ty = analog_height - TRACK_PITCH * (self.nets.index(net) + 1)
             register(layer, snap(x), min(y, ty) - 0.145, max(y, ty) + 0.145)
+            column_net[(layer, snap(x))] = net
 
 
 analog, above, below = Channel("analog"), Channel("clock_above"), Channel("clock_below")
-detours = {}
+detours, column_net = {}, {}
 
 
 SENSITIVE = ["G", "X", "Z", "OUT", "CT", "CB", "CUTP", "CUTN", "VIN", "REFP", "REFN"]
@@ -427,15 +428,29 @@ rows_left = inverter_right + 3.0
 tap_every = 8
 
 
+# Columns from the two rows run side by side through the whole channel, so keep the nets that
+# must not couple a few microns apart.
+HARMFUL = {frozenset(pair) for pair in [("G", "OUT"), ("OUT", "X"), ("CB", "X"), ("X", "Z"), ("G", "Z"), ("CB", "G"),
+                                        ("CT", "X"), ("CT", "G"), ("CT", "OUT"), ("G", "VIN"), ("VIN", "X"),
+                                        ("OUT", "VIN"), ("CB", "CUTP"), ("CB", "CUTN"), ("CB", "CT")]}
+HARMFUL_SPACE = 4.0
+
+
+def column_space(net, other):
+    return HARMFUL_SPACE if frozenset((net, other)) in HARMFUL else ROW_COLUMN_SPACE
+
+
 def place_item(item, kind, x):
     """Place a transistor, or a well tap for None, at the first x whose columns are free. Returns its right edge."""
     direction = 1 if kind == "pmos" else -1
     if item is None:
-        offsets, width = [0.2], 0.4
+        offsets, width = [(0.2, "VDD" if kind == "pmos" else "VSS")], 0.4
     else:
         geometry = mos_geometry(item)
-        offsets, width = [geometry["left"], geometry["right"]], geometry["width"]
-    while not all(abs(other - (x + o)) >= ROW_COLUMN_SPACE for o in offsets for other, _, _ in columns["Metal2"]):
+        offsets = [(geometry["left"], item["nets"][0]), (geometry["right"], item["nets"][2])]
+        width = geometry["width"]
+    while not all(abs(other - (x + o)) >= column_space(net, column_net.get(("Metal2", other)))
+                  for o, net in offsets for other, _, _ in columns["Metal2"]):
         x += 0.05
     x = snap(x)
     if item is None:
