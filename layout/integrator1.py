@@ -290,6 +290,25 @@ shields = [(left_x + 2.0, 3), (left_x + 4.5, 2), (left_x + 7.0, 1), (right_x + 7
 for shield_column, row in shields:
     analog.add("VSS", shield_column, array_y + row * UNIT_PITCH + UNIT / 2, "Metal4")
 
+def plan_detours(i, j, device, top_x):
+    x, y = unit_corner(i, j)
+    bottom_x = top_x + 0.9
+    if (i, j) in outer:
+        bottom_column, top_column = outer[(i, j)]
+        if (i, j) == (2, 3):
+            turn = y + UNIT_PITCH + UNIT / 2
+            detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_x, turn), (bottom_column, turn)]
+            detours[(snap(top_x), snap(y + UNIT + 1.2))] = [(top_column, y + UNIT + 1.2)]
+        else:
+            detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_column, y + UNIT / 2)]
+            detours[(snap(top_x), snap(y - 1.2))] = [(top_column, y - 1.2)]
+    elif device in c1:
+        # take C1 out along the gaps on either side of the unit below it
+        left_gap, right_gap = x - UNIT_GAP / 2, x + UNIT + UNIT_GAP / 2
+        detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(right_gap, y + UNIT / 2)]
+        detours[(snap(top_x), snap(y - 1.2))] = [(left_gap, y - 1.2)]
+
+
 for i in range(5):
     for j in range(5):
         x, y = unit_corner(i, j)
@@ -300,22 +319,9 @@ for i in range(5):
         top_net, bottom_net = device["nets"]
         # keep the pins of the right-hand units near the side they leave by
         lane = 5 if i == 3 else 0
+        plan_detours(i, j, device, x + 1.2 + 0.9 * lane)
         top_x = x + 1.2 + 0.9 * lane
         bottom_x = top_x + 0.9
-        if (i, j) in outer:
-            bottom_column, top_column = outer[(i, j)]
-            if j == 3 and i == 2:
-                turn = y + UNIT_PITCH + UNIT / 2
-                detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_x, turn), (bottom_column, turn)]
-                detours[(snap(top_x), snap(y + UNIT + 1.2))] = [(top_column, y + UNIT + 1.2)]
-            else:
-                detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_column, y + UNIT / 2)]
-                detours[(snap(top_x), snap(y - 1.2))] = [(top_column, y - 1.2)]
-        elif device in c1:
-            # take C1 out along the gaps on either side of the CAZ unit below it
-            left_gap, right_gap = x - UNIT_GAP / 2, x + UNIT + UNIT_GAP / 2
-            detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(right_gap, y + UNIT / 2)]
-            detours[(snap(top_x), snap(y - 1.2))] = [(left_gap, y - 1.2)]
         # drop the bottom plate to Metal4
         via("Metal4", "Metal5", bottom_x, y + UNIT / 2)
         analog.add(bottom_net, bottom_x, y + UNIT / 2, "Metal4")
@@ -425,7 +431,7 @@ inverter_right = mn_x + width + 1.5
 
 # place the PMOS row above the analog channel with gates up, and the NMOS row below with gates down
 rows_left = inverter_right + 3.0
-tap_every = 8
+tap_every = 3
 
 
 # Columns from the two rows run side by side through the whole channel, so keep the nets that
