@@ -581,9 +581,18 @@ extent = {}
 for channel in (analog, above, below):
     for net, x, y, layer in channel.pins:
         ty = track_y[(channel.name, net)]
-        if layer == "Metal2":
-            if channel is not analog:
-                register("Metal2", x, min(y, ty) - 0.145, max(y, ty) + 0.145)
+        if layer == "Metal2" and channel is analog:
+            # cross the analog channel on Metal1, two layers under the tracks, to halve the coupling at each crossing
+            edge = analog_height + 0.45 if y > ty else -0.45
+            box("Metal2", x - WIRE / 2, min(y, edge) - 0.145, x + WIRE / 2, max(y, edge) + 0.145)
+            for end in (edge, ty):
+                square("Via1", x, end, 0.19)
+                box("Metal1", x - 0.14, end - 0.17, x + 0.14, end + 0.17)
+            box("Metal1", x - WIRE / 2, min(edge, ty), x + WIRE / 2, max(edge, ty))
+            box("Metal2", x - 0.13, ty - 0.28, x + 0.13, ty + 0.28)
+            square("Via2", x, ty, 0.19)
+        elif layer == "Metal2":
+            register("Metal2", x, min(y, ty) - 0.145, max(y, ty) + 0.145)
             box("Metal2", x - WIRE / 2, min(y, ty) - 0.145, x + WIRE / 2, max(y, ty) + 0.145)
             square("Via2", x, ty, 0.19)
         else:

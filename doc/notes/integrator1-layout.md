@@ -8,7 +8,7 @@ The first integrator is drawn by `layout/integrator1.py`, a Python script for th
 
 The five decoupling plates (CDEC0 to CDEC4, 73 x 73 um and 8 pF each) fill five slots of a 3 x 2 grid. Their top plates (VDDL) are joined on TopMetal1 and their bottom plates (VSS) share one Metal5 sheet. Nothing is placed under them but Metal3 and Metal4 wiring.
 
-The sixth slot holds the capacitor array of 5 x 5 units of 8.1 x 8.1 um. C1 is in the middle, the four units of C2 sit at the corners of the inner 3 x 3 and the four units of C_AZ at its edges, so each capacitor has its centroid at the centre. A ring of 16 dummy units surrounds them with both plates on VSS. Because the dummies are shorted, LVS drops them. Each top plate leaves its unit on a TopMetal1 tab to a TopVia1 landing in the gap below, each bottom plate drops through Via4 under the unit, and both reach the wiring on Metal4 columns. The two charge-cancelling capacitors (CUP, CUN) sit beside the array.
+The sixth slot holds the capacitor array of 5 x 5 units of 8.1 x 8.1 um. C1 is in the middle, the four units of C_AZ sit at the corners of the inner 3 x 3 and the four units of C2 at its edges, so each capacitor has its centroid at the centre and C1 touches C_AZ only at its corners. A ring of 16 dummy units surrounds them with both plates on VSS. Because the dummies are shorted, LVS drops them. VSS strips on Metal5 run through the inner gaps between the bottom plates and join the ring. Each top plate leaves its unit on a TopMetal1 tab to a TopVia1 landing in the gap below (above, for the top middle unit), and each bottom plate drops through Via4 under the unit. The two charge-cancelling capacitors (CUP, CUN) sit beside the array.
 
 The inverter sits next to the array. The PMOS (28/0.35 um, one finger) has its own well on VDDL, and the NMOS (2/3 um) is one device. Their gates are contacted on the far side and reach G on Metal4.
 
@@ -18,7 +18,13 @@ The header is one array of 69 fingers of 0.3/36 um in two columns of 35 rows und
 
 ## Wiring
 
-Each net has one Metal3 track in each channel it uses, and each pin reaches its track on a column of its own. The analog channel holds, from the capacitor array down, G, X, Z, OUT, CT and CB with a free track between each pair, then the other capacitor and reference nets, the header codes, the supplies, and last the gated clocks and the logic's inner nets. Along the rows the switches on X, Z and G come first, next to the array, and the gating logic last, so the gated clocks run only over the logic.
+Each net has one Metal3 track in each channel it uses, and each pin reaches its track on a column of its own. In the analog channel G and X lie at the top, then VIN and the references, the header codes, the supplies and the gated clocks. CUTN, CUTP, CB, OUT, Z and CT are placed at the bottom. A switch from the top group to the bottom group therefore sends one column a short way to its own track while the other column leaves it at once. A VSS shield track separates every pair of neighbouring sensitive tracks, and every shield is tied to the VSS column left of the array.
+
+No pin of the capacitor array runs under a unit of another net, because a Metal4 column under a bottom plate couples to it by up to 0.7 fF per unit. The pins of the left and right units run on Metal4 under their own plate to the dummy column beside them and down under the dummies. The upper pin is placed further out, so that no detour crosses a column, and a VSS column separates the pins of different units. The lower middle unit drops straight under its dummy, and the upper middle unit leaves upwards and joins the left bundle along the dummy row. C1 leaves along the gaps on either side of the unit below it.
+
+The plates of CUP and CUN reach the channel on columns 1.6 um apart with a VSS column between them that runs down to the shield under CB.
+
+In the switch rows, a column is placed at least 4 um from a column of a net that it must not couple to (for example G and OUT, or CB and X), and 1 um from any other column. Along the rows the switches on X, Z and G come first, next to the array, and the gating logic last, so the gated clocks run only over the logic. A well tie stands between every three devices.
 
 Every port has a label and a pin shape on its Metal3 track, with the port names and order of the subcircuit.
 
