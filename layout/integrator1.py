@@ -582,7 +582,7 @@ for channel in (analog, above, below):
     for net, x, y, layer in channel.pins:
         ty = track_y[(channel.name, net)]
         if layer == "Metal2" and channel is analog:
-            # cross the analog channel on Metal1, two layers under the tracks, to halve the coupling at each crossing
+            # cross the analog channel on Metal1, two layers under the tracks, to weaken the coupling at each crossing
             edge = analog_height + 0.45 if y > ty else -0.45
             box("Metal2", x - WIRE / 2, min(y, edge) - 0.145, x + WIRE / 2, max(y, edge) + 0.145)
             for end in (edge, ty):
