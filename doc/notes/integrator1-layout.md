@@ -18,13 +18,13 @@ The header is one array of 69 fingers of 0.3/36 um in two columns of 35 rows und
 
 ## Wiring
 
-Each net has one Metal3 track in each channel it uses, and each pin reaches its track on a column of its own. In the analog channel G and X lie at the top, then VIN and the references, the header codes, the supplies and the gated clocks. CUTN, CUTP, CB, OUT, Z and CT are placed at the bottom. A switch from the top group to the bottom group therefore sends one column a short way to its own track while the other column leaves it at once. A VSS shield track separates every pair of neighbouring sensitive tracks, and every shield is tied to the VSS column left of the array.
+Each net has one Metal3 track in each channel it uses, and each pin reaches its track on a column of its own. In the analog channel G and X lie at the top, followed by VIN and the references, the header codes, the supplies and the gated clocks. CUTN, CUTP, CB, OUT, Z and CT lie at the bottom. A switch between the two groups (for example SAZ between G and OUT, or S4 between CB and X) therefore has one column that ends on its track at once, so its two columns never run side by side through the channel. A VSS shield track is placed between every two neighbouring tracks of the sensitive nets, and each shield is tied to the VSS column left of the array. The row columns cross the channel on Metal1, two layers under the tracks, and rise to Metal3 at their own track.
 
-No pin of the capacitor array runs under a unit of another net, because a Metal4 column under a bottom plate couples to it by up to 0.7 fF per unit. The pins of the left and right units run on Metal4 under their own plate to the dummy column beside them and down under the dummies. The upper pin is placed further out, so that no detour crosses a column, and a VSS column separates the pins of different units. The lower middle unit drops straight under its dummy, and the upper middle unit leaves upwards and joins the left bundle along the dummy row. C1 leaves along the gaps on either side of the unit below it.
+No pin of the capacitor array runs under a unit of another net, because a Metal4 column under a bottom plate couples to that plate by up to 0.7 fF per unit. The pins of the left and right units run on Metal4 under their own plate to the dummy column beside them, and then down under the dummies. A higher pin takes a column further out, so no detour crosses a column, and a VSS column is placed between the pins of different units. The lower middle unit drops straight under its dummy, and the upper middle unit leaves upwards and joins the left bundle along the dummy row. C1 leaves along the gaps on either side of the unit below it.
 
-The plates of CUP and CUN reach the channel on columns 1.6 um apart with a VSS column between them that runs down to the shield under CB.
+The two plates of CUP and of CUN reach the channel on columns 1.6 um apart, with a VSS column between them that runs down to the shield under CB.
 
-In the switch rows, a column is placed at least 4 um from a column of a net that it must not couple to (for example G and OUT, or CB and X), and 1 um from any other column. Along the rows the switches on X, Z and G come first, next to the array, and the gating logic last, so the gated clocks run only over the logic. A well tie stands between every three devices.
+In the switch rows a column is placed at least 4 um from any column of a net that it must not couple to (for example G and OUT, or CB and X), and 1 um from other columns. Along the rows the switches on X, Z and G come first, next to the array, and the gating logic last, so the gated clocks run only over the logic. A well tie is placed after every three devices.
 
 Every port has a label and a pin shape on its Metal3 track, with the port names and order of the subcircuit.
 
@@ -44,13 +44,42 @@ The script prints the bounding box and the MIM total. `signoff extract signoff/i
 
 | Item | Value |
 |---|---|
-| Bounding box | 315.67 x 148.20 um (46,782 um2, which signoff reports as integrator1.area_um2) |
+| Bounding box | 375.53 x 148.20 um (55,654 um2, which signoff reports as integrator1.area_um2) |
 | MIM total | 28,289 um2 (26,645 um2 of decoupling, 1,640 um2 in the array with its dummies) |
 | KLayout DRC, main and extra rules | no violation |
-| LVS (Magic and netgen) | 78 devices and 26 ports match |
-| Extracted wiring capacitance (integrator1.wiring_fF) | 1104 fF |
+| LVS (Magic and netgen) | the circuits match uniquely |
+| Coupling capacitors in the extracted netlist, summed | 1,663 fF |
 
-The extracted block meets gain_first, the inverter's gain in the integrators bench, at every corner. The schematic with its estimated wire loads gave 37.87, 38.55 and 36.55 dB.
+The sum is taken over the Cw elements of `build/extracted/integrator1.spice`. Most of it lies on the supplies and on the shields, which load G, X, Z, CT and CB by 52 to 74 fF each and OUT by 91 fF.
+
+The following couplings between sensitive nets come from the same extracted netlist, summed per net pair. The targets follow from the fitted leak and input weight of stage 1. Couplings across a capacitor between the same nets (OUT and Z across C2, G and X across C_AZ) do no harm and are left out.
+
+| Pair | fF | Target (fF) |
+|---|---|---|
+| CB, CUTP | 0.36 | under 0.3, equal to CB, CUTN |
+| CB, CUTN | 0.62 | under 0.3, equal to CB, CUTP |
+| G, OUT | 2.47 | under 1 |
+| OUT, X | 0.29 | under 0.5 |
+| CT, OUT | 0.41 | under 0.3 |
+| CT, G | 0.07 | under 0.3 |
+| CT, X | 0.23 | under 0.3 |
+| G, VIN | 0.04 | under 0.3 |
+| CB, CT | 0.88 | under 2 |
+| CB, G | 0.20 | under 1 |
+| CB, X | 1.80 | under 1 |
+| G, Z | 2.72 | under 1 |
+| X, Z | 2.12 | under 3 |
+
+With this block in the loop, `signoff sim signoff/lysdelta.toml loop --corner tt` fits stage 1 as follows. The same run gives sqnr_db = 62.2, so the loop still misses loop_sqnr (at least 68 dB).
+
+| Figure | Schematic with estimated loads | First layout | This layout |
+|---|---|---|---|
+| leak1_pct | 6.1 | 16.4 | 9.77 |
+| a_in1 | 0.235 | 0.282 | 0.188 |
+
+The input weight now lies below the schematic's value. The shields load the summing nodes more than the estimated wire loads did (X by 74 fF instead of 10 fF), which slows the charge transfer. In a run made before the Metal1 crossings were added, placing the shields 0.76 um from their neighbours instead of 0.26 um cut these loads by about a third and raised the input weight from 0.199 to 0.216, at slightly more coupling.
+
+The gain_first figures below were measured on the wiring before the shields were added, and `signoff run signoff/integrator1.toml` must be run again to confirm them. The schematic with its estimated wire loads gave 37.87, 38.55 and 36.55 dB.
 
 | Corner | gain_first (dB, at least 36) |
 |---|---|
@@ -58,10 +87,14 @@ The extracted block meets gain_first, the inverter's gain in the integrators ben
 | slow | 38.47 |
 | fast | 36.50 |
 
-`signoff run signoff/integrator1.toml` ends in `SIGNOFF PASS` (about 11 minutes on two cores, nearly all of it the three bench runs). The bench includes the netlists of the blocks that this configuration does not list, so you must run `make netlists rtl` first.
+`signoff run signoff/integrator1.toml` runs the three bench runs in about 11 minutes on two cores. The bench includes the netlists of the blocks that this configuration does not list, so you must run `make netlists rtl` first.
 
-In the extracted netlist no clock line couples more than 0.1 fF to X, Z or G. The largest couplings on those nets come from the run of about 90 um between the array and the switches. They are 17 fF between OUT and Z and 16 fF between G and X, which lie across C2 and C_AZ (400 fF each), and 14 fF between X and Z.
+## Coupling in the first wiring
+
+With the first wiring in the whole loop, the fitted leak of stage 1 rose from 6.1% to 16.4% and its input weight from 0.235 to 0.282. The tracks of the analog channel lay 0.26 um apart over runs of up to 90 um, so CUTP coupled 10.2 fF to CB beside the 3 fF of CUP. The Metal4 columns of the upper units ran under the bottom plates of the units below and beside each other, which gave 9.1 fF between G and OUT and 14.6 fF between X and Z. The columns of the two switch rows ran side by side through the whole channel.
+
+The shields and the channel order, the detours around the array, the Metal5 strips, the spacing in the rows and the Metal1 crossings described above removed most of this coupling. What is left comes mainly from three sources. Each crossing of a sensitive track by a column of another net adds roughly 0.1 fF, and G, X, CB and OUT each have pins in both rows. The top plates of C_AZ and C2 are neighbours on TopMetal1, which gives G and Z 2.6 fF, and a TopMetal1 shield does not fit in the 3.3 um gap. CUP and CUN each keep about 0.3 fF of fringe between their plates, and the unit nearer the inverter has about 0.25 fF more.
 
 ## Limits
 
-The modulator's configuration (signoff/lysdelta.toml) still simulates the schematic of integrator1 with its estimated wire loads, and the settling bench has not been run on the extracted block. The extracted wiring includes 1,104 fF in all, most of it on the supplies, and the header gates carry up to 131 fF of poly and wiring to VDD (HB5), which the code inverters drive once at start-up. Antenna rules are not checked.
+The modulator's configuration (signoff/lysdelta.toml) simulates the extracted integrator1, and the settling bench has not been run on it. The header gates carry up to 139 fF of poly and wiring to VDD (HB5), which the code inverters drive once at start-up. Antenna rules are not checked.
