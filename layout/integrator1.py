@@ -22,6 +22,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 WIRE = 0.24
 TRACK_PITCH = 0.5
 COLUMN_SPACE = 0.45
+ROW_COLUMN_SPACE = 1.0
 UNIT = 8.1
 UNIT_GAP = 3.3
 UNIT_PITCH = UNIT + UNIT_GAP
@@ -118,15 +119,22 @@ class Channel:
 
     def add(self, net, x, y, layer):
         """A pin. Pins on the analog channel claim their column at once, so that the rows can avoid it."""
+        # follow the pin's detour on Metal4, and start its column where the detour ends
+        path = detours.pop((snap(x), snap(y)), [])
+        for (x1, y1), (x2, y2) in zip([(x, y)] + path, path):
+            box("Metal4", min(x1, x2) - WIRE / 2, min(y1, y2) - WIRE / 2, max(x1, x2) + WIRE / 2, max(y1, y2) + WIRE / 2)
+        x, y = path[-1] if path else (x, y)
         if net not in self.nets:
             self.nets.append(net)
         self.pins.append((net, snap(x), snap(y), layer))
         if self.name == "analog":
             ty = analog_height - TRACK_PITCH * (self.nets.index(net) + 1)
             register(layer, snap(x), min(y, ty) - 0.145, max(y, ty) + 0.145)
+            column_net[(layer, snap(x))] = net
 
 
 analog, above, below = Channel("analog"), Channel("clock_above"), Channel("clock_below")
+detours, column_net = {}, {}
 
 
 SENSITIVE = ["G", "X", "Z", "OUT", "CT", "CB", "CUTP", "CUTN", "VIN", "REFP", "REFN"]
@@ -134,14 +142,19 @@ SUPPLIES = ["VDD", "VDDL", "VSS"]
 GATED = ["P2D", "P2DB", "P2N", "P2NB", "GPM", "GNM"]
 
 
+TOP = ["G", "X", "CT", "VIN", "REFP", "REFN"]
+BOTTOM = ["CUTN", "CUTP", "CB", "OUT", "Z"]
+
+
 def order_analog(nets):
-    """Sensitive nets next to the capacitor array, the gated clocks beyond the supplies."""
+    """G and X at the top, and the nets that switches join to them at the bottom, so that the two
+    columns of a switch part at once. The gated clocks lie between the supplies and the bottom group."""
     middle = [n for n in nets if n not in SENSITIVE + SUPPLIES + GATED]
     ordered = []
-    for net in [n for n in SENSITIVE + middle + SUPPLIES + GATED if n in nets]:
-        # leave a free track between the nets that the capacitors load, for less coupling along the run
-        if net in SENSITIVE[:6] and ordered:
-            ordered.append(f"spacer{len(ordered)}")
+    for net in [n for n in TOP + middle + SUPPLIES + GATED + BOTTOM if n in nets]:
+        # shield every sensitive track from the one above it with a VSS track
+        if net in SENSITIVE[:10] and ordered:
+            ordered.append(f"shield{len(ordered)}")
         ordered.append(net)
     return ordered
 
@@ -251,23 +264,62 @@ c2 = [d for d in units if d["name"].startswith("C2")]
 caz = [d for d in units if d["name"].startswith("CAZ")]
 c1 = [d for d in units if d["name"] == "C1"]
 roles[(2, 2)] = c1[0]
-for (i, j), device in zip([(1, 1), (3, 1), (3, 3), (1, 3)], c2):
+for (i, j), device in zip([(2, 1), (3, 2), (2, 3), (1, 2)], c2):
     roles[(i, j)] = device
-for (i, j), device in zip([(2, 1), (3, 2), (2, 3), (1, 2)], caz):
+for (i, j), device in zip([(1, 1), (3, 1), (3, 3), (1, 3)], caz):
     roles[(i, j)] = device
 array_x = grid_left + 2 * decap_pitch + 5.0
 array_y = p_bottom + 1.2
-lanes = {}
+
+
+def unit_corner(i, j):
+    return array_x + i * UNIT_PITCH, array_y + j * UNIT_PITCH
+
+
+# Lead every pin out under the dummies or along a gap, never under a unit of another net, because
+# a Metal4 run under a bottom plate couples to it as much as 0.7 fF per unit.
+# The outer columns are ordered by the height of their pins, so that no detour crosses a column.
+left_x, _ = unit_corner(0, 0)
+right_x, _ = unit_corner(4, 0)
+outer = {(2, 3): (left_x + 0.4, left_x + 1.1), (1, 3): (left_x + 2.9, left_x + 3.6),
+         (1, 2): (left_x + 5.4, left_x + 6.1), (1, 1): (left_x + 7.9, left_x + 8.6),
+         (3, 3): (right_x + 8.6, right_x + 7.9), (3, 2): (right_x + 6.1, right_x + 5.4),
+         (3, 1): (right_x + 3.6, right_x + 2.9)}
+# start each shield at the height of the lower group beside it, below the detours of the higher one
+shields = [(left_x + 2.0, 3), (left_x + 4.5, 2), (left_x + 7.0, 1), (right_x + 7.0, 2), (right_x + 4.5, 1)]
+for shield_column, row in shields:
+    analog.add("VSS", shield_column, array_y + row * UNIT_PITCH + UNIT / 2, "Metal4")
+
+def plan_detours(i, j, device, top_x):
+    x, y = unit_corner(i, j)
+    bottom_x = top_x + 0.9
+    if (i, j) in outer:
+        bottom_column, top_column = outer[(i, j)]
+        if (i, j) == (2, 3):
+            turn = y + UNIT_PITCH + UNIT / 2
+            detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_x, turn), (bottom_column, turn)]
+            detours[(snap(top_x), snap(y + UNIT + 1.2))] = [(top_column, y + UNIT + 1.2)]
+        else:
+            detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(bottom_column, y + UNIT / 2)]
+            detours[(snap(top_x), snap(y - 1.2))] = [(top_column, y - 1.2)]
+    elif device in c1:
+        # take C1 out along the gaps on either side of the unit below it
+        left_gap, right_gap = x - UNIT_GAP / 2, x + UNIT + UNIT_GAP / 2
+        detours[(snap(bottom_x), snap(y + UNIT / 2))] = [(right_gap, y + UNIT / 2)]
+        detours[(snap(top_x), snap(y - 1.2))] = [(left_gap, y - 1.2)]
+
+
 for i in range(5):
     for j in range(5):
-        x, y = array_x + i * UNIT_PITCH, array_y + j * UNIT_PITCH
+        x, y = unit_corner(i, j)
         place("cmim", x, y, w=f"{UNIT}u", l=f"{UNIT}u")
         device = roles.get((i, j))
         if device is None:
             continue
         top_net, bottom_net = device["nets"]
-        lane = lanes.setdefault(i, 0)
-        lanes[i] += 2
+        # keep the pins of the right-hand units near the side they leave by
+        lane = 5 if i == 3 else 0
+        plan_detours(i, j, device, x + 1.2 + 0.9 * lane)
         top_x = x + 1.2 + 0.9 * lane
         bottom_x = top_x + 0.9
         # drop the bottom plate to Metal4
@@ -275,7 +327,12 @@ for i in range(5):
         analog.add(bottom_net, bottom_x, y + UNIT / 2, "Metal4")
         # take the top plate out on a tab into the gap below
         island_y = y - 1.2
-        box("TopMetal1", top_x - 0.82, island_y - 0.63, top_x + 0.82, y + 1.0)
+        if (i, j) == (2, 3):
+            # the unit above is a dummy, so this tab can go up instead
+            island_y = y + UNIT + 1.2
+            box("TopMetal1", top_x - 0.82, y + UNIT - 1.0, top_x + 0.82, island_y + 0.63)
+        else:
+            box("TopMetal1", top_x - 0.82, island_y - 0.63, top_x + 0.82, y + 1.0)
         landing(top_x, island_y)
         analog.add(top_net, top_x, island_y, "Metal4")
 
@@ -289,11 +346,18 @@ for i, j in ring:
     if (i, j + 1) in ring and i in (0, 4):
         box("TopMetal1", x + 0.27, y + UNIT - 1, x + UNIT - 0.27, y + UNIT_PITCH + 1)
         box("Metal5", x - 0.6, y + UNIT, x + UNIT + 0.6, y + UNIT_PITCH)
+# run VSS strips on Metal5 through the inner gaps, between the bottom plates of neighbouring units
+for index in (1, 2):
+    x = array_x + index * UNIT_PITCH + UNIT + UNIT_GAP / 2
+    box("Metal5", x - 0.25, array_y + UNIT / 2, x + 0.25, array_y + 4 * UNIT_PITCH + UNIT / 2)
+    y = array_y + index * UNIT_PITCH + UNIT
+    box("Metal5", array_x + UNIT / 2, y + 0.95, array_x + 4 * UNIT_PITCH + UNIT / 2, y + 1.35)
 box("Metal5", array_x - 3.2, array_y - 0.6, array_x, array_y + UNIT + 0.6)
 box("TopMetal1", array_x - 2.9, array_y + 1.0, array_x + 1.0, array_y + 2.64)
 square("TopVia1", array_x - 2.0, array_y + 1.82, 0.42)
-via("Metal4", "Metal5", array_x - 2.0, array_y + UNIT / 2 + 1.0)
-analog.add("VSS", array_x - 2.0, array_y + UNIT / 2 + 1.0, "Metal4")
+shield_x = array_x - 2.0
+via("Metal4", "Metal5", shield_x, array_y + UNIT / 2 + 1.0)
+analog.add("VSS", shield_x, array_y + UNIT / 2 + 1.0, "Metal4")
 array_right = array_x + 4 * UNIT_PITCH + UNIT + 0.6
 
 # place the charge-cancelling capacitors beside the array
@@ -304,12 +368,14 @@ for index, device in enumerate(small_caps):
     place("cmim", x, y, w=f"{size}u", l=f"{size}u")
     top_net, bottom_net = device["nets"]
     centre = x + size / 2
-    via("Metal4", "Metal5", centre + 0.6, y + size / 2)
-    analog.add(bottom_net, centre + 0.6, y + size / 2, "Metal4")
+    # part the two plates' columns and run a VSS shield between them down past CB's track
+    via("Metal4", "Metal5", centre + 1.0, y + size / 2)
+    analog.add(bottom_net, centre + 1.0, y + size / 2, "Metal4")
+    analog.add(analog.nets[analog.nets.index("CB") + 1], centre + 0.2, y + size / 2, "Metal4")
     island_y = y - 0.6 - 0.21 - 0.31 - 0.3
-    box("TopMetal1", centre - 0.82, island_y - 0.63, centre + 0.82, y + size - 0.075)
-    landing(centre, island_y)
-    analog.add(top_net, centre, island_y, "Metal4")
+    box("TopMetal1", centre - 1.42, island_y - 0.63, centre + 0.82, y + size - 0.075)
+    landing(centre - 0.6, island_y)
+    analog.add(top_net, centre - 0.6, island_y, "Metal4")
 small_right = array_right + 2.0 + len(small_caps) * 6.0
 
 
@@ -365,18 +431,32 @@ inverter_right = mn_x + width + 1.5
 
 # place the PMOS row above the analog channel with gates up, and the NMOS row below with gates down
 rows_left = inverter_right + 3.0
-tap_every = 8
+tap_every = 3
+
+
+# Columns from the two rows run side by side through the whole channel, so keep the nets that
+# must not couple a few microns apart.
+HARMFUL = {frozenset(pair) for pair in [("G", "OUT"), ("OUT", "X"), ("CB", "X"), ("X", "Z"), ("G", "Z"), ("CB", "G"),
+                                        ("CT", "X"), ("CT", "G"), ("CT", "OUT"), ("G", "VIN"), ("VIN", "X"),
+                                        ("OUT", "VIN"), ("CB", "CUTP"), ("CB", "CUTN"), ("CB", "CT")]}
+HARMFUL_SPACE = 4.0
+
+
+def column_space(net, other):
+    return HARMFUL_SPACE if frozenset((net, other)) in HARMFUL else ROW_COLUMN_SPACE
 
 
 def place_item(item, kind, x):
     """Place a transistor, or a well tap for None, at the first x whose columns are free. Returns its right edge."""
     direction = 1 if kind == "pmos" else -1
     if item is None:
-        offsets, width = [0.2], 0.4
+        offsets, width = [(0.2, "VDD" if kind == "pmos" else "VSS")], 0.4
     else:
         geometry = mos_geometry(item)
-        offsets, width = [geometry["left"], geometry["right"]], geometry["width"]
-    while not all(abs(other - (x + o)) >= COLUMN_SPACE for o in offsets for other, _, _ in columns["Metal2"]):
+        offsets = [(geometry["left"], item["nets"][0]), (geometry["right"], item["nets"][2])]
+        width = geometry["width"]
+    while not all(abs(other - (x + o)) >= column_space(net, column_net.get(("Metal2", other)))
+                  for o, net in offsets for other, _, _ in columns["Metal2"]):
         x += 0.05
     x = snap(x)
     if item is None:
@@ -501,9 +581,18 @@ extent = {}
 for channel in (analog, above, below):
     for net, x, y, layer in channel.pins:
         ty = track_y[(channel.name, net)]
-        if layer == "Metal2":
-            if channel is not analog:
-                register("Metal2", x, min(y, ty) - 0.145, max(y, ty) + 0.145)
+        if layer == "Metal2" and channel is analog:
+            # cross the analog channel on Metal1, two layers under the tracks, to weaken the coupling at each crossing
+            edge = analog_height + 0.45 if y > ty else -0.45
+            box("Metal2", x - WIRE / 2, min(y, edge) - 0.145, x + WIRE / 2, max(y, edge) + 0.145)
+            for end in (edge, ty):
+                square("Via1", x, end, 0.19)
+                box("Metal1", x - 0.14, end - 0.17, x + 0.14, end + 0.17)
+            box("Metal1", x - WIRE / 2, min(edge, ty), x + WIRE / 2, max(edge, ty))
+            box("Metal2", x - 0.13, ty - 0.28, x + 0.13, ty + 0.28)
+            square("Via2", x, ty, 0.19)
+        elif layer == "Metal2":
+            register("Metal2", x, min(y, ty) - 0.145, max(y, ty) + 0.145)
             box("Metal2", x - WIRE / 2, min(y, ty) - 0.145, x + WIRE / 2, max(y, ty) + 0.145)
             square("Via2", x, ty, 0.19)
         else:
@@ -521,6 +610,17 @@ for net, x in spine.items():
             square("Via3", x, y, 0.19)
             low, high = extent.get((name, net), (x, x))
             extent[(name, net)] = (min(low, x), max(high, x))
+# run each shield from the VSS column left of the array to the end of its longer neighbour
+for index, net in enumerate(analog.nets):
+    if net.startswith("shield"):
+        neighbours = [extent[("analog", other)] for other in analog.nets[index - 1:index + 2:2]]
+        own = extent.get(("analog", net), (shield_x, shield_x))
+        extent[("analog", net)] = (shield_x, max([high for _, high in neighbours] + [own[1]]))
+        square("Via3", shield_x, track_y[("analog", net)], 0.19)
+        box("Metal4", shield_x - 0.15, track_y[("analog", net)] - 0.25, shield_x + 0.15, track_y[("analog", net)] + 0.25)
+# carry the VSS column at the left down to the lowest shield
+lowest = min(track_y[("analog", net)] for net in analog.nets if net.startswith("shield"))
+box("Metal4", shield_x - WIRE / 2, lowest - 0.25, shield_x + WIRE / 2, track_y[("analog", "VSS")])
 for (name, net), (low, high) in extent.items():
     y = track_y[(name, net)]
     high = max(high, low + 0.6)
