@@ -21,24 +21,25 @@ and switches the replica off.
 
 ## Results
 
-Every figure below is on transistors, from the schematics with junction areas and estimated wire
-loads (nothing is drawn yet). Unless a row says otherwise, the figures come from the run of
-`.ci/run` on a fresh clone of commit 491e868 (`make check`, and so `signoff run
-signoff/lysdelta.toml`). That run took 31 minutes on 8 cores and ended in `SIGNOFF FAIL` on one
-item alone, the planted stage 2 fault, whose row still fails at slow without it. That item now
-stands in `signoff/pending`, so the same tree should end in `SIGNOFF OPEN`, which was not run again. After a run, the values of each corner and seed
-are in `build/signoff/lysdelta/report.json`.
+Every figure below is on transistors. The whole-circuit rows simulate the schematics with junction
+areas and estimated wire loads, integrator1 included, although it is drawn (see Layout below). The
+circuit figures come from `signoff sim signoff/lysdelta.toml BENCH --corner CORNER`, one bench at one
+corner, on the circuits of commit 34a1637 (the charge-injection dummies on G and C1's bottom plate),
+which later commits redrew but did not change. The calibration figures come from the CI run of
+commit 491e868, whose replica, replica comparator, clock generator and search logic are unchanged
+since. CI_VERDICT After a run, the values of each corner and seed are in
+`build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Quarter-scale density error (% of full scale) | at most 2 | 1.5 | 1.0 | 2.5 | **unmet at fast** |
-| Supply power (uW) | at most 140 (stretch 90) | 40.6 | | | met, stretch met |
+| Quarter-scale density error (% of full scale) | at most 2 | 0.0 | 0.0 | 0.5 | met |
+| Supply power (uW) | at most 140 (stretch 90) | 40.7 | 35.7 | 48.7 | met, stretch met |
 | Start-up to DONE and settled local supplies (us) | at most 20 | 4.36 | 4.40 | 6.12 | met |
-| Stage 1 inverter gain (dB) | at least 36 | 37.87 | 38.55 | 36.55 | met |
-| Stage 2 inverter gain (dB) | at least 36 | 38.12 | 38.28 | 36.38 | met |
+| Stage 1 inverter gain (dB) | at least 36 | 37.87 | 38.54 | 36.59 | met |
+| Stage 2 inverter gain (dB) | at least 36 | 38.21 | 38.32 | 36.39 | met |
 | Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.27 | | **unmet** |
-| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 71.7 | 62.3 | 68.8 | **unmet at slow** |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.73 | | **unmet** |
+| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 67.3 | 63.3 | 61.4 | **unmet** |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
 | Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 8.05 | 6.75 | 7.52 | met (from `signoff sim signoff/lysdelta.toml calibration --corner CORNER`, doc/notes/calibration.md) |
 | SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | | | | not built: needs the model |
@@ -46,10 +47,31 @@ are in `build/signoff/lysdelta/report.json`.
 | Logic bench, reset test, OpenROAD flow | no failure, no slack below 0 | | | | not built |
 
 The quantizer's decision settles on D 1.03 ns before P2 rises at tt, 1.33 ns at slow and 0.88 ns
-at fast, since its output latch opens on the late P1's fall. `signoff/pending` lists every open
-item with its reason, and `doc/notes/` holds the design notes behind each figure. The block
-benches at the crossings of the specification's ranges run with `make crossings`
-(doc/notes/crossings.md).
+at fast, since its output latch opens on the late P1's fall. The loop estimate fell at tt and fast
+when the dummies were added (71.7 and 68.8 dB before), and at fast its fit of stage 2 is
+ill-conditioned (doc/notes/integrator-leak.md). `signoff/pending` lists every open item with its
+reason, and `doc/notes/` holds the design notes behind each figure. The block benches at the
+crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md).
+
+## Layout
+
+integrator1 (the first integrator with its switches, capacitors, header and 40 pF of decoupling)
+is drawn by `layout/integrator1.py` and checked by its own configuration,
+`signoff/integrator1.toml`: the kit's KLayout DRC, LVS with Magic and netgen, capacitance-only
+extraction and the gain row on the extracted block (doc/notes/integrator1-layout.md).
+
+![integrator1](doc/integrator1.png)
+
+| Figure | Value |
+|---|---|
+| integrator1 area | 55,654 um2 (375.53 x 148.20 um), against 1,890 um2 for the inverter delta-sigma reference's whole column |
+| MIM in integrator1 | 28,289 um2, of which 26,645 um2 is the five 8 pF decoupling plates |
+| Stage 1 gain on the extraction (dB) | 37.92 at tt, 38.56 at slow, 36.58 at fast (at least 36), from `signoff sim signoff/integrator1.toml integrators --corner CORNER` |
+
+The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
+integrator1.area_um2. The decoupling sets it, as the lysdelta architecture (Budgets: Area) expects.
+With the drawn block in the whole circuit the quarter-scale, settling and loop rows moved far,
+so the whole modulator still simulates integrator1's schematic (`signoff/pending`, layout row).
 
 ## Pins
 

@@ -79,13 +79,13 @@ With this block in the loop, `signoff sim signoff/lysdelta.toml loop --corner tt
 
 The input weight now lies below the schematic's value. The shields load the summing nodes more than the estimated wire loads did (X by 74 fF instead of 10 fF), which slows the charge transfer. In a run made before the Metal1 crossings were added, placing the shields 0.76 um from their neighbours instead of 0.26 um cut these loads by about a third and raised the input weight from 0.199 to 0.216, at slightly more coupling.
 
-The gain_first figures below were measured on the wiring before the shields were added, and `signoff run signoff/integrator1.toml` must be run again to confirm them. The schematic with its estimated wire loads gave 37.87, 38.55 and 36.55 dB.
+The gain_first figures below come from `signoff sim signoff/integrator1.toml integrators --corner CORNER` on commit 1d71f3f, with the shielded wiring. The first wiring gave 37.81, 38.47 and 36.50 dB, and the schematic with its estimated wire loads 37.87, 38.55 and 36.55 dB.
 
 | Corner | gain_first (dB, at least 36) |
 |---|---|
-| tt | 37.81 |
-| slow | 38.47 |
-| fast | 36.50 |
+| tt | 37.92 |
+| slow | 38.56 |
+| fast | 36.58 |
 
 `signoff run signoff/integrator1.toml` runs the three bench runs in about 11 minutes on two cores. The bench includes the netlists of the blocks that this configuration does not list, so you must run `make all` first.
 
