@@ -27,7 +27,7 @@ circuit figures come from `signoff sim signoff/lysdelta.toml BENCH --corner CORN
 corner, on the circuits of commit 34a1637 (the charge-injection dummies on G and C1's bottom plate),
 which later commits redrew but did not change. The calibration figures come from the CI run of
 commit 491e868, whose replica, replica comparator, clock generator and search logic are unchanged
-since. CI_VERDICT After a run, the values of each corner and seed are in
+since. The run of `.ci/run` on a fresh clone of commit 04130c6 (HOME an empty folder) took 44 minutes on 8 cores and ended in `SIGNOFF PASS` for signoff/integrator1.toml and `SIGNOFF OPEN` for signoff/lysdelta.toml, and its figures agree with these except the loop estimate (64.4, 63.6 and 60.9 dB there). After a run, the values of each corner and seed are in
 `build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |

@@ -95,3 +95,26 @@ One run of `.ci/run` on a fresh clone of commit 491e868, with HOME an empty fold
 of wall time on 8 cores, of which 26 minutes were the spec group of `signoff run` (1561 s) and 3
 minutes the planted fault (172 s). The modulator now runs 380 cycles. The CPU minutes of each bench
 were not read from that run.
+
+## Whole CI run with the drawn first integrator
+
+One run of `.ci/run` on a fresh clone of commit 04130c6, with HOME an empty folder, took 44 minutes
+of wall time and 294 minutes of CPU time on 8 cores (`time .ci/run`). signoff/integrator1.toml took
+about 6 minutes of it (DRC, LVS, extraction, three integrator runs and the layout fault), and the
+rest was signoff/lysdelta.toml with its two planted faults.
+
+signoff prints no CPU time per run, so the table gives each run's wall time, from the time its
+command file was written to the last file of its folder. Every run is one ngspice thread and signoff
+runs at most 8 side by side on 8 cores, so these times are close to CPU time, but they are not
+measured CPU time.
+
+| Bench (signoff/lysdelta.toml) | Runs | Minutes, summed |
+|---|---|---|
+| calibration (3 nominal, 60 mismatch seeds) | 63 | 155.9 |
+| modulator | 3 | 72.5 |
+| integrators | 3 | 16.8 |
+| loop | 3 | 9.9 |
+| settling | 1 | 5.5 |
+
+The planted faults of signoff/lysdelta.toml took 211 s of wall time. The calibration still costs over
+half of the total, at about 2.5 minutes a run.
