@@ -52,7 +52,7 @@ The script prints the bounding box and the MIM total. `signoff extract signoff/i
 
 The sum is taken over the Cw elements of `build/extracted/integrator1.spice`. Most of it lies on the supplies and on the shields, which load G, X, Z, CT and CB by 52 to 74 fF each and OUT by 91 fF.
 
-The following couplings between sensitive nets come from the same extracted netlist, summed per net pair. The targets follow from the fitted leak and input weight of stage 1. Couplings across a capacitor between the same nets (OUT and Z across C2, G and X across C_AZ) do no harm and are left out.
+The following couplings between sensitive nets come from the same extracted netlist, summed per net pair. The targets are estimates, about 0.3% of leak for each fF that acts like gate-drain capacitance, of what keeps stage 1's fitted leak and input weight near the schematic's. Couplings across a capacitor between the same nets (OUT and Z across C2, G and X across C_AZ) do no harm and are left out.
 
 | Pair | fF | Target (fF) |
 |---|---|---|

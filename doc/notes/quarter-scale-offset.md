@@ -46,7 +46,7 @@ The loop bench's fits, run through the difference equations at a constant input 
 | stage 1's dummies only | | | +0.3, 0.0, 0.0 |
 | both stages' dummies (kept) | -0.3, -0.2, 0.0 | -0.6, -0.3, 0.0 | -0.2, -0.3, -0.3 |
 
-Every figure is in % of full scale, from `signoff sim signoff/lysdelta.toml loop --corner CORNER` on the schematics.
+Every figure is in % of full scale. The fits are those that `signoff sim signoff/lysdelta.toml loop --corner CORNER` prints on the schematics, and the constant-input runs of the difference equations were made with a development script outside the project, which calls `run_loop` of `lysdelta/loop.py`.
 
 The whole modulator with the dummies reads 0.0%, 0.0% and 0.5% of full scale at tt, slow and fast (densities 0.250, 0.250 and 0.245 over 200 cycles), from `signoff sim signoff/lysdelta.toml modulator --corner CORNER` on the schematics, against 1.5%, 1.0% and 2.5% before. Power is 40.7, 35.7 and 48.7 uW and the window opens at 4.36, 4.40 and 6.12 us.
 
