@@ -25,15 +25,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Drop the estimated wire loads (CW*), which the drawn layout replaces.
-build/xschem/integrator1_drawn.spice: build/xschem/integrator1.spice
-	sed '/^XCW/d' $< > $@
-
 layout: build/gds/integrator1.gds
 
-build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1_drawn.spice
+build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1.spice
 	@mkdir -p build/gds
-	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1_drawn.spice $@
+	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1.spice $@
 
 snapshot: build/gds/integrator1.gds
 	$(KLAYOUT_PYTHON) -B layout/snapshot.py $< doc/integrator1.png
@@ -54,11 +50,17 @@ signoff: all
 	signoff run signoff/integrator1.toml
 	signoff run signoff/lysdelta.toml
 
-# Print the open items after the run, whatever its verdict, and keep its exit code.
+# Run both configurations at once (integrator1's few runs fill the cores that the modulator's first
+# runs leave free), print integrator1's log after the whole circuit's, then the open items, whatever
+# the verdicts, and keep the first failing exit code.
 check: deps all
 	$(PYTHON) -m pytest tests
-	status=0; signoff run signoff/integrator1.toml || status=$$?; \
+	@mkdir -p build/check
+	status=0; \
+	signoff run signoff/integrator1.toml > build/check/integrator1.log 2>&1 & block=$$!; \
 	signoff run signoff/lysdelta.toml || status=$$?; \
+	wait $$block || { code=$$?; [ $$status -ne 0 ] || status=$$code; }; \
+	echo "signoff run signoff/integrator1.toml:"; cat build/check/integrator1.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Succeed when the bench printed its own figures, because signoff sim also exits non-zero for the

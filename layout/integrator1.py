@@ -128,7 +128,7 @@ class Channel:
             self.nets.append(net)
         self.pins.append((net, snap(x), snap(y), layer))
         if self.name == "analog":
-            ty = analog_height - TRACK_PITCH * (self.nets.index(net) + 1)
+            ty = analog_height - analog_offsets[self.nets.index(net)]
             register(layer, snap(x), min(y, ty) - 0.145, max(y, ty) + 0.145)
             column_net[(layer, snap(x))] = net
 
@@ -142,21 +142,37 @@ SUPPLIES = ["VDD", "VDDL", "VSS"]
 GATED = ["P2D", "P2DB", "P2N", "P2NB", "GPM", "GNM"]
 
 
-TOP = ["G", "X", "CT", "VIN", "REFP", "REFN"]
+# G and X at the top, and the nets that switches join to them at the bottom, so that the two columns
+# of a switch part at once. Neighbours across a capacitor (G and X across C_AZ, OUT and Z across C2)
+# or driven from low impedance in both phases need no shield between them.
+TOP = ["G", "X", "REFN", "CT", "VIN", "REFP"]
 BOTTOM = ["CUTN", "CUTP", "CB", "OUT", "Z"]
+# CB beside a charge-cancelling plate would unbalance CUP and CUN, and CB beside OUT would hold
+# charge that each auto-zero phase dumps, a leak of about 0.3% for each fF
+SHIELDED = [("CUTP", "CB"), ("CB", "OUT")]
+# every track beside a summing node (X in both phases, CB while S4 is closed) or beside OUT loads it
+# and slows the charge transfer, so those gaps are three times the minimum
+WIDE = ["X", "CB", "OUT"]
 
 
 def order_analog(nets):
-    """G and X at the top, and the nets that switches join to them at the bottom, so that the two
-    columns of a switch part at once. The gated clocks lie between the supplies and the bottom group."""
     middle = [n for n in nets if n not in SENSITIVE + SUPPLIES + GATED]
     ordered = []
-    for net in [n for n in TOP + middle + SUPPLIES + GATED + BOTTOM if n in nets]:
-        # shield every sensitive track from the one above it with a VSS track
-        if net in SENSITIVE[:10] and ordered:
+    for net in [n for n in TOP + middle + GATED + SUPPLIES + BOTTOM if n in nets]:
+        if ordered and (ordered[-1], net) in SHIELDED:
             ordered.append(f"shield{len(ordered)}")
         ordered.append(net)
     return ordered
+
+
+def track_offsets(nets):
+    """The depth of each track below the channel's top edge, with the wide gaps beside WIDE nets."""
+    offsets, depth = [], 0.0
+    for index, net in enumerate(nets):
+        wide = index and (net in WIDE or nets[index - 1] in WIDE) and {net, nets[index - 1]} != {"G", "X"}
+        depth += TRACK_PITCH + (2 * (TRACK_PITCH - WIRE) if wide else 0.0)
+        offsets.append(depth)
+    return offsets
 
 
 def rank(device):
@@ -221,7 +237,8 @@ for net in ["G", "OUT", "VSS", "VDD", "VDDL", "X", "Z", "CT", "CB", "CUTP", "CUT
     if net not in analog.nets:
         analog.nets.append(net)
 analog.nets = order_analog(analog.nets)
-analog_height = TRACK_PITCH * (len(analog.nets) + 1)
+analog_offsets = track_offsets(analog.nets)
+analog_height = analog_offsets[-1] + TRACK_PITCH
 
 # set the rows beside the analog channel
 p_bottom = analog_height + 1.2
@@ -556,7 +573,7 @@ box("NWell", header_left - 0.6, header_bottom - 0.6, header_right + 0.6, header_
 print("integrator1: tracks")
 track_y = {}
 for index, net in enumerate(analog.nets):
-    track_y[("analog", net)] = analog_height - TRACK_PITCH * (index + 1)
+    track_y[("analog", net)] = analog_height - analog_offsets[index]
 for index, net in enumerate(above.nets):
     track_y[("clock_above", net)] = above_base + TRACK_PITCH * index
 for index, net in enumerate(below.nets):

@@ -20,7 +20,7 @@ COMPENSATION_FF = 6
 PORTS = ["VDD", "VSS", "IN", "REFP", "REFN", "START", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0",
          "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "P2E", "P2EB", "CP", "CPB", "D", "DB", "OUT", "G"]
 
-WIRES1 = [("X", 10), ("Z", 10), ("G", 5), ("OUT", 20), ("VDDL", 50), ("CT", 10), ("CB", 5)]
+# integrator1 is drawn, so its wires come from the extracted layout and it carries no estimate
 WIRES2 = [("X", 10), ("Z", 10), ("G", 5), ("OUT", 20), ("VDDL", 20), ("CB", 5), ("CDT", 5)]
 
 # signal path rows and columns
@@ -238,7 +238,8 @@ def arrays(schematic, decoupling_pf, wires, x0, y0):
         schematic.cap(f"CDEC{index}", x0 + 250 + 200 * index, y0, "VDDL", "VSS", side, side,
                       note=f"{decoupling_pf / count:.1f} pF of {decoupling_pf:g}, under the MIM.g area")
 
-    schematic.text(x0, y0 + 120, "Estimated wire loads (fF)", 0.4)
+    if wires:
+        schematic.text(x0, y0 + 120, "Estimated wire loads (fF)", 0.4)
     for index, (net, femtofarads) in enumerate(wires):
         side = mim_side(femtofarads)
         schematic.cap(f"CW{net}", x0 + 200 * index, y0 + 220, net, "VSS", side, side,
@@ -336,7 +337,7 @@ def integrator1():
     inverter(schematic, "IP", 2280, ARRAYS, "P2DB", "P2D")
     nand(schematic, "GN", 2560, ARRAYS, "P2", "DB", "P2NB", "GNM")
     inverter(schematic, "IN", 2940, ARRAYS, "P2NB", "P2N")
-    arrays(schematic, 40, WIRES1, 300, ARRAYS + 540)
+    arrays(schematic, 40, [], 300, ARRAYS + 540)
     schematic.write("integrator1")
 
 

@@ -21,44 +21,54 @@ and switches the replica off.
 
 ## Results
 
-Every figure below is on transistors. The whole-circuit rows simulate the schematics with junction
-areas and estimated wire loads, integrator1 included, although it is drawn (see Layout below). The
-circuit figures come from `signoff sim signoff/lysdelta.toml BENCH --corner CORNER`, one bench at one
-corner, on the circuits of commit 34a1637 (the charge-injection dummies on G and C1's bottom plate),
-which later commits redrew but did not change. The calibration figures come from the CI run of
-commit 491e868, whose replica, replica comparator, clock generator and search logic are unchanged
-since. The run of `.ci/run` on a fresh clone of commit 04130c6 (HOME an empty folder) took 44 minutes on 8 cores and ended in `SIGNOFF PASS` for signoff/integrator1.toml and `SIGNOFF OPEN` for signoff/lysdelta.toml, and its figures agree with these except the loop estimate (64.4, 63.6 and 60.9 dB there). After a run, the values of each corner and seed are in
+Every figure below is on transistors. The whole-circuit rows simulate integrator1's extracted
+layout (capacitance only, see Layout below) and the other blocks' schematics with junction areas and
+estimated wire loads. Each cell says where its figure comes from: *ext* is the extracted
+integrator1 in a single run of `signoff sim signoff/lysdelta.toml BENCH --corner tt` on the
+present circuits; *sch* is the schematic with its estimated wire loads, from the CI run of commit
+04130c6 (`.ci/run` on a fresh clone with HOME an empty folder, 44 minutes on 8 cores, `SIGNOFF PASS`
+for signoff/integrator1.toml and `SIGNOFF OPEN` for signoff/lysdelta.toml), before the block was
+drawn into the whole circuit. The calibration figures come from the CI run of commit 491e868, whose
+replica, replica comparator, clock generator and search logic are unchanged since, and the
+calibration bench holds no integrator. After a run, the values of each corner and seed are in
 `build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Quarter-scale density error (% of full scale) | at most 2 | 0.0 | 0.0 | 0.5 | met |
-| Supply power (uW) | at most 140 (stretch 90) | 40.7 | 35.7 | 48.7 | met, stretch met |
-| Start-up to DONE and settled local supplies (us) | at most 20 | 4.36 | 4.40 | 6.12 | met |
-| Stage 1 inverter gain (dB) | at least 36 | 37.87 | 38.54 | 36.59 | met |
-| Stage 2 inverter gain (dB) | at least 36 | 38.21 | 38.32 | 36.39 | met |
-| Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.73 | | **unmet** |
-| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 67.3 | 63.3 | 61.4 | **unmet** |
+| Quarter-scale density error (% of full scale) | at most 2 | 0.0 ext (0.0 sch) | 0.0 sch | 0.5 sch | met at tt on the extraction |
+| Supply power (uW) | at most 140 (stretch 90) | 56.97 ext (40.7 sch) | 35.7 sch | 48.7 sch | met, stretch met |
+| Start-up to DONE and settled local supplies (us) | at most 20 | 4.40 ext (4.36 sch) | 4.40 sch | 6.12 sch | met |
+| Stage 1 inverter gain (dB) | at least 36 | 37.885 ext (37.87 sch) | 38.54 sch | 36.59 sch | met |
+| Stage 2 inverter gain (dB) | at least 36 | 38.228 ext (38.21 sch) | 38.32 sch | 36.39 sch | met |
+| Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 ext | 0, 0 sch | 0, 0 sch | met |
+| Stage 1 settling error at 16 ns (mV) | at most 1 (a slow-corner row) | 18.05 ext (3.71 sch) | 5.73 sch | | **unmet** |
+| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 63.1 ext (67.3 sch, single run) | 63.3 sch, single run | 61.4 sch, single run | **unmet** |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
 | Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 8.05 | 6.75 | 7.52 | met (from `signoff sim signoff/lysdelta.toml calibration --corner CORNER`, doc/notes/calibration.md) |
 | SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | | | | not built: needs the model |
 | Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | | | | not built: needs the model |
 | Logic bench, reset test, OpenROAD flow | no failure, no slack below 0 | | | | not built |
 
-The quantizer's decision settles on D 1.03 ns before P2 rises at tt, 1.33 ns at slow and 0.88 ns
-at fast, since its output latch opens on the late P1's fall. The loop estimate fell at tt and fast
-when the dummies were added (71.7 and 68.8 dB before), and at fast its fit of stage 2 is
-ill-conditioned (doc/notes/integrator-leak.md). `signoff/pending` lists every open item with its
-reason, and `doc/notes/` holds the design notes behind each figure. The block benches at the
-crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md).
+With integrator1 extracted, power rose by 16 uW (the layout's clock lines carry about 450 fF),
+the settling error at tt by 14.3 mV and the loop estimate fell by 4.2 dB at tt, because the tracks
+from the capacitor array to the switches load X, CB, G, Z and OUT with 40 to 90 fF each where the
+schematic estimated 5 to 20 fF; about 4 mV of the settling error comes from a fault of Magic's
+extraction on the charge-injection dummies (`signoff/pending`, extraction-junctions;
+doc/notes/integrator1-layout.md). The quantizer's decision settles on D 1.03 ns before P2 rises at
+tt, 1.33 ns at slow and 0.88 ns at fast on the schematic (0.91 ns at tt on the extraction), since
+its output latch opens on the late P1's fall. At fast the loop's fit of stage 2 is ill-conditioned
+(doc/notes/integrator-leak.md). `signoff/pending` lists every open item with its reason, and
+`doc/notes/` holds the design notes behind each figure. The block benches at the crossings of the
+specification's ranges run with `make crossings` (doc/notes/crossings.md); the integrator and
+settling crossings there ran on the schematic.
 
 ## Layout
 
 integrator1 (the first integrator with its switches, capacitors, header and 40 pF of decoupling)
 is drawn by `layout/integrator1.py` and checked by its own configuration,
 `signoff/integrator1.toml`: the kit's KLayout DRC, LVS with Magic and netgen, capacitance-only
-extraction and the gain row on the extracted block (doc/notes/integrator1-layout.md).
+extraction and the gain row on the extracted block (doc/notes/integrator1-layout.md). Every bench
+of `signoff/lysdelta.toml` that holds stage 1 simulates the same extraction.
 
 ![integrator1](doc/integrator1.png)
 
@@ -66,12 +76,10 @@ extraction and the gain row on the extracted block (doc/notes/integrator1-layout
 |---|---|
 | integrator1 area | 55,654 um2 (375.53 x 148.20 um), against 1,890 um2 for the inverter delta-sigma reference's whole column |
 | MIM in integrator1 | 28,289 um2, of which 26,645 um2 is the five 8 pF decoupling plates |
-| Stage 1 gain on the extraction (dB) | 37.92 at tt, 38.56 at slow, 36.58 at fast (at least 36), from `signoff sim signoff/integrator1.toml integrators --corner CORNER` |
+| Stage 1 gain on the extraction (dB) | 37.885 at tt from `signoff sim signoff/lysdelta.toml integrators --corner tt`; 37.92 at tt, 38.56 at slow, 36.58 at fast (at least 36) with the earlier, fully shielded wiring, from `signoff sim signoff/integrator1.toml integrators --corner CORNER` |
 
 The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
 integrator1.area_um2. The decoupling sets it, as the lysdelta architecture (Budgets: Area) expects.
-With the drawn block in the whole circuit the quarter-scale, settling and loop rows moved far,
-so the whole modulator still simulates integrator1's schematic (`signoff/pending`, layout row).
 
 ## Pins
 
@@ -94,7 +102,7 @@ code models, xschem, Icarus Verilog and Python 3 with pip. The project also need
 sign-off command of this design flow, on the path. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
-To run the whole modulator at the typical corner and print its figures (about 20 minutes on one
+To run the whole modulator at the typical corner and print its figures (about 30 minutes on one
 thread):
 
 ```
@@ -102,7 +110,7 @@ make modulator
 ```
 
 To run every test, as CI does (Python tests, then `signoff run` over every corner, then the list of
-open items; about 40 minutes on 8 cores):
+open items; about 50 minutes on 8 cores):
 
 ```
 make check
