@@ -23,44 +23,44 @@ and switches the replica off.
 
 Every figure below is on transistors. The whole-circuit rows simulate integrator1's extracted
 layout (capacitance only, see Layout below) and the other blocks' schematics with junction areas and
-estimated wire loads. Each cell says where its figure comes from: *ext* is the extracted
-integrator1 in a single run of `signoff sim signoff/lysdelta.toml BENCH --corner tt` on the
-present circuits; *sch* is the schematic with its estimated wire loads, from the CI run of commit
-04130c6 (`.ci/run` on a fresh clone with HOME an empty folder, 44 minutes on 8 cores, `SIGNOFF PASS`
-for signoff/integrator1.toml and `SIGNOFF OPEN` for signoff/lysdelta.toml), before the block was
-drawn into the whole circuit. The calibration figures come from the CI run of commit 491e868, whose
-replica, replica comparator, clock generator and search logic are unchanged since, and the
-calibration bench holds no integrator. After a run, the values of each corner and seed are in
+estimated wire loads. The figures come from one run of `.ci/run` on a fresh clone of commit cae6f5e
+with HOME an empty folder: 44.5 minutes of wall time and 320 minutes of CPU time on 8 cores,
+`SIGNOFF PASS` for signoff/integrator1.toml and `SIGNOFF OPEN` for signoff/lysdelta.toml. The
+figures in brackets are those of the schematic with its estimated wire loads, before the block was
+drawn into the whole circuit, from the CI run of commit 04130c6. The calibration bench holds no
+integrator. After a run, the values of each corner and seed are in
 `build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Quarter-scale density error (% of full scale) | at most 2 | 0.0 ext (0.0 sch) | 0.0 sch | 0.5 sch | met at tt on the extraction |
-| Supply power (uW) | at most 140 (stretch 90) | 56.97 ext (40.7 sch) | 35.7 sch | 48.7 sch | met, stretch met |
-| Start-up to DONE and settled local supplies (us) | at most 20 | 4.40 ext (4.36 sch) | 4.40 sch | 6.12 sch | met |
-| Stage 1 inverter gain (dB) | at least 36 | 37.885 ext (37.87 sch) | 38.54 sch | 36.59 sch | met |
-| Stage 2 inverter gain (dB) | at least 36 | 38.228 ext (38.21 sch) | 38.32 sch | 36.39 sch | met |
-| Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 ext | 0, 0 sch | 0, 0 sch | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 (a slow-corner row) | 18.05 ext (3.71 sch) | 5.73 sch | | **unmet** |
-| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 63.1 ext (67.3 sch, single run) | 63.3 sch, single run | 61.4 sch, single run | **unmet** |
+| Quarter-scale density error (% of full scale) | at most 2 | 0.0 (0.0) | 0.0 (0.0) | 0.0 (0.5) | met |
+| Supply power (uW) | at most 140 (stretch 90) | 56.97 (40.7) | 50.61 (35.7) | 66.08 (48.7) | met, stretch met |
+| Start-up to DONE and settled local supplies (us) | at most 20 | 4.40 (4.36) | 4.36 (4.40) | 6.20 (6.12) | met |
+| Stage 1 inverter gain (dB) | at least 36 | 37.88 (37.87) | 38.55 (38.54) | 36.62 (36.59) | met |
+| Stage 2 inverter gain (dB) | at least 36 | 38.23 (38.21) | 38.32 (38.32) | 36.43 (36.39) | met |
+| Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 21.66 (5.73) | | **unmet** |
+| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 63.1 (64.4) | 58.4 (63.6) | 58.6 (60.9) | **unmet** |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
-| Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 8.05 | 6.75 | 7.52 | met (from `signoff sim signoff/lysdelta.toml calibration --corner CORNER`, doc/notes/calibration.md) |
+| Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 8.05 | 6.75 | 7.52 | met (doc/notes/calibration.md) |
 | SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | | | | not built: needs the model |
 | Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | | | | not built: needs the model |
 | Logic bench, reset test, OpenROAD flow | no failure, no slack below 0 | | | | not built |
 
-With integrator1 extracted, power rose by 16 uW (the layout's clock lines carry about 450 fF),
-the settling error at tt by 14.3 mV and the loop estimate fell by 4.2 dB at tt, because the tracks
-from the capacitor array to the switches load X, CB, G, Z and OUT with 40 to 90 fF each where the
-schematic estimated 5 to 20 fF; about 4 mV of the settling error comes from a fault of Magic's
-extraction on the charge-injection dummies (`signoff/pending`, extraction-junctions;
-doc/notes/integrator1-layout.md). The quantizer's decision settles on D 1.03 ns before P2 rises at
-tt, 1.33 ns at slow and 0.88 ns at fast on the schematic (0.91 ns at tt on the extraction), since
-its output latch opens on the late P1's fall. At fast the loop's fit of stage 2 is ill-conditioned
-(doc/notes/integrator-leak.md). `signoff/pending` lists every open item with its reason, and
-`doc/notes/` holds the design notes behind each figure. The block benches at the crossings of the
-specification's ranges run with `make crossings` (doc/notes/crossings.md); the integrator and
-settling crossings there ran on the schematic.
+With integrator1 extracted, power rose by 14 to 17 uW (the layout's clock lines carry about 450 fF),
+the settling error at slow from 5.73 to 21.66 mV and the loop estimate fell by 1.3 to 5.2 dB,
+because the tracks from the capacitor array to the switches load X, CB, G, Z and OUT with 40 to 90
+fF each where the schematic estimated 5 to 20 fF. About a quarter of the added settling error at tt
+comes from a fault of Magic's extraction on the charge-injection dummies (`signoff/pending`,
+extraction-junctions; doc/notes/integrator1-layout.md). signoff's values.csv labels these rows'
+netlist 'schematic', although the runs list integrator1 as extracted and give the figures of the
+extracted block (its gain rows equal those of signoff/integrator1.toml, which are labelled 'layout').
+The quantizer's decision settles on D 0.91 ns before P2 rises at tt, 1.17 ns at slow and 0.80 ns
+at fast, since its output latch opens on the late P1's fall. At fast the loop's fit of stage 2 is
+ill-conditioned (doc/notes/integrator-leak.md). `signoff/pending` lists every open item with its
+reason, and `doc/notes/` holds the design notes behind each figure. The block benches at the
+crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md); the
+integrator and settling crossings there ran on the schematic.
 
 ## Layout
 
@@ -76,7 +76,7 @@ of `signoff/lysdelta.toml` that holds stage 1 simulates the same extraction.
 |---|---|
 | integrator1 area | 55,654 um2 (375.53 x 148.20 um), against 1,890 um2 for the inverter delta-sigma reference's whole column |
 | MIM in integrator1 | 28,289 um2, of which 26,645 um2 is the five 8 pF decoupling plates |
-| Stage 1 gain on the extraction (dB) | 37.885 at tt from `signoff sim signoff/lysdelta.toml integrators --corner tt`; 37.92 at tt, 38.56 at slow, 36.58 at fast (at least 36) with the earlier, fully shielded wiring, from `signoff sim signoff/integrator1.toml integrators --corner CORNER` |
+| Stage 1 gain on the extraction (dB) | 37.88 at tt, 38.55 at slow, 36.62 at fast (at least 36), from signoff/integrator1.toml in the CI run of commit cae6f5e |
 
 The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
 integrator1.area_um2. The decoupling sets it, as the lysdelta architecture (Budgets: Area) expects.

@@ -90,7 +90,7 @@ What is left to VSS comes from the length of the tracks. The array's pins reach 
 
 Magic's extraction, as signoff runs it, gives the one charge-injection dummy on each of X, G and CB (DS5, DAZP and DS2, whose source and drain are the same net) a source area and perimeter equal to all the Metal1 of that net: as = 23.2 pm2 and ps = 203 um on X, 15.4 pm2 and 138 um on G, 12.3 pm2 and 109 um on CB, where the device has 0.17 to 0.34 pm2. These values equal the net's Metal1 area and perimeter in Magic's flat.ext exactly, and the kit's Magic rules have the diffusion resistance classes commented out, so ext2spice seems to read the Metal1 class for a terminal that shares its node with the other one. The simulated junction then adds about 24 fF to X at 0.6 V (an ngspice AC run of one sg13_lv_nmos at tt with as = 24.06 pm2 and ps = 210 um against the drawn 0.17 pm2 and 1.68 um: 24.9 fF against 0.92 fF), and about 12 to 15 fF each to G and CB. The other devices carry their own areas.
 
-As a stand-in, the tt run folder of `signoff sim signoff/lysdelta.toml settling --corner tt` was copied, the three lines of the extracted integrator1 were given their drawn as and ps, and the deck and its post-processing were run again by hand. The settling error fell from 18.05 to 14.23 mV (step up 181.6 mV instead of 177.9 mV). So the artefact accounts for about a fifth of what the extraction adds to the settling error, and the wiring for the rest. The project simulates Magic's netlist as it is; signoff/pending lists the fault under extraction-junctions.
+As a stand-in, the tt run folder of `signoff sim signoff/lysdelta.toml settling --corner tt` was copied, the three lines of the extracted integrator1 were given their drawn as and ps, and the deck and its post-processing were run again outside signoff (ngspice -b run.sp, then python3 -m lysdelta.settling with SIGNOFF_DIR set to the copy). The settling error fell from 18.05 to 14.23 mV (step up 181.6 mV instead of 177.9 mV). So the artefact accounts for about a quarter (3.8 of 14.3 mV) of what the extraction adds to the settling error at tt, and the wiring for the rest. The project simulates Magic's netlist as it is; signoff/pending lists the fault under extraction-junctions.
 
 ## The extracted block in the whole circuit
 
@@ -115,19 +115,19 @@ Power rose by 16 uW because the layout's clock lines carry about 450 fF of wirin
 
 1. First wiring: tracks 0.26 um apart and columns side by side. The coupling of CUTP to CB unbalanced the charge cancellation (quarter-scale error 3.5%) and G to OUT raised the leak. Fix: the channel order, detours, Metal1 crossings and a shield between every two sensitive tracks.
 2. A VSS shield between every two sensitive tracks, 0.26 um from them: the couplings fell below 3 fF, but the shields loaded X with 74 fF and CB with 66 fF, and the settling error at tt read 31.6 mV. Fix: shields only where a coupling does harm, and 0.78 um gaps beside X, CB and OUT.
-3. This layout: two shields and wide gaps. The quarter-scale error is back to 0.0% and the settling error falls to 18.05 mV, still far from the schematic's 3.71 mV, because the tracks are long. The next step, not drawn, is to bring every pin of the array out on the side next to the switch rows, which would halve the tracks of X, G, Z, OUT and CB.
+3. This layout: two shields and wide gaps. The quarter-scale error is back to 0.0% and the settling error falls to 18.05 mV, still far from the schematic's 3.71 mV, because the tracks are long. In the CI run of commit cae6f5e the quarter-scale error read 0.0% at all three corners, power 56.97, 50.61 and 66.08 uW, the settling error 21.66 mV at slow (5.73 mV on the schematic) and the loop estimate 63.1, 58.4 and 58.6 dB at tt, slow and fast. The next step, not drawn, is to bring every pin of the array out on the side next to the switch rows, which would halve the tracks of X, G, Z, OUT and CB.
 
 ## The extracted gain row
 
-The gain_first figures below come from `signoff sim signoff/integrator1.toml integrators --corner CORNER` on commit 1d71f3f, with the wiring of attempt 2. The first wiring gave 37.81, 38.47 and 36.50 dB, and the schematic with its estimated wire loads 37.87, 38.55 and 36.55 dB. This layout gave 37.885 dB at tt in the integrators run of the table above.
+The gain_first figures below come from signoff/integrator1.toml in the CI run of commit cae6f5e, on this layout; signoff/lysdelta.toml's integrators bench gave the same three figures in that run. Earlier wirings gave 37.92, 38.56 and 36.58 dB (attempt 2, `signoff sim signoff/integrator1.toml integrators --corner CORNER` on commit 1d71f3f) and 37.81, 38.47 and 36.50 dB (the first wiring), and the schematic with its estimated wire loads 37.87, 38.55 and 36.55 dB.
 
-| Corner | gain_first (dB, at least 36), attempt 2 |
+| Corner | gain_first (dB, at least 36) |
 |---|---|
-| tt | 37.92 |
-| slow | 38.56 |
-| fast | 36.58 |
+| tt | 37.88 |
+| slow | 38.55 |
+| fast | 36.62 |
 
-`signoff run signoff/integrator1.toml` runs the three bench runs in about 11 minutes on two cores. The bench includes the netlists of the blocks that this configuration does not list, so you must run `make all` first.
+`signoff run signoff/integrator1.toml` runs the three bench runs in about 11 minutes on two cores (19 minutes in CI, side by side with the whole circuit's runs). The bench includes the netlists of the blocks that this configuration does not list, so you must run `make all` first.
 
 ## Coupling in the first wiring
 

@@ -118,3 +118,33 @@ measured CPU time.
 
 The planted faults of signoff/lysdelta.toml took 211 s of wall time. The calibration still costs over
 half of the total, at about 2.5 minutes a run.
+
+## Whole CI run with the extracted first integrator
+
+One run of `.ci/run` on a fresh clone of commit cae6f5e, with HOME an empty folder, took 44.5
+minutes of wall time and 320 minutes of CPU time on 8 cores (`time .ci/run`: user 319.5 min). Every
+bench that holds stage 1 now simulates its extraction, and `make check` runs the two configurations
+side by side, so signoff/integrator1.toml (19 minutes, its three integrator runs and the layout
+fault) no longer comes before the whole circuit. The spec group of signoff/lysdelta.toml took
+2422 s and its planted faults 234 s.
+
+The table gives each run's wall time as before (from the time its command file was written to the
+last file of its folder). With the two configurations side by side more than 8 runs could share the
+8 cores at times, so these sums (359 minutes in all) overstate the CPU time (320 minutes) by about
+12%; they are not measured CPU time.
+
+| Bench | Runs | Minutes, summed | Before (commit 04130c6, schematic) |
+|---|---|---|---|
+| calibration (3 nominal, 60 mismatch seeds) | 63 | 151.3 | 155.9 |
+| modulator (extracted integrator1) | 3 | 100.3 | 72.5 |
+| integrators (extracted integrator1) | 3 | 30.5 | 16.8 |
+| loop (extracted integrator1) | 3 | 11.8 | 9.9 |
+| settling (extracted integrator1) | 1 | 10.7 | 5.5 |
+| faults: stage2_wide_inverter (loop) | 4 | 15.3 | |
+| faults: refcomparator_drains_exchanged (calibration) | 4 | 8.2 | |
+| signoff/integrator1.toml: integrators | 3 | 31.3 | |
+
+A single tt run of the modulator bench took 30.5 minutes with the extraction against about 22 on
+the schematic, so the extraction adds about 35% to the runs that hold stage 1. The longest run is
+the modulator at fast (34.8 minutes), within the 60 minutes that signoff/lysdelta.toml gives it.
+
