@@ -50,9 +50,9 @@ signoff: all
 	signoff run signoff/integrator1.toml
 	signoff run signoff/lysdelta.toml
 
-# Run both configurations at once (integrator1's few runs fill the cores that the modulator's first
-# runs leave free), print integrator1's log after the whole circuit's, then the open items, whatever
-# the verdicts, and keep the first failing exit code.
+# Run both configurations at once, so that integrator1's three runs share the cores with the whole
+# circuit's instead of running first; print integrator1's log after the whole circuit's, then the
+# open items, whatever the verdicts, and keep the first failing exit code.
 check: deps all
 	$(PYTHON) -m pytest tests
 	@mkdir -p build/check
