@@ -47,7 +47,7 @@ integrator. After a run, the values of each corner and seed are in
 | Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | | | | not built: needs the model |
 | Logic bench, reset test, OpenROAD flow | no failure, no slack below 0 | | | | not built |
 
-With integrator1 extracted, power rose by 14 to 17 uW (the layout's clock lines carry about 450 fF),
+With integrator1 extracted, power rose by 15 to 17 uW (the layout's clock lines carry about 450 fF),
 the settling error at slow from 5.73 to 21.66 mV and the loop estimate fell by 1.3 to 5.2 dB,
 because the tracks from the capacitor array to the switches load X, CB, G, Z and OUT with 40 to 90
 fF each where the schematic estimated 5 to 20 fF. About a quarter of the added settling error at tt

@@ -52,7 +52,7 @@ The script prints the bounding box and the MIM total. `signoff extract signoff/i
 | LVS (Magic and netgen) | the circuits match uniquely |
 | Coupling capacitors in the extracted netlist, summed | 1,438 fF |
 
-The sum is taken over the Cw elements of `build/extracted/integrator1.spice` (from `signoff extract signoff/integrator1.toml integrator1` on the layout described above). Most of it lies on the supplies and on VSS, which also stands for the substrate in Magic's extraction.
+The sum is taken over the Cw elements of `build/extracted/integrator1.spice` (from `signoff extract signoff/integrator1.toml integrator1` on the layout of commit cae6f5e). Most of it lies on the supplies and on VSS, which also stands for the substrate in Magic's extraction.
 
 The following couplings between sensitive nets come from the same extracted netlist, summed per net pair. The targets are estimates, about 0.3% of leak for each fF that acts like gate-drain capacitance, of what keeps stage 1's fitted leak and input weight near the schematic's. Couplings across a capacitor between the same nets (OUT and Z across C2, G and X across C_AZ) do no harm and are left out.
 
@@ -75,7 +75,7 @@ The following couplings between sensitive nets come from the same extracted netl
 
 The load on each node of the signal path, from the same netlist, against the estimate that the schematic carried before the block was drawn:
 
-| Net | To VSS (fF) | All wiring (fF) | Shielded wiring before (fF, all) | Schematic estimate (fF) |
+| Net | To VSS (fF) | All wiring (fF) | Shielded wiring of commit 8d2c52a (fF, all) | Schematic estimate (fF) |
 |---|---|---|---|---|
 | X | 35.3 | 81.2 (33.5 of it to G) | 96.9 | 10 |
 | G | 29.8 | 73.3 (33.5 of it to X) | 75.9 | 5 |
@@ -109,7 +109,7 @@ signoff/lysdelta.toml gives integrator1 its layout, so every bench that holds st
 | leak1_pct | 6.1 | 16.4 | 9.77 | 9.82 |
 | a_in1 | 0.235 | 0.282 | 0.188 | 0.218 |
 
-The schematic's quarter-scale, power, ready-time, gain and overshoot figures are those of the CI run of commit 04130c6, its loop figures single runs of the loop bench (signoff/pending, loop_sqnr), and its settling figure a single run of the settling bench at tt on commit 8d2c52a. The first wiring's figures come from the runs described under Coupling in the first wiring; its other rows were not recorded.
+The schematic's quarter-scale, power, ready-time, gain and overshoot figures are those of the CI run of commit 04130c6, its loop figures single runs of the loop bench (signoff/pending, loop_sqnr), and its settling figure a single run of the settling bench at tt on commit 8d2c52a. The column of attempt 2 holds single runs of commit 8d2c52a with integrator1's layout key added to signoff/lysdelta.toml, and the column of this layout single runs on the circuits and layout of commit cae6f5e. The first wiring's figures come from the runs described under Coupling in the first wiring; its other rows were not recorded.
 
 Power rose by 16 uW because the layout's clock lines carry about 450 fF of wiring in all (P1 72 fF, P1B 66 fF, P2 58 fF, P1EB 45 fF and the gated clocks 25 to 41 fF each, a coupling between two clock lines counted on both), which the schematic left out; 450 fF at 1.2 V and 25 MHz is 16 uW. The settling error and the loop estimate moved because the wiring loads the summing nodes and OUT (table above): stage 1's input weight fell and its charge transfer is slower. The three wirings are the attempts of this note:
 

@@ -144,7 +144,8 @@ last file of its folder). With the two configurations side by side more than 8 r
 | faults: refcomparator_drains_exchanged (calibration) | 4 | 8.2 | |
 | signoff/integrator1.toml: integrators | 3 | 31.3 | |
 
-A single tt run of the modulator bench took 30.5 minutes with the extraction against about 22 on
-the schematic, so the extraction adds about 35% to the runs that hold stage 1. The longest run is
+A single tt run of the modulator bench on the circuits of commit cae6f5e (`signoff sim
+signoff/lysdelta.toml modulator --corner tt`, while other simulations ran) took 30.5 minutes with the
+extraction, against 22.0 minutes at tt on the schematic in the CI run of commit 04130c6, so the extraction adds about 35% to the runs that hold stage 1. The longest run is
 the modulator at fast (34.8 minutes), within the 60 minutes that signoff/lysdelta.toml gives it.
 
