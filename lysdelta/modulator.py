@@ -2,6 +2,8 @@
 
 import argparse
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -10,7 +12,13 @@ import numpy as np
 from lysdelta.measure import (MeasureError, crossings, density_error_pct, first_crossing,
                               mean_power_uw, sample, settle_time)
 from lysdelta.report import print_figures
+from lysdelta.runs import Run, env, prepare
 from lysdelta.waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/modulator.sp"
+LEVELS = ROOT / "spice"
+INPUTS = {"quarter": 0.25, "half": 0.5, "three_quarter": 0.75}
 
 NAMES = ["clk", "bs", "done", "p2", "supply_current", "vddl1", "vddl2", "vdd"]
 SKIP_CYCLES = 20
@@ -21,8 +29,8 @@ SETTLE_AVERAGE = 8
 SAMPLE_LEAD = 1e-9
 
 
-def figures(waves, supply, fraction):
-    """Return the bench's figures from its waveforms."""
+def figures(waves, supply, fraction, label="quarter"):
+    """Return the bench's figures from its waveforms, the density ones named after the input."""
     half = supply / 2
     time, vdd = waves["vdd"]
     ramp_end = first_crossing(time, vdd, (1 - 1e-6) * supply, 1)
@@ -55,9 +63,10 @@ def figures(waves, supply, fraction):
     # bitstream at the end of each P2
     levels = sample(*waves["bs"], window[1:] - SAMPLE_LEAD)
     bits = (levels > half).astype(int)
-    result = {"quarter_density": float(bits.mean()),
-              "quarter_error_pct": density_error_pct(bits, fraction),
-              "window_start_us": (window[0] - ramp_end) * 1e6}
+    result = {f"{label}_density": float(bits.mean()),
+              f"{label}_error_pct": density_error_pct(bits, fraction),
+              "window_start_us": (window[0] - ramp_end) * 1e6,
+              "window_cycle": int(np.count_nonzero(edges[(edges > done_rise)] < window[0]))}
 
     # supply power over the window
     time, current = waves["supply_current"]
@@ -81,15 +90,65 @@ def figures(waves, supply, fraction):
     return result
 
 
+def whole_circuit_deck(fraction, header, netlist):
+    """The modulator deck at an input fraction, with the corner's header and netlist and the levels above the cells inlined."""
+    title, body = DECK.read_text().split("\n", 1)
+    body, count = re.subn(r"^\.param vin_fraction=\S+$", f".param vin_fraction={fraction}", body, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"{DECK.name} must set vin_fraction on one .param line, found {count}")
+    body, count = re.subn(r"^\.include \$ROOT/spice/(\S+)$",
+                          lambda match: (LEVELS / match.group(1)).read_text(), body, flags=re.M)
+    if count != 2:
+        raise MeasureError(f"{DECK.name} must include the two levels above the cells, found {count}")
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def whole_circuit(workdir, supply):
+    """Run the whole circuit at every input side by side, and the model's block runs beside them."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    runs = {}
+    try:
+        for label, fraction in INPUTS.items():
+            folder = prepare(workdir / label)
+            print(f"starting the whole circuit at {fraction} of full scale", file=sys.stderr, flush=True)
+            runs[label] = Run(whole_circuit_deck(fraction, header, netlist), folder, "modulator.sp")
+        for label, run in runs.items():
+            run.wait()
+            print(f"whole circuit at {INPUTS[label]} of full scale finished", file=sys.stderr, flush=True)
+    finally:
+        for run in runs.values():
+            run.stop()
+
+    # figures of each input
+    result = {}
+    for label, fraction in INPUTS.items():
+        waves = read_wrdata(workdir / label / "modulator.dat", NAMES)
+        found = figures(waves, supply, fraction, label)
+        if label == "quarter":
+            result.update(found)
+        else:
+            result[f"{label}_density"] = found[f"{label}_density"]
+            result[f"{label}_error_pct"] = found[f"{label}_error_pct"]
+            result[f"{label}_window_cycle"] = found["window_cycle"]
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--fraction", type=float, required=True,
-                        help="input as a fraction of full scale")
-    parser.add_argument("--data", default=None, help="waveform file (default: in $SIGNOFF_DIR)")
+    parser.add_argument("--fraction", type=float, default=None,
+                        help="read one finished run at this input fraction instead of running the bench")
+    parser.add_argument("--data", default=None, help="waveform file of that run (default: in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "modulator.dat"
-    return print_figures("modulator", lambda: figures(
-        read_wrdata(data, NAMES), float(os.environ["SIGNOFF_VDD"]), args.fraction))
+    if args.fraction is not None:
+        data = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "modulator.dat"
+        return print_figures("modulator", lambda: figures(
+            read_wrdata(data, NAMES), float(os.environ["SIGNOFF_VDD"]), args.fraction))
+    status = print_figures("modulator", lambda: whole_circuit(
+        Path(env("SIGNOFF_DIR")), float(env("SIGNOFF_VDD"))))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {(usage.ru_utime + usage.ru_stime) / 60:.2f} min", file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":

@@ -102,3 +102,29 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch, capsys):
     with pytest.raises(WaveError):
         read_wrdata(short, ["a", "b"])
     assert main(["--fraction", "0.25", "--data", str(garbled)]) == 1
+
+
+def test_whole_circuit_deck_sets_each_input(monkeypatch):
+    import lysdelta.modulator as modulator
+    for fraction in (0.25, 0.75):
+        deck = modulator.whole_circuit_deck(fraction, "/run/header.spice", "/run/cells.spice")
+        lines = deck.splitlines()
+        assert lines[0].startswith("lysdelta whole modulator")
+        assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+        assert f".param vin_fraction={fraction}" in lines
+        assert "$ROOT" not in deck
+        assert ".subckt lysdelta_trim " in deck and ".subckt lysdelta " in deck
+        assert str(modulator.ROOT / "build/rtl/lysdelta_cal.vvp") in deck
+
+
+def test_whole_circuit_deck_without_its_input_or_levels_fails(tmp_path, monkeypatch):
+    import lysdelta.modulator as modulator
+    text = modulator.DECK.read_text()
+    garbled = tmp_path / "modulator.sp"
+    monkeypatch.setattr(modulator, "DECK", garbled)
+    garbled.write_text(text.replace(".param vin_fraction", "* vin_fraction"))
+    with pytest.raises(MeasureError):
+        modulator.whole_circuit_deck(0.25, "h", "n")
+    garbled.write_text(text.replace(".include $ROOT/spice/lysdelta.spice", ""))
+    with pytest.raises(MeasureError):
+        modulator.whole_circuit_deck(0.25, "h", "n")

@@ -149,3 +149,25 @@ signoff/lysdelta.toml modulator --corner tt`, while other simulations ran) took 
 extraction, against 22.0 minutes at tt on the schematic in the CI run of commit 04130c6, so the extraction adds about 35% to the runs that hold stage 1. The longest run is
 the modulator at fast (34.8 minutes), within the 60 minutes that signoff/lysdelta.toml gives it.
 
+
+## The usual truncation-error tolerance in the whole-circuit decks
+
+The 'Timestep too small' failures that made the project give up `.option xtrtol=7` were met on the
+first-cut circuits. With the circuits of commit 9f74545 (integrator1 extracted), the modulator deck
+that `signoff sim signoff/lysdelta.toml modulator --corner CORNER` wrote was rerun with `ngspice -b`
+on one thread, with `xtrtol=7` added to its options line and nothing else changed. All three corners
+ran to the end, at half the CPU time, and the figures stayed within the run-to-run spread of the
+loop (one decision in 200 at a quarter of full scale).
+
+| Corner | Options | CPU time | Quarter-scale error (%) | Power (uW) | Ready (us) | D margin (ns) |
+|---|---|---|---|---|---|---|
+| tt | default trtol, CI run of commit cae6f5e | 30.5 min (wall time of a single run) | 0.0 | 56.97 | 4.40 | 0.91 |
+| tt | xtrtol 7 | 14.96 min | 0.0 | 56.69 | 4.40 | 0.91 |
+| slow | default trtol, CI run of commit cae6f5e | about 33 min (wall time in CI) | 0.0 | 50.61 | 4.36 | 1.17 |
+| slow | xtrtol 7 | 14.69 min | 0.5 | 50.08 | 4.44 | 1.16 |
+| fast | default trtol, CI run of commit cae6f5e | 34.8 min (wall time in CI) | 0.0 | 66.08 | 6.20 | 0.80 |
+| fast | xtrtol 7 | 14.55 min | 0.5 | 66.48 | 6.16 | 0.79 |
+
+The CPU times of the xtrtol rows are user plus system time from `/usr/bin/time`, with four other
+simulations on the machine. The modulator deck and the transistor spectrum deck
+(benches/checks/spectrum.sp) therefore set `.option xtrtol=7` themselves.
