@@ -1,0 +1,16 @@
+# Test cases
+
+Inputs of the measurement tests, written by the project.
+
+| File | Origin |
+|---|---|
+| flow/sta_slow.log, flow/sta_fast.log, flow/antenna.log | `signoff sim signoff/lysdelta.toml flow --corner tt` at commit 22f0d25, as written |
+| flow/route.log | the detailed routing log of the same run, with the run folder replaced by `$SIGNOFF_DIR` |
+| flow/sta_no_clock.log | flow/sta.tcl on the same routed block with every clock line removed from the constraints |
+| flow/sta_garbled.log | flow/sta_slow.log with the letter O in place of a zero in the setup slack |
+| flow/route_left_violations.log, flow/route_garbled.log, flow/antenna_violations.log | written by hand in the tools' formats |
+| logic/search_pass.log, logic/reset_pass.log | `signoff sim signoff/lysdelta.toml logic --corner tt` at commit 22f0d25 |
+| logic/search_wrong_sense.log | the same bench with tests/faults/search_cleared_on_wrong_sense.patch applied |
+| logic/reset_cen_not_reset.log | the reset test on the search RTL with the reset of cen deleted |
+| logic/search_stopped.log, logic/search_fail_lines_lost.log, logic/reset_garbled.log | written by hand in the benches' formats |
+| logic/lysdelta_cal_unclosed.sv, logic/fatal_bench.sv | written by hand, a source that does not compile and a bench that stops with $fatal |
