@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from lysdelta.measure import MeasureError
@@ -23,6 +24,9 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# The kit's global density and coverage rules hold for a whole chip, whose fill meets them.
+DENSITY_RULES = re.compile(r"AFil\.g/g1|AFil\.g2/g3|GFil\.g|M[1-5]\.j/k|M[1-5]Fil\.h/k|TM[12]\.c/d")
 
 
 def last_count(text, pattern, what):
@@ -46,6 +50,32 @@ def antenna_violations(log):
     if len(nets) != 1 or len(pins) != 1:
         raise MeasureError(f"expected one antenna check, found {len(nets)} net and {len(pins)} pin counts")
     return int(nets[0]) + int(pins[0])
+
+
+def kit_drc_violations(report):
+    """Markers of the kit's KLayout deck as (rule markers, chip density markers)."""
+    try:
+        root = ElementTree.fromstring(report)
+    except ElementTree.ParseError as error:
+        raise MeasureError(f"DRC report is not readable: {error}") from None
+    if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
+        raise MeasureError("DRC report has no categories or items")
+    rules = {name.text for name in root.iterfind("categories/category/name")}
+    if not rules:
+        raise MeasureError("DRC report lists no rule")
+    counted, density = 0, 0
+    for item in root.iterfind("items/item"):
+        rule = (item.findtext("category") or "").strip("'")
+        if rule not in rules:
+            raise MeasureError(f"DRC marker of an unknown rule: {rule!r}")
+        multiplicity = item.findtext("multiplicity") or "1"
+        if not multiplicity.isdigit():
+            raise MeasureError(f"DRC marker multiplicity is not a count: {multiplicity}")
+        if DENSITY_RULES.fullmatch(rule):
+            density += int(multiplicity)
+        else:
+            counted += int(multiplicity)
+    return counted, density
 
 
 def worst_slacks(log):
@@ -119,10 +149,12 @@ def figures(workdir):
     scratch = Path(tempfile.mkdtemp(prefix="lysflow", dir="/tmp"))
     environment = dict(os.environ, TMPDIR=str(scratch), FLOW_HOME=str(flow_home))
     try:
-        # run the stock flow to its final report
-        target = orfs / "logs" / PLATFORM / DESIGN / VARIANT / "6_report.log"
+        # run the stock flow to its final report and the kit's DRC
+        report = orfs / "logs" / PLATFORM / DESIGN / VARIANT / "6_report.log"
+        drc_report = orfs / "reports" / PLATFORM / DESIGN / VARIANT / "6_drc.lyrdb"
         run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={design / 'config.mk'}",
-             f"WORK_HOME={orfs}", f"FLOW_VARIANT={VARIANT}", "NUM_CORES=1", str(target)],
+             f"WORK_HOME={orfs}", f"FLOW_VARIANT={VARIANT}", "NUM_CORES=1", str(report),
+             str(drc_report)],
             logs / "orfs.log", environment, workdir)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
@@ -130,6 +162,7 @@ def figures(workdir):
 
     # count routing and antenna violations
     drc = route_violations(read_report(orfs / "logs" / PLATFORM / DESIGN / VARIANT / "5_2_route.log"))
+    kit_drc, density = kit_drc_violations(read_report(drc_report))
     antenna_log = run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/antenna.tcl")],
                       logs / "antenna.log", dict(environment, ODB=str(results / "6_final.odb")),
                       workdir)
@@ -154,8 +187,10 @@ def figures(workdir):
     worst_hold, hold_corner = worst_over_corners(hold)
     print(f"flow: worst setup at {setup_corner}, worst hold at {hold_corner}", file=sys.stderr)
     return {
-        "violations": drc + antenna,
+        "violations": drc + kit_drc + antenna,
         "route_violations": drc,
+        "kit_drc_violations": kit_drc,
+        "density_markers": density,
         "antenna_violations": antenna,
         "setup_slack_ns": worst_setup,
         "hold_slack_ns": worst_hold,
