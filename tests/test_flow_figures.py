@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from lysdelta.flow import (antenna_violations, figures, read_report, route_violations, run,
-                           worst_over_corners, worst_slacks)
+from lysdelta.flow import (antenna_violations, figures, kit_drc_violations, read_report,
+                           route_violations, run, worst_over_corners, worst_slacks)
 from lysdelta.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
@@ -66,6 +66,23 @@ def test_garbled_route_log_fails():
         route_violations(read("route_garbled.log"))
     with pytest.raises(MeasureError):
         route_violations("")
+
+
+def test_kit_drc_keeps_chip_density_apart():
+    assert kit_drc_violations(read("drc.lyrdb")) == (0, 15)
+    assert kit_drc_violations(read("drc_spacing.lyrdb")) == (3, 15)
+
+
+def test_garbled_kit_drc_report_fails():
+    text = read("drc.lyrdb")
+    with pytest.raises(MeasureError, match="not readable"):
+        kit_drc_violations(text[: len(text) // 2])
+    with pytest.raises(MeasureError, match="unknown rule"):
+        kit_drc_violations(text.replace("'M3.j/k'", "'M9.x'"))
+    with pytest.raises(MeasureError):
+        kit_drc_violations("<report-database></report-database>")
+    with pytest.raises(MeasureError):
+        kit_drc_violations("DRC not supported on this platform")
 
 
 def test_antenna_violations_add_nets_and_pins():
