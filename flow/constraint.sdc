@@ -11,9 +11,9 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The replica comparator's latch passes its decision only after P1E falls, late in the first
-# half of the strobe cycle, so cmp is given 60% of the period.
-set_input_delay -max [expr 0.6 * $period] -clock clk [get_ports cmp]
+# The replica comparator's latch passes its decision only after P1E falls, about 1.4 ns after CLK
+# falls, so cmp may arrive as late as three quarters of the period.
+set_input_delay -max [expr 0.75 * $period] -clock clk [get_ports cmp]
 set_input_delay -min 0.0 -clock clk [get_ports cmp]
 
 # START is asynchronous and its release reaches the search only through the two-flop synchroniser.

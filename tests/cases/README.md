@@ -7,12 +7,12 @@ Inputs of the measurement tests, written by the project.
 | flow/sta_slow.log, flow/sta_fast.log, flow/antenna.log | `signoff sim signoff/lysdelta.toml flow --corner tt` at commit 22f0d25, as written |
 | flow/route.log | the detailed routing log of the same run, with the run folder replaced by `$SIGNOFF_DIR` |
 | flow/drc.lyrdb | the kit's KLayout DRC report of the same bench at commit ad80ffb |
-| flow/drc_spacing.lyrdb | flow/drc.lyrdb with two markers added by hand, an M2.b pair of multiplicity 2 and a V1.b pair |
+| flow/drc_spacing.lyrdb | flow/drc.lyrdb with two markers added, an M2.b pair of multiplicity 2 and a V1.b pair |
 | flow/sta_no_clock.log | flow/sta.tcl on the same routed block with every clock line removed from the constraints |
 | flow/sta_garbled.log | flow/sta_slow.log with the letter O in place of a zero in the setup slack |
-| flow/route_left_violations.log, flow/route_garbled.log, flow/antenna_violations.log | written by hand in the tools' formats |
+| flow/route_left_violations.log, flow/route_garbled.log, flow/antenna_violations.log | written for these tests in the tools' formats |
 | logic/search_pass.log, logic/reset_pass.log | `signoff sim signoff/lysdelta.toml logic --corner tt` at commit 22f0d25 |
 | logic/search_wrong_sense.log | the same bench with tests/faults/search_cleared_on_wrong_sense.patch applied |
 | logic/reset_cen_not_reset.log | the reset test on the search RTL with the reset of cen deleted |
-| logic/search_stopped.log, logic/search_fail_lines_lost.log, logic/reset_garbled.log | written by hand in the benches' formats |
-| logic/lysdelta_cal_unclosed.sv, logic/fatal_bench.sv | written by hand, a source that does not compile and a bench that stops with $fatal |
+| logic/search_stopped.log, logic/search_fail_lines_lost.log, logic/reset_garbled.log | written for these tests in the benches' formats |
+| logic/lysdelta_cal_unclosed.sv, logic/fatal_bench.sv | written for these tests, a source that does not compile and a bench that stops with $fatal |
