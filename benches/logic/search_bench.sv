@@ -49,10 +49,10 @@ module search_bench;
   end
 
   always @(negedge clk) begin
-    if (cen === 1'b1 && ren === 1'b1)
-      #(DecisionDelay) cmp = (replica_ua + offset_ua > iref_ua);
-    else if (cen !== 1'b0 || ren === 1'bx || ren === 1'bz)
+    if ($isunknown(cen) || (cen === 1'b1 && $isunknown(ren)))
       #(DecisionDelay) cmp = 1'bx;
+    else if (cen === 1'b1 && ren === 1'b1)
+      #(DecisionDelay) cmp = (replica_ua + offset_ua > iref_ua);
   end
 
   // Toggle cmp after DONE, where the frozen code must ignore it.
@@ -106,7 +106,6 @@ module search_bench;
                         input real pulse_ns = 0.0);
     int edges = 0;
     int done_at = -1;
-    int changed_at = 0;
     int last_change = 0;
     int strobes = 0;
     int short_settle = 0;
