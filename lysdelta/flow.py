@@ -10,6 +10,7 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from lysdelta.logic import reset_figures, search_figures, simulate
 from lysdelta.measure import MeasureError
 from lysdelta.report import print_figures
 
@@ -183,6 +184,14 @@ def figures(workdir):
         print(f"flow: {corner} setup {setup[corner]:.4f} ns, hold {hold[corner]:.4f} ns",
               file=sys.stderr)
 
+    # run both logic benches on the routed netlist
+    cells = flow_home / "platforms" / PLATFORM / "verilog" / "sg13g2_stdcell.v"
+    gates = workdir / "gates"
+    gates.mkdir()
+    netlist = [cells, results / "6_final.v"]
+    gate_search = search_figures(simulate("search", gates, netlist))
+    gate_reset = reset_figures(simulate("reset", gates, netlist))
+
     worst_setup, setup_corner = worst_over_corners(setup)
     worst_hold, hold_corner = worst_over_corners(hold)
     print(f"flow: worst setup at {setup_corner}, worst hold at {hold_corner}", file=sys.stderr)
@@ -198,6 +207,8 @@ def figures(workdir):
         "setup_slack_fast_ns": setup["fast"],
         "hold_slack_slow_ns": hold["slow"],
         "hold_slack_fast_ns": hold["fast"],
+        "gate_failures": gate_search["failures"],
+        "gate_unknown_outputs": gate_reset["unknown_outputs"],
     }
 
 

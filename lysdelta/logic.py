@@ -55,13 +55,14 @@ def reset_figures(log):
     return {"unknown_outputs": unknown, "reset_samples": samples}
 
 
-def simulate(name, workdir):
-    """Compile one bench with the search RTL, run it and return its log."""
+def simulate(name, workdir, design=None):
+    """Compile one bench with the search RTL, or with the design files given, run it and return its log."""
     image = workdir / f"{name}.vvp"
     log = workdir / f"{name}.log"
+    sources = [str(path) for path in design] if design else ["-Wall", str(RTL)]
     print(f"logic: compiling the {name} bench", file=sys.stderr)
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL),
-                               str(BENCHES[name])], capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(BENCHES[name])],
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed on the {name} bench:\n{compiled.stderr}")
     print(f"logic: running the {name} bench", file=sys.stderr)
