@@ -83,6 +83,7 @@ then reads the results:
 | antenna_violations | `check_antennas` on 6_final.odb, nets plus pins |
 | violations | the sum of the three above |
 | setup_slack_ns, hold_slack_ns | the lower of the slow and fast values, each from OpenSTA with one corner loaded |
+| gate_failures, gate_unknown_outputs | the testbench and the reset test on the routed netlist (6_final.v) with the kit's cell models, without delays |
 
 The timing of each corner is a separate OpenSTA run (flow/sta.tcl) on the routed netlist and the
 flow's OpenRCX extraction, with the project's constraints and propagated clocks. It fails when
@@ -122,8 +123,8 @@ read 113 failures in 1525 tests: each of the 113 searches that run to DONE ended
 
 ## Results
 
-From commit 68b4602, with `signoff sim signoff/lysdelta.toml logic --corner tt` and
-`signoff sim signoff/lysdelta.toml flow --corner tt`:
+From `signoff sim signoff/lysdelta.toml logic --corner tt` at commit 68b4602 and
+`signoff sim signoff/lysdelta.toml flow --corner tt` at commit 7e0d635:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -132,12 +133,16 @@ From commit 68b4602, with `signoff sim signoff/lysdelta.toml logic --corner tt` 
 | flow.violations | 0 (routing 0, kit DRC 0, antenna 0; 15 density markers not counted) | at most 0 |
 | flow.setup_slack_ns | 6.5446 at slow (8.4232 at fast) | at least 0 |
 | flow.hold_slack_ns | 0.2459 at fast (0.8571 at slow) | at least 0 |
+| flow.gate_failures, flow.gate_unknown_outputs | 0 of 1525 tests, 0 | no row |
 
 The worst setup path is cmp into a code register at slow, where the hold buffers that the flow put
 on cmp for its zero minimum delay add about 3 ns. The routed block holds 17 sequential cells, 47
 logic cells, 12 clock buffers and inverters and 50 buffers from timing repair, 2,119 um2 of cells in
-a core of 5,988 um2. The logic bench took 3.8 s of CPU time and the flow 97 s (81 s user, 17 s
-system, 94 s of wall time on one thread), both read with `/usr/bin/time -v` on the signoff command.
+a core of 5,988 um2. The logic bench took 3.8 s of CPU time and the flow 102 s (85 s user, 17 s
+system, 97 s of wall time on one thread), both read with `/usr/bin/time -v` on the signoff command.
 
 The extraction uses the platform's one set of OpenRCX rules at both library corners, so the wire
-delays are not cornered apart from the derate. The gate-level netlist is not simulated.
+delays are not cornered apart from the derate. The routed netlist is simulated without delays (no
+SDF), so its run checks the mapping, the reset values and the clock gate's function, and leaves
+timing to OpenSTA. Icarus prints a 'sorry' line for each edge-sensitive ifnone path of the cell
+models, which it does not support and which the run without delays does not need.
