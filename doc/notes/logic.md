@@ -123,8 +123,8 @@ read 113 failures in 1525 tests: each of the 113 searches that run to DONE ended
 
 ## Results
 
-From `signoff sim signoff/lysdelta.toml logic --corner tt` at commit 68b4602 and
-`signoff sim signoff/lysdelta.toml flow --corner tt` at commit 7e0d635:
+From `signoff sim signoff/lysdelta.toml logic --corner tt` and
+`signoff sim signoff/lysdelta.toml flow --corner tt`, both at commit 7e0d635:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -138,7 +138,7 @@ From `signoff sim signoff/lysdelta.toml logic --corner tt` at commit 68b4602 and
 The worst setup path is cmp into a code register at slow, where the hold buffers that the flow put
 on cmp for its zero minimum delay add about 3 ns. The routed block holds 17 sequential cells, 47
 logic cells, 12 clock buffers and inverters and 50 buffers from timing repair, 2,119 um2 of cells in
-a core of 5,988 um2. The logic bench took 3.8 s of CPU time and the flow 102 s (85 s user, 17 s
+a core of 5,988 um2. The logic bench took 5.8 s of CPU time and the flow 102 s (85 s user, 17 s
 system, 97 s of wall time on one thread), both read with `/usr/bin/time -v` on the signoff command.
 
 The extraction uses the platform's one set of OpenRCX rules at both library corners, so the wire
