@@ -34,7 +34,7 @@ replica and the replica comparator.
 |---|---|
 | replica current | 2.2 uA from the always-on device, plus six binary-weighted header devices with weight errors of up to 2%, plus a small square-law term: 2.2 to 8.3 uA over codes 0 to 63, monotonic |
 | replica settling | first order toward the code's current with a time constant of one clock cycle (0.1% in 7 cycles), zero while REN is low |
-| comparator | strobed on the falling CLK edge only while CEN and REN are high, output valid 2 ns later, 1 when the replica current plus the offset exceeds the reference; an unknown CEN makes cmp unknown |
+| comparator | strobed on the falling CLK edge only while CEN and REN are high, output valid 2 ns later, 1 when the replica current plus the offset exceeds the reference, unknown after an unknown CEN |
 
 The expected code of a run is the largest code whose current plus the offset does not exceed the
 reference, which is what a successive-approximation search returns on a monotonic replica. Every
@@ -56,7 +56,7 @@ The runs are every code from 0 to 63 with the reference halfway between that cod
 the next one's, a reference below code 0, 16 random references from 2 to 8.6 uA with offsets of
 -0.3 to 0.3 uA (fixed seed), offsets of plus and minus 0.45 of a code at codes 8, 24, 40 and 56,
 START taken low 10 ns after rising edges 1, 4, ... 61 (through the synchroniser, every bit, the
-verify step, DONE and after it), and two 5 ns START pulses. Each condition counts as one test; the
+verify step, DONE and after it), and two 5 ns START pulses. Each condition counts as one test. The
 bench prints `tests` and `failures` and lists each failure on a `FAIL` line.
 
 ## Reset test
@@ -130,7 +130,7 @@ From `signoff sim signoff/lysdelta.toml logic --corner tt` and
 |---|---|---|
 | logic.failures | 0 of 1525 tests | at most 0 |
 | logic.unknown_outputs | 0 over 168 samples | at most 0 |
-| flow.violations | 0 (routing 0, kit DRC 0, antenna 0; 15 density markers not counted) | at most 0 |
+| flow.violations | 0 (routing 0, kit DRC 0, antenna 0), with 15 density markers not counted | at most 0 |
 | flow.setup_slack_ns | 6.5446 at slow (8.4232 at fast) | at least 0 |
 | flow.hold_slack_ns | 0.2459 at fast (0.8571 at slow) | at least 0 |
 | flow.gate_failures, flow.gate_unknown_outputs | 0 of 1525 tests, 0 | no row |
