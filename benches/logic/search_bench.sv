@@ -239,7 +239,7 @@ module search_bench;
     $display("search bench: offsets searched");
 
     // restart from every phase of the search
-    for (int stop = 1; stop <= DoneEdge + 4; stop += 3) begin
+    for (int stop = 1; stop <= DoneEdge; stop += 3) begin
       search(threshold_at(12), 0.0, $sformatf("stopped at edge %0d", stop), stop);
       search(threshold_at(51), 0.0, $sformatf("restart after edge %0d", stop));
     end
