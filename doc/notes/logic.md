@@ -55,8 +55,9 @@ checks:
 The runs are every code from 0 to 63 with the reference halfway between that code's current and
 the next one's, a reference below code 0, 16 random references from 2 to 8.6 uA with offsets of
 -0.3 to 0.3 uA (fixed seed), offsets of plus and minus 0.45 of a code at codes 8, 24, 40 and 56,
-START taken low 10 ns after rising edges 1, 4, ... 61 (through the synchroniser, every bit, the
-verify step, DONE and after it), and two 5 ns START pulses. Each condition counts as one test. The
+START taken low 10 ns after rising edges 1, 4, ... 58 (through the synchroniser, every bit, the
+verify step and the edge that raises DONE), and two 5 ns START pulses. Every search after the first
+also starts by taking START low after the previous search's DONE. Each condition counts as one test. The
 bench prints `tests` and `failures` and lists each failure on a `FAIL` line.
 
 ## Reset test
@@ -119,27 +120,27 @@ chip and are met by the chip's fill, so they are printed as `density_markers` an
 tests/faults/search_cleared_on_wrong_sense.patch clears the bit under test when cmp is low, the
 wrong sense. The `[[fault]]` entry rebuilds the RTL with `make rtl` and expects the logic_bench row
 to fail. With the patch applied to a copy of the project and `make rtl` run there, the logic bench
-read 113 failures in 1525 tests: each of the 113 searches that run to DONE ended on a wrong code.
+read 111 failures in 1501 tests: each of the 111 searches that run to DONE ended on a wrong code.
 
 ## Results
 
 From `signoff sim signoff/lysdelta.toml logic --corner tt` and
-`signoff sim signoff/lysdelta.toml flow --corner tt`, both at commit 7e0d635:
+`signoff sim signoff/lysdelta.toml flow --corner tt`, both at commit 6f7b650:
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic.failures | 0 of 1525 tests | at most 0 |
+| logic.failures | 0 of 1501 tests | at most 0 |
 | logic.unknown_outputs | 0 over 168 samples | at most 0 |
 | flow.violations | 0 (routing 0, kit DRC 0, antenna 0), with 15 density markers not counted | at most 0 |
 | flow.setup_slack_ns | 6.5446 at slow (8.4232 at fast) | at least 0 |
 | flow.hold_slack_ns | 0.2459 at fast (0.8571 at slow) | at least 0 |
-| flow.gate_failures, flow.gate_unknown_outputs | 0 of 1525 tests, 0 | no row |
+| flow.gate_failures, flow.gate_unknown_outputs | 0 of 1501 tests, 0 | no row |
 
 The worst setup path is cmp into a code register at slow, where the hold buffers that the flow put
 on cmp for its zero minimum delay add about 3 ns. The routed block holds 17 sequential cells, 47
 logic cells, 12 clock buffers and inverters and 50 buffers from timing repair, 2,119 um2 of cells in
-a core of 5,988 um2. The logic bench took 5.8 s of CPU time and the flow 102 s (85 s user, 17 s
-system, 97 s of wall time on one thread), both read with `/usr/bin/time -v` on the signoff command.
+a core of 5,988 um2. The logic bench took 4.8 s of CPU time and the flow 96 s (79 s user, 17 s
+system, 92 s of wall time on one thread), both read with `/usr/bin/time -v` on the signoff command.
 
 The extraction uses the platform's one set of OpenRCX rules at both library corners, so the wire
 delays are not cornered apart from the derate. The routed netlist is simulated without delays (no
