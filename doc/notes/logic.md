@@ -113,7 +113,7 @@ the clock tree builder gives the gated clock a tree of its own behind the gate.
 
 The kit's deck also reports the global density and coverage rules (AFil, GFil, M1 to M5 j/k and
 Fil h/k, TM1 and TM2 c/d), one marker each for the whole 115 um block. These rules hold for a whole
-chip and are met by the chip's fill, so they are printed as `density_markers` and not counted.
+chip and are left to the chip's fill, so they are printed as `density_markers` and not counted.
 
 ## Planted fault
 
