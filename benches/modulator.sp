@@ -9,10 +9,6 @@ lysdelta whole modulator at a quarter of full scale
 .include $ROOT/spice/lysdelta_trim.spice
 .include $ROOT/spice/lysdelta.spice
 
-* Keep the usual truncation-error tolerance, because ngspice lowers it to 1 for a deck with XSPICE devices,
-* which doubles the timepoints of every transistor (doc/notes/simulation-time.md).
-.option xtrtol=7
-
 xdut vdd vss vin refp refn clk iref start bs done code5 code4 code3 code2 code1 code0 lysdelta
 
 .control

@@ -1,5 +1,9 @@
 * lysdelta bias search
 
+* Keep the usual truncation-error tolerance in every deck that holds the search logic, because ngspice
+* lowers it to 1 for a deck with XSPICE devices, which doubles the timepoints of every transistor.
+.option xtrtol=7
+
 .subckt lysdelta_trim VDD VSS CLK START IREF CCLK CEN DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 
 * replica and its comparator

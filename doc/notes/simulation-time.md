@@ -169,5 +169,14 @@ loop (one decision in 200 at a quarter of full scale).
 | fast | xtrtol 7 | 14.55 min | 0.5 | 66.48 | 6.16 | 0.79 |
 
 The CPU times of the xtrtol rows are user plus system time from `/usr/bin/time`, with four other
-simulations on the machine. The modulator deck and the transistor spectrum deck
-(benches/checks/spectrum.sp) therefore set `.option xtrtol=7` themselves.
+simulations on the machine.
+
+The calibration bench was run the same way at slow and fast, each with its 20 mismatch seeds
+(`signoff sim` on a copy of signoff/lysdelta.toml whose options line had `xtrtol=7` added, two runs
+side by side). All 42 runs ended normally and every figure matched the CI run of commit cae6f5e: the
+worst current error of the 20 seeds read 6.75% at slow and 7.52% at fast in both. There the saving
+is smaller, 92 s against 113 s a run at slow and 82 s against 106 s at fast, because the clock edges
+and not the tolerance set most of its timepoints.
+
+spice/lysdelta_trim.spice, which holds the search logic and its bridges, therefore sets
+`.option xtrtol=7`, so that every deck with an XSPICE device keeps the usual tolerance.
