@@ -1,6 +1,7 @@
 """Decimation and in-band SNDR of a bitstream."""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,7 +10,9 @@ from lysdelta.measure import MeasureError
 DECIMATION = 25
 ORDER = 3
 BAND = 100e3
-# Four-term Blackman-Harris, whose sidelobes (-92 dB) stay below an ideal loop's in-band noise.
+# Four-term Blackman-Harris (sidelobes at -92 dB). A tone half a bin off still leaves a floor near
+# 86 dB, which is an ideal loop's in-band noise, so every SNDR is taken on a tone of a whole number
+# of periods in its record.
 WINDOW_TERMS = (0.35875, 0.48829, 0.14128, 0.01168)
 LOBE_BINS = 4
 MIN_SAMPLES = 256
@@ -94,3 +97,99 @@ def bitstream_sndr_db(bits, rate, band=BAND, signal=None, factor=DECIMATION):
     if levels.size > 2:
         raise MeasureError(f"bitstream holds {levels.size} levels")
     return sndr_db(sinc_decimate(bits, factor), rate / factor, band, signal)
+
+
+# Short coherent records
+
+# Decimate a short record by 32 rather than 8, because a rectangular window leaks the shaped noise
+# that a short filter leaves into the band. On an ideal loop with 2 periods in 2048 cycles, 100
+# phases read 61.4 dB at worst with sinc3 by 8 and 76.6 dB with sinc3 by 32.
+SHORT_FACTOR = 32
+SHORT_ORDER = 3
+
+
+@dataclass
+class ToneSpectrum:
+    """In-band spectrum of a coherent record, each bin as the amplitude of a sine relative to full scale."""
+    frequencies: np.ndarray
+    power_dbfs: np.ndarray
+    tone_bin: int
+    tone_dbfs: float
+    sndr_db: float
+    hd2_dbc: float
+    hd3_dbc: float
+
+
+def sinc_response(frequency, rate, factor, order):
+    """Magnitude of a sinc^order of length factor at frequency, unity at DC."""
+    phase = math.pi * np.asarray(frequency, dtype=float) / rate
+    with np.errstate(invalid="ignore", divide="ignore"):
+        ratio = np.sin(factor * phase) / (factor * np.sin(phase))
+    return np.abs(np.where(phase == 0, 1.0, ratio)) ** order
+
+
+def tone_spectrum(values, periods, cycles, start, rate, band=BAND, factor=SHORT_FACTOR,
+                  order=SHORT_ORDER):
+    """Spectrum of values[start:start + cycles] holding a tone of exactly periods periods.
+
+    The sinc^order of length factor is centred on each kept sample, so it reads half its length
+    on either side of the record (46 and 47 values for sinc3 by 32) and the decimated record still
+    holds whole periods. Its rectangular window keeps the tone, HD2 and HD3 in their own bins.
+    Values are in units of full scale (a sine of amplitude 1 is 0 dBFS), each bin is corrected for
+    the filter's droop, and harmonics count as noise in the SNDR.
+    """
+    values = _record(values, "record")
+    if int(periods) != periods or periods < 1 or int(cycles) != cycles or int(start) != start:
+        raise MeasureError("periods, cycles and start must be whole numbers, periods at least 1")
+    periods, cycles, start = int(periods), int(cycles), int(start)
+    if factor < 1 or order < 1 or cycles % factor:
+        raise MeasureError(f"{cycles} cycles do not divide into samples of {factor}")
+
+    # decimate over whole periods
+    kernel = np.ones(1)
+    for _ in range(order):
+        kernel = np.convolve(kernel, np.ones(factor) / factor)
+    before = (kernel.size - 1) // 2
+    first, last = start - before, start - before + cycles + kernel.size - 1
+    if first < 0 or last > values.size:
+        raise MeasureError(f"the record needs values {first} to {last - 1}, "
+                           f"the bitstream holds 0 to {values.size - 1}")
+    decimated = np.convolve(values[first:last], kernel, mode="valid")[::factor]
+    size = cycles // factor
+
+    # amplitude per bin, corrected for the droop
+    resolution = rate / cycles
+    top = int(math.floor(band / resolution + 1e-9))
+    if 3 * periods > top or top >= size // 2:
+        raise MeasureError(f"the band holds {top} bins, too few for a tone at bin {periods} and its third harmonic")
+    frequencies = np.arange(top + 1) * resolution
+    spectrum = np.fft.rfft(decimated)[:top + 1] / size
+    amplitude = np.abs(spectrum) * np.where(np.arange(top + 1) == 0, 1.0, 2.0)
+    amplitude = amplitude / sinc_response(frequencies, rate, factor, order)
+    power = amplitude ** 2
+
+    # tone, harmonics and noise
+    if int(np.argmax(power[1:])) + 1 != periods:
+        raise MeasureError(f"the largest in-band bin is {int(np.argmax(power[1:])) + 1}, "
+                           f"not the tone's bin {periods}; the record is not coherent")
+    tone = power[periods]
+    noise = np.delete(power, [0, periods]).sum()
+    if tone <= 0 or noise <= 0:
+        raise MeasureError("record holds no tone or no noise in the band")
+    with np.errstate(divide="ignore"):
+        power_db = 10 * np.log10(power)
+    return ToneSpectrum(frequencies, power_db, periods, float(power_db[periods]),
+                        10 * math.log10(tone / noise),
+                        float(power_db[2 * periods] - power_db[periods]),
+                        float(power_db[3 * periods] - power_db[periods]))
+
+
+def bitstream_tone_spectrum(bits, periods, cycles, start, rate, band=BAND):
+    """tone_spectrum of a 0/1 or +-1 bitstream, mapped to +-1 so that its full scale is 1."""
+    bits = _record(bits, "bitstream")
+    levels = np.unique(bits)
+    if levels.size > 2 or not (set(levels) <= {0.0, 1.0} or set(levels) <= {-1.0, 1.0}):
+        raise MeasureError(f"bitstream holds levels {levels[:5]}, not 0/1 or -1/+1")
+    if levels.min() >= 0:
+        bits = 2 * bits - 1
+    return tone_spectrum(bits, periods, cycles, start, rate, band)

@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from lysdelta.measure import MeasureError
-from lysdelta.spectrum import bitstream_sndr_db, sinc_decimate, sndr_db
+from lysdelta.loop import IDEAL1, IDEAL2, run_loop
+from lysdelta.spectrum import (bitstream_sndr_db, bitstream_tone_spectrum, sinc_decimate, sinc_response,
+                               sndr_db, tone_spectrum)
 
 RATE = 25e6
 CYCLES = 1 << 16
@@ -97,3 +99,137 @@ def test_tone_outside_band_fails():
     print("a stated tone above the band must fail")
     with pytest.raises(MeasureError):
         sndr_db(sinc_decimate(tone()), RATE / 25, signal=200e3)
+
+
+# Short coherent records
+
+SHORT = 2048
+LEAD = 100
+
+
+def short_record(amplitude=0.5, periods=2.0, hd2_dbc=None, hd3_dbc=None, offset=0.0):
+    n = np.arange(-LEAD, SHORT + LEAD)
+    phase = 2 * np.pi * periods * n / SHORT
+    record = amplitude * np.sin(phase + 0.3) + offset
+    if hd2_dbc is not None:
+        record += amplitude * 10 ** (hd2_dbc / 20) * np.sin(2 * phase + 1.1)
+    if hd3_dbc is not None:
+        record += amplitude * 10 ** (hd3_dbc / 20) * np.sin(3 * phase + 2.0)
+    return record
+
+
+def ideal_bits(u, settle=300):
+    return run_loop(np.r_[np.zeros(settle), u], IDEAL1, IDEAL2), LEAD + settle
+
+
+def test_short_tone_level_and_bins():
+    print("reading a -6 dBFS tone of 2 periods in 2048 cycles")
+    result = tone_spectrum(short_record(offset=0.1), 2, SHORT, LEAD, RATE)
+    assert result.tone_dbfs == pytest.approx(-6.0206, abs=1e-3)
+    assert result.tone_bin == 2
+    assert result.frequencies[2] == pytest.approx(24414.0625)
+    assert result.frequencies.size == 9
+    assert result.frequencies[-1] <= 100e3
+    assert result.power_dbfs[0] == pytest.approx(-20.0, abs=1e-3)
+    assert result.sndr_db > 200
+
+
+def test_short_tone_amplitude_factor_of_two():
+    print("halving the tone must read 6.02 dB lower")
+    full = tone_spectrum(short_record(0.5), 2, SHORT, LEAD, RATE)
+    half = tone_spectrum(short_record(0.25), 2, SHORT, LEAD, RATE)
+    assert full.tone_dbfs - half.tone_dbfs == pytest.approx(6.0206, abs=1e-3)
+    assert half.tone_dbfs == pytest.approx(-12.0412, abs=1e-3)
+
+
+@pytest.mark.parametrize("hd2, hd3", [(-50.0, -70.0), (-70.0, -50.0), (-57.0, -62.0)])
+def test_short_harmonics_known(hd2, hd3):
+    print(f"reading HD2 {hd2} dBc and HD3 {hd3} dBc from a clean record")
+    result = tone_spectrum(short_record(hd2_dbc=hd2, hd3_dbc=hd3), 2, SHORT, LEAD, RATE)
+    assert result.hd2_dbc == pytest.approx(hd2, abs=0.01)
+    assert result.hd3_dbc == pytest.approx(hd3, abs=0.01)
+    expected = -10 * math.log10(10 ** (hd2 / 10) + 10 ** (hd3 / 10))
+    assert result.sndr_db == pytest.approx(expected, abs=0.01)
+
+
+def test_short_droop_corrected_at_band_edge():
+    # A tone at bin 8 (97.7 kHz) loses 0.67 dB in the sinc3 by 32, which the spectrum adds back.
+    print("reading a tone at the band edge")
+    n = np.arange(-LEAD, SHORT + LEAD)
+    record = 0.5 * np.sin(2 * np.pi * 2 * n / SHORT) + 0.05 * np.sin(2 * np.pi * 8 * n / SHORT)
+    result = tone_spectrum(record, 2, SHORT, LEAD, RATE)
+    assert result.power_dbfs[8] == pytest.approx(20 * math.log10(0.05), abs=1e-3)
+    assert sinc_response(result.frequencies[8], RATE, 32, 3) == pytest.approx(10 ** (-0.6725 / 20), abs=1e-4)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 1.9, 2.6, 3.8, 5.1])
+def test_short_ideal_loop_floor(phase):
+    # An ideal loop reads 85.6 dB over 2^16 cycles. Two periods in 2048 cycles read 76.6 to 86.9 dB
+    # over 100 phases with this filter, where sinc3 by 8 read 61.4 dB at worst.
+    print(f"measuring an ideal second-order loop at phase {phase}")
+    n = np.arange(-LEAD, SHORT + LEAD)
+    bits, start = ideal_bits(0.5 * np.sin(2 * np.pi * 2 * n / SHORT + phase))
+    result = bitstream_tone_spectrum(bits, 2, SHORT, start, RATE)
+    print(f"SNDR {result.sndr_db:.1f} dB, HD2 {result.hd2_dbc:.1f} dBc, HD3 {result.hd3_dbc:.1f} dBc")
+    assert result.sndr_db > 75
+    assert result.tone_dbfs == pytest.approx(-6.02, abs=0.01)
+    assert max(result.hd2_dbc, result.hd3_dbc) < -80
+
+
+@pytest.mark.parametrize("hd2, hd3", [(-57.0, -62.0), (-62.0, -57.0)])
+def test_short_ideal_loop_harmonics(hd2, hd3):
+    print(f"passing HD2 {hd2} dBc and HD3 {hd3} dBc through an ideal loop")
+    bits, start = ideal_bits(short_record(hd2_dbc=hd2, hd3_dbc=hd3))
+    result = bitstream_tone_spectrum(bits, 2, SHORT, start, RATE)
+    print(f"HD2 {result.hd2_dbc:.2f} dBc, HD3 {result.hd3_dbc:.2f} dBc")
+    assert result.hd2_dbc == pytest.approx(hd2, abs=0.5)
+    assert result.hd3_dbc == pytest.approx(hd3, abs=0.5)
+
+
+def test_short_bitstream_levels_map_to_full_scale():
+    print("a 0/1 bitstream must read as the same -1/+1 bitstream")
+    bits, start = ideal_bits(short_record())
+    signed = bitstream_tone_spectrum(bits, 2, SHORT, start, RATE)
+    unsigned = bitstream_tone_spectrum((bits + 1) / 2, 2, SHORT, start, RATE)
+    assert unsigned.tone_dbfs == pytest.approx(signed.tone_dbfs, abs=1e-9)
+    assert unsigned.sndr_db == pytest.approx(signed.sndr_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("periods, highest", [(2.5, 1.0), (2.1, 16.0)])
+def test_short_non_coherent_record_shows(periods, highest):
+    # Off its bin, the rectangular window spreads a clean tone over the band (0.2 and 15.1 dB).
+    print(f"a clean tone of {periods} periods must read low")
+    result = tone_spectrum(short_record(periods=periods), 2, SHORT, LEAD, RATE)
+    assert result.sndr_db < highest
+
+
+def test_short_wrong_tone_bin_fails():
+    print("a tone of 3 periods read as 2 must fail")
+    with pytest.raises(MeasureError):
+        tone_spectrum(short_record(periods=3.0), 2, SHORT, LEAD, RATE)
+
+
+@pytest.mark.parametrize("start, cycles", [(10, SHORT), (LEAD, SHORT + 2 * LEAD), (LEAD, 2000)])
+def test_short_record_too_short_fails(start, cycles):
+    print(f"a record of {cycles} cycles from {start} must fail")
+    with pytest.raises(MeasureError):
+        tone_spectrum(short_record(), 2, cycles, start, RATE)
+
+
+@pytest.mark.parametrize("bits", [
+    np.array([]),
+    np.r_[np.ones(1200), -np.ones(1200), np.nan],
+    np.tile([1.0, -1.0, 0.0], 800),
+    np.tile([0.0, 0.5], 1200),
+    np.ones((60, 40)),
+])
+def test_short_garbled_bitstream_fails(bits):
+    print(f"rejecting a garbled bitstream of shape {bits.shape}")
+    with pytest.raises(MeasureError):
+        bitstream_tone_spectrum(bits, 2, SHORT, 60, RATE)
+
+
+def test_short_tone_without_third_harmonic_in_band_fails():
+    print("a tone whose third harmonic leaves the band must fail")
+    with pytest.raises(MeasureError):
+        tone_spectrum(short_record(periods=3.0), 3, SHORT, LEAD, RATE)
