@@ -9,7 +9,7 @@ CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
-.PHONY: all deps schematics netlists rtl layout snapshot test signoff check modulator crossings clean
+.PHONY: all deps schematics netlists rtl layout snapshot test signoff check modulator crossings spectrum clean
 
 all: netlists rtl layout
 
@@ -74,6 +74,16 @@ modulator: deps all
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI.
 crossings: deps all
 	$(PYTHON) -B benches/checks/crossings.py
+
+# Run the whole modulator at fast with a -6 dBFS tone of 2 periods in 2048 cycles and print its
+# spectrum, outside CI. The run takes about 3.5 hours on one thread. Read the waveform whatever
+# signoff sim's exit code, because the deck prints no figure of its own, and the script fails on
+# a missing or short waveform.
+spectrum: deps all
+	@mkdir -p build
+	signoff sim benches/checks/spectrum.toml spectrum --corner fast || \
+		echo "signoff sim exited with $$?; reading the waveform"
+	$(PYTHON) -B benches/checks/spectrum.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Transistor spectrum of the whole modulator."""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lysdelta.measure import MeasureError  # noqa: E402
+from lysdelta.spectrum import bitstream_tone_spectrum  # noqa: E402
+from lysdelta.tone_record import (CYCLES, NAMES, PERIODS, RATE, cycle_bits, input_tone,  # noqa: E402
+                                  summary, write_spectrum)
+from lysdelta.waves import WaveError, read_wrdata  # noqa: E402
+
+DATA = ROOT / "build/signoff/spectrum/spec/spectrum/fast/spectrum.dat"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SNDR, HD2, HD3 and the in-band spectrum of a finished spectrum run.")
+    parser.add_argument("data", nargs="?", default=DATA, type=Path, help=f"waveform file (default {DATA})")
+    parser.add_argument("--label", default="fast", help="corner named in the CSV's file name")
+    parser.add_argument("--out", default=ROOT / "build", type=Path, help="folder for the CSV")
+    args = parser.parse_args(argv)
+
+    try:
+        # read the run and sample its decisions
+        print(f"reading {args.data}", flush=True)
+        waves = read_wrdata(args.data, NAMES)
+        time, vdd = waves["vdd"]
+        supply = float(vdd[time >= 0.9 * time[-1]].mean())
+        bits, edges, opening = cycle_bits(waves, supply)
+        print(f"{bits.size} cycles after DONE, the record starts at cycle {opening} after DONE "
+              f"({edges[opening] * 1e6:.3f} us) with VDD {supply:.3f} V", flush=True)
+
+        # check the input and measure the bitstream
+        level = input_tone(waves, edges, opening)
+        print(f"input: {PERIODS} periods in {CYCLES} cycles at {level:.2f} dBFS", flush=True)
+        spectrum = bitstream_tone_spectrum(bits, PERIODS, CYCLES, opening, RATE)
+    except (MeasureError, WaveError) as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+
+    # print and write the spectrum
+    print(summary("transistors", spectrum))
+    print("frequency (kHz)  power (dBFS)")
+    for frequency, power in zip(spectrum.frequencies, spectrum.power_dbfs):
+        print(f"{frequency / 1e3:15.3f}  {power:12.2f}")
+    path = args.out / f"spectrum_{args.label}_transistors.csv"
+    write_spectrum(path, spectrum)
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
