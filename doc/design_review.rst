@@ -207,6 +207,89 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        dummy on C1's bottom plate, gated opposite to S2, in both stages. They add about 5 fF on G,
        and stage 1's settling error at slow rose from 5.29 to 5.73 mV.
      - The ``quarter_scale`` rows and the ``settling_first`` row.
+   * - R24
+     - Third round: extracted, stage 1 leaks 9.8% at typical against 6.1% on the schematic. A
+       charge model puts about 1.6 points on G's couplings to Z (2.7 fF) and OUT (2.5 fF), where
+       C_AZ's top plate lies beside C2's, 0.6 on the 30 to 130 fF of wiring on X and CB and their
+       coupling to OUT, 0.5 on the extraction's junction fault, and 1 to 2 points it cannot
+       place. The same 110 to 130 um tracks take the settling error at slow from 5.7 to 21.7 mV.
+     - blocks a requirement
+     - Open, for the redraw of integrator1: a column floorplan whose capacitor pins face the switch
+       rows, tracks of 20 to 40 um, C_AZ's top plate kept away from C2's, 3 to 8 fF of wiring on
+       X, CB, G and Z, 8 to 12 fF on OUT, and under 0.3 fF from G to Z and to OUT. Estimated: the
+       leak back near 6.2% and the settling error at slow near 4 mV.
+     - The extracted per-node capacitance table in ``doc/notes/integrator1-layout.md``, and the
+       ``loop_sqnr`` and ``settling_first`` rows on the extraction. Both rows are unmet today.
+   * - R25
+     - Third round: a capacitor C_g from OUT2 to stage 1's C1 bottom plate adds (C_g/C2) x2 to x1
+       each P2, which moves one noise-transfer zero back to z = 1. On the schematic's fits a fixed
+       6.6 fF gives 69.3, 70.2 and 68.2 dB at tt, slow and fast against 67.6, 63.5 and 61.7 dB, but
+       on the extracted fits a fixed 10 fF gives only 67.2, 68.7 and 65.0 dB.
+     - a proposal, adopted after R24
+     - Open, after the redraw of R24: C_g sized from the three corners' fits, erring low, from
+       units of about 2 fF so that a metal change trims it, and confirmed by a transistor
+       spectrum.
+     - The ``loop_sqnr`` row and the model's ``sndr`` row at every corner, and the transistor
+       spectrum at fast (``make spectrum``).
+   * - R26
+     - Third round: the check that sized stage 1's 40 pF of decoupling counts the dip's DC shift
+       in bins 1 to 3 as noise and injects the trip error as -a1 e, where a charge balance gives
+       +0.5 e + 1.17 de. Measured with the project's sinc³ SNDR and that injection, 20 pF stays
+       within 0.5 dB of 40 pF once R24 and R25 are in, and would save 13,300 um² a column.
+     - degrades a budget
+     - Open, for the later work: re-measure the dip with the project's SNDR code and the corrected
+       injection, then resize the decoupling.
+     - ``doc/notes/stage1-decoupling.md``, and the model's supply state at every corner once the
+       model is merged.
+   * - R27
+     - Third round: S_AZ opens after S5, so G's island (about 110 fF with the gate) keeps its kT
+       charge in the state each cycle, about 23 uV in band on the schematic and 30 uV extracted
+       against 5 uV budgeted. Noise alone then gives 68.8 and 67.8 dB at -6 dBFS, not 70.6 dB.
+     - degrades a margin
+     - The model carries the sampled noise of G as well as that of C1 and X, each from ``.noise``
+       at its corner.
+     - The model's ``sndr`` row and the noise terms that the model bench prints, from the model
+       that is being built.
+   * - R28
+     - Third round: stage 1 put into the loop as a table of its extracted step response loses
+       6.2, 3.9 and 6.1 dB against the linear four-term fit at tt, slow and fast, because the fit
+       cannot see asymmetric slewing. The 4096-cycle transistor run at fast on the schematic read
+       58 dB in band where its fit gave 63.7 dB.
+     - blocks a requirement
+     - The loop is judged by step tables in the model and by transistor spectra, not by the fit
+       alone, and R24 comes first.
+     - The model's step table, printed by the model bench of the model that is being built, the
+       agreement rows, and the transistor spectrum beside the model's.
+   * - R29
+     - Third round: the 0.36 V trip-point floor behind stage 1's narrow NMOS leaves room for
+       ±0.2 V, but x1 peaks at 0.15 to 0.16 V at -6 dBFS. A 0.32 V floor allows an NMOS W/L
+       near 1, which scales the settling error at slow by about 0.65. Even with R24 the estimate
+       is 2.7 mV against 1 mV.
+     - degrades a margin
+     - Open, for the later work: run the slow settling deck once with ideal phases to split the
+       circuit's share from the clock generator's, then widen the NMOS to the swing that the loop
+       needs, with the gain at the swing's ends checked, and record it as an attempt.
+     - The ``settling_first`` row (unmet, 21.66 mV at slow in the CI run of commit cae6f5e), the
+       ``gain_first`` row and the swing budget at fast.
+   * - R30
+     - Found by measurement, not by the reviewer: 4,096-cycle runs of the loop deck with
+       integrator1 extracted read 53.4 and 53.6 dB SNDR at tt and fast, with HD2 at -56.6 and
+       -56.8 dBc and HD3 at -62.0 and -62.9 dBc, against -72 dBc budgeted. A 10 fF C_g (R25)
+       lowered HD3 and the noise floor but left HD2, so the harmonic is the first limit.
+     - blocks a requirement
+     - Open: find the source of HD2 before sizing anything for the leak, from its slope against
+       input level and from development copies in which one part at a time is ideal (the input
+       switch and column source, stage 1's asymmetric step, the gain over the swing, the
+       local-supply dip), then mend that part. The column floorplan of R24 is the first candidate.
+     - The transistor spectrum of the whole modulator at fast (``make spectrum``), which prints
+       SNDR, HD2 and HD3 over 2048 cycles, with the model's spectrum beside it once the model is
+       merged.
+
+The third round (R24 to R30) was one outside review of the drawn first integrator and the loop.
+It read the specification, the plan, both integrators' netlists, the layout script and the loop
+bench, and worked with a charge model and the loop's difference equations, with no circuit
+simulation. Its figures are estimates from that work, except R30, which comes from transistor
+runs of the loop deck.
 
 The outside review of the stage 2 change (R18 to R21) had only the specification and a
 description of the change. It worked with the loop's difference equations and with clocked
