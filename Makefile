@@ -9,7 +9,7 @@ CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
-.PHONY: all deps schematics netlists rtl layout snapshot test signoff check modulator crossings spectrum clean
+.PHONY: all deps schematics netlists rtl layout snapshot test signoff check modulator crossings spectrum datasheet plots clean
 
 all: netlists rtl layout
 
@@ -84,6 +84,16 @@ spectrum: deps all
 	signoff sim benches/checks/spectrum.toml spectrum --corner fast || \
 		echo "signoff sim exited with $$?; reading the waveform"
 	$(PYTHON) -B benches/checks/spectrum.py
+
+# Write the datasheet's figure tables and plots from finished runs of signoff run and make
+# spectrum, for example make datasheet plots RUN="CI run of commit abc1234".
+datasheet: deps
+	@test -n "$(RUN)" || { echo "name the run that made the reports: make datasheet RUN=..."; exit 1; }
+	$(PYTHON) -B -m lysdelta.datasheet --run "$(RUN)"
+
+plots: deps
+	@test -n "$(RUN)" || { echo "name the run that made the figures: make plots RUN=..."; exit 1; }
+	$(PYTHON) -B -m lysdelta.plots --run "$(RUN)"
 
 clean:
 	rm -rf build
