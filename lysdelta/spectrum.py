@@ -102,8 +102,9 @@ def bitstream_sndr_db(bits, rate, band=BAND, signal=None, factor=DECIMATION):
 # Short coherent records
 
 # Decimate a short record by 32 rather than 8, because a rectangular window leaks the shaped noise
-# that a short filter leaves into the band. On an ideal loop with 2 periods in 2048 cycles, 100
-# phases read 61.4 dB at worst with sinc3 by 8 and 76.6 dB with sinc3 by 32.
+# that a short filter leaves into the band. On an ideal loop with 2 periods in 2048 cycles, six
+# phases of the known-answer tests read 61.8 to 73.1 dB with sinc3 by 8 and 76.9 to 89.2 dB with
+# sinc3 by 32.
 SHORT_FACTOR = 32
 SHORT_ORDER = 3
 

@@ -162,10 +162,12 @@ def test_short_droop_corrected_at_band_edge():
     assert sinc_response(result.frequencies[8], RATE, 32, 3) == pytest.approx(10 ** (-0.6725 / 20), abs=1e-4)
 
 
-@pytest.mark.parametrize("phase", [0.0, 0.7, 1.9, 2.6, 3.8, 5.1])
+PHASES = [0.0, 0.7, 1.9, 2.6, 3.8, 5.1]
+
+
+@pytest.mark.parametrize("phase", PHASES)
 def test_short_ideal_loop_floor(phase):
-    # An ideal loop reads 85.6 dB over 2^16 cycles. Two periods in 2048 cycles read 76.6 to 86.9 dB
-    # over 100 phases with this filter, where sinc3 by 8 read 61.4 dB at worst.
+    # An ideal loop reads 85.6 dB over 2^16 cycles with the long-record measurement.
     print(f"measuring an ideal second-order loop at phase {phase}")
     n = np.arange(-LEAD, SHORT + LEAD)
     bits, start = ideal_bits(0.5 * np.sin(2 * np.pi * 2 * n / SHORT + phase))
@@ -174,6 +176,21 @@ def test_short_ideal_loop_floor(phase):
     assert result.sndr_db > 75
     assert result.tone_dbfs == pytest.approx(-6.02, abs=0.01)
     assert max(result.hd2_dbc, result.hd3_dbc) < -80
+
+
+def test_short_filter_by_8_leaks():
+    # The same phases read 61.8 to 73.1 dB with sinc3 by 8, which is why the factor is 32.
+    print("comparing sinc3 by 8 with sinc3 by 32 on an ideal loop")
+    n = np.arange(-LEAD, SHORT + LEAD)
+    by_8, by_32 = [], []
+    for phase in PHASES:
+        bits, start = ideal_bits(0.5 * np.sin(2 * np.pi * 2 * n / SHORT + phase))
+        by_8.append(tone_spectrum(bits, 2, SHORT, start, RATE, factor=8).sndr_db)
+        by_32.append(tone_spectrum(bits, 2, SHORT, start, RATE, factor=32).sndr_db)
+    print(f"by 8: {min(by_8):.1f} to {max(by_8):.1f} dB, by 32: {min(by_32):.1f} to {max(by_32):.1f} dB")
+    assert min(by_8) == pytest.approx(61.8, abs=0.1)
+    assert max(by_8) == pytest.approx(73.1, abs=0.1)
+    assert min(by_32) == pytest.approx(76.9, abs=0.1)
 
 
 @pytest.mark.parametrize("hd2, hd3", [(-57.0, -62.0), (-62.0, -57.0)])

@@ -139,11 +139,11 @@ KLayout DRC found no violation and LVS (Magic and netgen) matched in the same ru
 
 ## Margins
 
-The whole circuit meets every row it measures today except two, and two of the met rows hold
-with little room: both inverter gains at fast sit within 0.7 dB of the 36 dB limit. Every other met row
-holds with at least a quarter of its limit to spare: start-up at fast takes a third of its 20 us,
-power at typical is 40% of the 140 uW limit and 63% of the 90 uW stretch row, the search ends
-6.5 cycles inside its 64, and the worst mismatch seed uses a third of the 25% current budget.
+The whole circuit meets every row it measures today except two. The met rows with the least room
+are both inverter gains at fast, within 0.7 dB of the 36 dB limit, and the calibration, which ends
+6.5 cycles inside its 64. Start-up at fast takes a third of its 20 us, power at typical is 41% of
+the 140 uW limit and 63% of the 90 uW stretch row, and the worst mismatch seed uses a third of the
+25% current budget.
 
 ## Unmet rows
 
