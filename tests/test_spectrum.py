@@ -250,3 +250,15 @@ def test_short_tone_without_third_harmonic_in_band_fails():
     print("a tone whose third harmonic leaves the band must fail")
     with pytest.raises(MeasureError):
         tone_spectrum(short_record(periods=3.0), 3, SHORT, LEAD, RATE)
+
+
+@pytest.mark.parametrize("offset, floor", [(0.5, 86.4), (0.048, 103.1)])
+def test_window_floor_off_bin(offset, floor):
+    # Half a bin off, the window's sidelobes sit at an ideal loop's noise, so callers use whole
+    # periods. The loop estimate's tone is whole in its bitstream and 0.048 bins off after
+    # decimation, because the decimation drops the filter's first outputs.
+    print(f"a clean tone {offset} bins off its bin")
+    size = 2619
+    record = 0.5 * np.sin(2 * np.pi * (52 + offset) * np.arange(size) / size)
+    sndr, _ = sndr_db(record, 1e6)
+    assert sndr == pytest.approx(floor, abs=0.3)
