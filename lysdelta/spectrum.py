@@ -153,12 +153,13 @@ def tone_spectrum(values, periods, cycles, start, rate, band=BAND, factor=SHORT_
     before = (kernel.size - 1) // 2
     first, last = start - before, start - before + cycles + kernel.size - 1
     if first < 0 or last > values.size:
-        raise MeasureError(f"the record needs values {first} to {last - 1}, "
-                           f"the bitstream holds 0 to {values.size - 1}")
+        raise MeasureError(f"the filter needs {before} values before the record and "
+                           f"{kernel.size - 1 - before} after it, but the record runs from {start} to "
+                           f"{start + cycles - 1} of values 0 to {values.size - 1}")
     decimated = np.convolve(values[first:last], kernel, mode="valid")[::factor]
     size = cycles // factor
 
-    # amplitude per bin, corrected for the droop
+    # correct each bin for the droop
     resolution = rate / cycles
     top = int(math.floor(band / resolution + 1e-9))
     if 3 * periods > top or top >= size // 2:
@@ -169,7 +170,7 @@ def tone_spectrum(values, periods, cycles, start, rate, band=BAND, factor=SHORT_
     amplitude = amplitude / sinc_response(frequencies, rate, factor, order)
     power = amplitude ** 2
 
-    # tone, harmonics and noise
+    # split tone, harmonics and noise
     if int(np.argmax(power[1:])) + 1 != periods:
         raise MeasureError(f"the largest in-band bin is {int(np.argmax(power[1:])) + 1}, "
                            f"not the tone's bin {periods}; the record is not coherent")

@@ -170,3 +170,18 @@ def test_script_fails_on_a_missing_or_garbled_file(tmp_path):
     (tmp_path / "bad.dat").write_text("1 2 3\n4 5 6\n")
     assert script.main([str(tmp_path / "bad.dat"), "--out", str(tmp_path)]) == 1
     assert not list(tmp_path.glob("*.csv"))
+
+
+def test_script_takes_another_start(tmp_path, run, capsys):
+    print("running the spectrum script from a later cycle, and from one too late")
+    waves, _ = run
+    time = waves["clk"][0]
+    columns = []
+    for name in NAMES:
+        columns += [time, waves[name][1]]
+    np.savetxt(tmp_path / "spectrum.dat", np.column_stack(columns), fmt="%.9e")
+    script = load_script()
+    assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path), "--start", "80"]) == 0
+    assert "the record starts at cycle 80 as asked" in capsys.readouterr().out
+    assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path / "late"), "--start", "150"]) == 1
+    assert not (tmp_path / "late").exists()

@@ -22,6 +22,9 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", default=DATA, type=Path, help=f"waveform file (default {DATA})")
     parser.add_argument("--label", default="fast", help="corner named in the CSV's file name")
     parser.add_argument("--out", default=ROOT / "build", type=Path, help="folder for the CSV")
+    parser.add_argument("--start", type=int, default=None,
+                        help="first cycle of the record, counted from the first cycle after DONE "
+                             "(default: where the modulator bench's window opens)")
     args = parser.parse_args(argv)
 
     try:
@@ -31,8 +34,11 @@ def main(argv=None):
         time, vdd = waves["vdd"]
         supply = float(vdd[time >= 0.9 * time[-1]].mean())
         bits, edges, opening = cycle_bits(waves, supply)
-        print(f"{bits.size} cycles after DONE, the record starts at cycle {opening} after DONE "
+        print(f"{bits.size} cycles after DONE, the modulator bench's window opens at cycle {opening} "
               f"({edges[opening] * 1e6:.3f} us) with VDD {supply:.3f} V", flush=True)
+        if args.start is not None:
+            opening = args.start
+            print(f"the record starts at cycle {opening} as asked", flush=True)
 
         # check the input and measure the bitstream
         level = input_tone(waves, edges, opening)
