@@ -79,12 +79,14 @@ SNDR.
 The tables between the markers below are written by `make datasheet RUN="..."`
 (`python3 -m lysdelta.datasheet`) from `build/signoff/lysdelta/` and `build/signoff/integrator1/`
 after a finished `signoff run` of both configurations. Until it has been run on the final CI run,
-they hold the figures of the CI run of commit cae6f5e, typed from its log. Each corner's cell is
+they hold the figures of the CI run of commit cae6f5e as the README's results and
+`signoff/pending` record them. Each corner's cell is
 that corner's worst value, and the margin is the distance from the worst value to the limit,
 negative where the row is unmet.
 
 <!-- figures: begin -->
-Not generated. These tables were typed from the CI run of commit cae6f5e: `.ci/run` on a fresh
+Not generated. These tables were typed from the README's results and `signoff/pending`, which
+record the CI run of commit cae6f5e: `.ci/run` on a fresh
 clone with HOME an empty folder, `SIGNOFF PASS` for signoff/integrator1.toml and `SIGNOFF OPEN`
 for signoff/lysdelta.toml, every open item listed in `signoff/pending`.
 
@@ -117,8 +119,8 @@ for signoff/lysdelta.toml, every open item listed in `signoff/pending`.
 | OpenROAD setup slack | at least 0 | ns | logic | not measured | | | | not measured |
 | OpenROAD hold slack | at least 0 | ns | logic | not measured | | | | not measured |
 
-The row of the replica current at the nominal corner (`calibration_current`) is not in the log
-that these tables were typed from. Single runs of `signoff sim signoff/lysdelta.toml calibration`
+The row of the replica current at the nominal corners (`calibration_current`) is not in that
+record. Single runs of `signoff sim signoff/lysdelta.toml calibration`
 read 2.39, 2.02 and 2.98% of 5 uA at tt, slow and fast (doc/notes/calibration.md). The model, the
 agreement runs, the logic bench, the reset test and the flow are not built yet.
 
