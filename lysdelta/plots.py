@@ -33,8 +33,8 @@ def run_corner(run, corners=CORNERS):
 def bench_figures(folder, bench, name, corners=CORNERS):
     """{run: value} of a figure that a bench printed as 'name = value' in a signoff run folder.
 
-    A run is a folder under spec/BENCH holding run.log or post.log, named by its corner with any
-    sample after it.
+    A run is a folder under spec/BENCH holding run.log or post.log, named by its corner and, for a
+    mismatch sample, _sample_N after it.
     """
     base = Path(folder) / "spec" / bench
     runs = sorted({path.parent for pattern in ("run.log", "post.log") for path in base.rglob(pattern)})
@@ -131,14 +131,14 @@ def code_plot(folder, path, caption):
     if not nominal and not samples:
         raise ReportError(f"{folder} holds no trim_code printed by the calibration bench")
     figure, axes = plt.subplots(figsize=SIZE)
+    labels = {"seeds": "mismatch seeds", "nominal": "nominal"}
     for index, corner in enumerate(CORNERS):
         codes = samples.get(corner, [])
         if codes:
             spread = np.linspace(-0.15, 0.15, len(codes))
-            axes.plot(index + spread, codes, ".", color="tab:blue", alpha=0.6,
-                      label="mismatch seeds" if index == 0 else None)
+            axes.plot(index + spread, codes, ".", color="tab:blue", alpha=0.6, label=labels.pop("seeds", None))
         if corner in nominal:
-            axes.plot(index, nominal[corner], "D", color="tab:red", label="nominal" if index == 0 else None)
+            axes.plot(index, nominal[corner], "D", color="tab:red", label=labels.pop("nominal", None))
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("header code")
     axes.set_ylim(0, 63)

@@ -1,5 +1,7 @@
 """Tests of the datasheet's plots on synthetic inputs."""
 
+import warnings
+
 import numpy as np
 import pytest
 
@@ -50,7 +52,7 @@ def test_bench_figures_split_nominal_and_samples(tmp_path):
     print("reading trim_code from nominal and sampled runs")
     run_folder(tmp_path, "calibration", {
         "tt": "cycles = 57.5\ntrim_code = 20\n", "slow": "trim_code = 51\n", "fast": "trim_code = 1.2e+01\n",
-        "tt/1": "trim_code = 18\n", "tt/2": "trim_code = 22\n", "fast/1": "trim_code = 11\n",
+        "tt_sample_1": "trim_code = 18\n", "tt_sample_2": "trim_code = 22\n", "fast_sample_1": "trim_code = 11\n",
     })
     found = bench_figures(tmp_path, "calibration", "trim_code")
     nominal, samples = by_corner(found)
@@ -78,7 +80,7 @@ def test_density_and_code_plots_drawn(tmp_path):
     run_folder(tmp_path, "modulator", {"tt": "quarter_density = 0.25\n", "slow": "quarter_density = 0.25\n",
                                        "fast": "quarter_density = 0.245\nhalf_density = 0.5\n"})
     run_folder(tmp_path, "calibration", {"tt": "trim_code = 20\n", "slow": "trim_code = 51\n",
-                                         "fast": "trim_code = 12\n", "tt/1": "trim_code = 18\n"})
+                                         "fast": "trim_code = 12\n", "tt_sample_1": "trim_code = 18\n"})
     density_plot(tmp_path, tmp_path / "density.png", "synthetic")
     code_plot(tmp_path, tmp_path / "code.png", "synthetic")
     for name in ("density.png", "code.png"):
@@ -102,3 +104,12 @@ def test_main_reports_what_it_cannot_draw(tmp_path):
     assert status == 1
     assert (tmp_path / "doc/spectrum.png").is_file()
     assert not (tmp_path / "doc/density.png").exists()
+
+
+def test_code_plot_of_one_corner_has_its_legend(tmp_path):
+    print("drawing the code plot of the fast corner alone")
+    run_folder(tmp_path, "calibration", {"fast": "trim_code = 12\n", "fast_sample_1": "trim_code = 11\n"})
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        code_plot(tmp_path, tmp_path / "code.png", "synthetic")
+    assert (tmp_path / "code.png").stat().st_size < LIMIT
