@@ -75,8 +75,8 @@ modulator: deps all
 crossings: deps all
 	$(PYTHON) -B benches/checks/crossings.py
 
-# Run the whole modulator at fast with a -6 dBFS tone of 2 periods in 2048 cycles and print its
-# spectrum, outside CI. The run takes about 3.5 hours on one thread. Read the waveform whatever
+# Run the whole modulator at fast with a -6 dBFS tone of 3 periods in 4096 cycles and print its
+# spectrum, outside CI. The run takes about 3 hours on one thread. Read the waveform whatever
 # signoff sim's exit code, because the deck prints no figure of its own, and the script fails on
 # a missing or short waveform.
 spectrum: deps all

@@ -282,7 +282,7 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        switch and column source, stage 1's asymmetric step, the gain over the swing, the
        local-supply dip), then mend that part. The column floorplan of R24 is the first candidate.
      - The transistor spectrum of the whole modulator at fast (``make spectrum``), which prints
-       SNDR, HD2 and HD3 over 2048 cycles, with the model's spectrum beside it once the model is
+       SNDR, HD2 and HD3 over 4096 cycles, with the model's spectrum beside it once the model is
        merged.
 
 The third round (R24 to R30) was one outside review of the drawn first integrator and the loop.

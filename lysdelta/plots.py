@@ -162,7 +162,7 @@ def main(argv=None):
     failed = []
     steps = [
         ("spectrum", lambda: spectrum_plot(args.transistors, args.model, args.out / "spectrum.png",
-                                           f"-6 dBFS, 24.4 kHz, fast, 2048 cycles ({args.run})")),
+                                           f"-6 dBFS, 18.3 kHz, fast, 4096 cycles ({args.run})")),
         ("density", lambda: density_plot(args.signoff, args.out / "density.png",
                                          f"transistors, extracted integrator1 ({args.run})")),
         ("code", lambda: code_plot(args.signoff, args.out / "calibration_code.png",

@@ -10,9 +10,9 @@ from lysdelta.measure import MeasureError, crossings, first_crossing, sample, se
 from lysdelta.modulator import SAMPLE_LEAD, SETTLE_AVERAGE, SETTLE_TOLERANCE, SKIP_CYCLES, TAIL_CYCLES
 from lysdelta.spectrum import bitstream_tone_spectrum
 
-NAMES = ["clk", "bs", "done", "p2", "vddl1", "vddl2", "vdd", "vin"]
-PERIODS = 2
-CYCLES = 2048
+NAMES = ["clk", "bs", "done", "p2", "vddl1", "vddl2", "vdd", "vin", "out1", "out2"]
+PERIODS = 3
+CYCLES = 4096
 RATE = 25e6
 REFP = 0.9
 REFN = 0.3

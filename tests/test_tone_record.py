@@ -11,7 +11,7 @@ from lysdelta import modulator
 from lysdelta.loop import IDEAL1, IDEAL2, run_loop
 from lysdelta.measure import MeasureError
 from lysdelta.spectrum import bitstream_tone_spectrum
-from lysdelta.tone_record import (NAMES, cycle_bits, input_tone, read_spectrum, write_spectra,
+from lysdelta.tone_record import (CYCLES, NAMES, PERIODS, cycle_bits, input_tone, read_spectrum, write_spectra,
                                   write_spectrum)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,14 +21,14 @@ SUPPLY = 1.26
 DONE_AT = 3.81e-6
 
 
-def synthetic(cycles=2300, tau=0.5e-6, amplitude=0.15, periods=2.0, hd2_dbc=None):
+def synthetic(cycles=CYCLES + 252, tau=0.5e-6, amplitude=0.15, periods=float(PERIODS), hd2_dbc=None):
     """A spectrum run whose decisions after DONE come from an ideal loop on the sampled input."""
     time = np.arange(0, cycles * PERIOD, STEP)
     phase = np.mod(time, PERIOD)
     clk = np.where(phase < PERIOD / 2, SUPPLY, 0.0)
     p2 = np.where((phase > PERIOD / 2 + 2.5e-9) & (phase < PERIOD - 2.5e-9), SUPPLY, 0.0)
-    tone = lambda t: 0.6 + amplitude * np.sin(2 * np.pi * periods * t / (2048 * PERIOD) + 0.4) + (
-        0 if hd2_dbc is None else amplitude * 10 ** (hd2_dbc / 20) * np.sin(4 * np.pi * periods * t / (2048 * PERIOD)))
+    tone = lambda t: 0.6 + amplitude * np.sin(2 * np.pi * periods * t / (CYCLES * PERIOD) + 0.4) + (
+        0 if hd2_dbc is None else amplitude * 10 ** (hd2_dbc / 20) * np.sin(4 * np.pi * periods * t / (CYCLES * PERIOD)))
     vin = tone(time)
 
     # decide once a cycle from the first edge after DONE, and hold each decision from mid-cycle
@@ -42,7 +42,8 @@ def synthetic(cycles=2300, tau=0.5e-6, amplitude=0.15, periods=2.0, hd2_dbc=None
     vdd = np.minimum(time / 1e-6, 1.0) * SUPPLY
     vddl = 0.95 + 0.2 * np.exp(-np.maximum(time - DONE_AT, 0) / tau)
     waves = {"clk": clk, "bs": bs, "done": done, "p2": p2, "vddl1": vddl, "vddl2": vddl, "vdd": vdd,
-             "vin": vin, "supply_current": -np.full_like(time, 50e-6)}
+             "vin": vin, "out1": np.zeros_like(time), "out2": np.zeros_like(time),
+             "supply_current": -np.full_like(time, 50e-6)}
     return {name: (time, value) for name, value in waves.items()}, decisions.astype(int)
 
 
@@ -82,7 +83,7 @@ def test_input_tone_level_and_factor_of_two():
         assert input_tone(waves, edges, opening) == pytest.approx(level, abs=2e-3)
 
 
-@pytest.mark.parametrize("periods, hd2", [(2.5, None), (3.0, None), (2.0, -50.0)])
+@pytest.mark.parametrize("periods, hd2", [(PERIODS + 0.5, None), (PERIODS + 1.0, None), (float(PERIODS), -50.0)])
 def test_input_that_is_not_the_coherent_tone_fails(periods, hd2):
     print(f"rejecting an input of {periods} periods with HD2 {hd2}")
     waves, _ = synthetic(periods=periods, hd2_dbc=hd2)
@@ -96,7 +97,7 @@ def test_run_too_short_fails():
     waves, _ = synthetic(cycles=2150)
     bits, edges, opening = cycle_bits(waves, SUPPLY)
     with pytest.raises(MeasureError):
-        bitstream_tone_spectrum(bits, 2, 2048, opening, 25e6)
+        bitstream_tone_spectrum(bits, PERIODS, CYCLES, opening, 25e6)
     with pytest.raises(MeasureError):
         input_tone(waves, edges, opening)
 
@@ -105,7 +106,7 @@ def test_spectrum_csv_round_trip(tmp_path, run):
     print("writing and reading a spectrum file")
     waves, _ = run
     bits, _, opening = cycle_bits(waves, SUPPLY)
-    spectrum = bitstream_tone_spectrum(bits, 2, 2048, opening, 25e6)
+    spectrum = bitstream_tone_spectrum(bits, PERIODS, CYCLES, opening, 25e6)
     write_spectrum(tmp_path / "s.csv", spectrum)
     frequencies, power = read_spectrum(tmp_path / "s.csv")
     assert frequencies == pytest.approx(spectrum.frequencies)
@@ -134,8 +135,8 @@ def test_both_spectra_written_in_their_own_files(tmp_path, run):
         spectra = write_spectra(first, second, opening, tmp_path, "fast")
         _, ours = read_spectrum(tmp_path / "spectrum_fast_transistors.csv")
         _, model = read_spectrum(tmp_path / "spectrum_fast_model.csv")
-        assert ours[4] - ours[2] == pytest.approx(spectra["transistors"].hd2_dbc, abs=1e-2)
-        assert model[4] - model[2] == pytest.approx(spectra["model"].hd2_dbc, abs=1e-2)
+        assert ours[2 * PERIODS] - ours[PERIODS] == pytest.approx(spectra["transistors"].hd2_dbc, abs=1e-2)
+        assert model[2 * PERIODS] - model[PERIODS] == pytest.approx(spectra["model"].hd2_dbc, abs=1e-2)
     assert spectra["transistors"].hd2_dbc == pytest.approx(-50.0, abs=0.5)
     assert spectra["model"].hd2_dbc < -75
 
@@ -157,10 +158,10 @@ def test_script_reads_a_wrdata_file(tmp_path, run, capsys):
     np.savetxt(tmp_path / "spectrum.dat", np.column_stack(columns), fmt="%.9e")
     assert load_script().main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "input: 2 periods in 2048 cycles at -6.02 dBFS" in printed
+    assert f"input: {PERIODS} periods in {CYCLES} cycles at -6.02 dBFS" in printed
     frequencies, power = read_spectrum(tmp_path / "spectrum_fast_transistors.csv")
-    assert frequencies.size == 9
-    assert power[2] == pytest.approx(-6.02, abs=0.02)
+    assert frequencies.size == int(100e3 / (25e6 / CYCLES)) + 1
+    assert power[PERIODS] == pytest.approx(-6.02, abs=0.02)
 
 
 def test_script_fails_on_a_missing_or_garbled_file(tmp_path):
@@ -183,5 +184,5 @@ def test_script_takes_another_start(tmp_path, run, capsys):
     script = load_script()
     assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path), "--start", "80"]) == 0
     assert "the record starts at cycle 80 as asked" in capsys.readouterr().out
-    assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path / "late"), "--start", "150"]) == 1
+    assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path / "late"), "--start", "250"]) == 1
     assert not (tmp_path / "late").exists()

@@ -158,7 +158,7 @@ Transistor runs of the loop deck with integrator1 extracted (4,096 cycles, a 30.
 -6 dBFS, outside CI, from the deck of the CI run of commit 9f74545) read 53.4 dB SNDR at tt and
 53.6 dB at fast, with HD2 at -56.6 and -56.8 dBc and HD3 at -62.0 and -62.9 dBc. The second
 harmonic, not the leak, limits the loop today, and its source is not found yet. `make spectrum`
-measures SNDR, HD2 and HD3 of the whole modulator at fast over 2048 cycles with integrator1
+measures SNDR, HD2 and HD3 of the whole modulator at fast over 4096 cycles with integrator1
 extracted.
 
 ## Area and power
