@@ -63,8 +63,8 @@ check: deps all
 	echo "signoff run signoff/integrator1.toml:"; cat build/check/integrator1.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# Succeed when the bench printed its own figures, because signoff sim also exits non-zero for the
-# agreement rows, which need the model that is not built yet.
+# Succeed when the bench printed its own figures, because signoff sim also exits non-zero when a row
+# is missed at tt, and the rows are judged by signoff run.
 modulator: deps all
 	@mkdir -p build
 	signoff sim signoff/lysdelta.toml modulator --corner tt 2>&1 | tee build/modulator.log; \

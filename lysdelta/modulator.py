@@ -105,7 +105,9 @@ def whole_circuit_deck(fraction, header, netlist):
 
 
 def whole_circuit(workdir, supply):
-    """Run the whole circuit at every input side by side, and the model's block runs beside them."""
+    """Run the whole circuit at every input side by side, and the model at the same inputs and windows."""
+    from lysdelta import model
+
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     runs = {}
     try:
@@ -113,6 +115,9 @@ def whole_circuit(workdir, supply):
             folder = prepare(workdir / label)
             print(f"starting the whole circuit at {fraction} of full scale", file=sys.stderr, flush=True)
             runs[label] = Run(whole_circuit_deck(fraction, header, netlist), folder, "modulator.sp")
+
+        # take the model's parameters from its own block runs while the whole circuit runs
+        parameters = model.block_parameters(prepare(workdir / "model"))
         for label, run in runs.items():
             run.wait()
             print(f"whole circuit at {INPUTS[label]} of full scale finished", file=sys.stderr, flush=True)
@@ -120,7 +125,7 @@ def whole_circuit(workdir, supply):
         for run in runs.values():
             run.stop()
 
-    # figures of each input
+    # figures of each input, and the model over the same window
     result = {}
     for label, fraction in INPUTS.items():
         waves = read_wrdata(workdir / label / "modulator.dat", NAMES)
@@ -131,6 +136,12 @@ def whole_circuit(workdir, supply):
             result[f"{label}_density"] = found[f"{label}_density"]
             result[f"{label}_error_pct"] = found[f"{label}_error_pct"]
             result[f"{label}_window_cycle"] = found["window_cycle"]
+        opening = found["window_cycle"]
+        estimate = model.run_model(parameters, workdir / "model", fraction=fraction,
+                                   cycles=opening + WINDOW_CYCLES + SKIP_CYCLES, name=f"model_{label}")
+        density = model.window_density(estimate, opening, WINDOW_CYCLES)
+        result[f"model_{label}_density"] = density
+        result[f"agreement_{label}_pct"] = abs(density - found[f"{label}_density"]) * 100
     return result
 
 

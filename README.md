@@ -102,8 +102,9 @@ code models, xschem, Icarus Verilog and Python 3 with pip. The project also need
 sign-off command of this design flow, on the path. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
-To run the whole modulator at the typical corner and print its figures (about 30 minutes on one
-thread):
+To run the whole modulator at the typical corner at a quarter, a half and three quarters of full
+scale, with the real-number model beside it, and print its figures (about 17 minutes on three
+threads):
 
 ```
 make modulator
@@ -126,8 +127,9 @@ Both commands install the Python packages of `requirements.txt`, netlist the sch
 | `xschem/` | leaf cells as xschem schematics with their symbols |
 | `xschem/generators/` | the Python scripts that write the leaf schematics, so a schematic is changed in its script and rewritten with `make schematics` |
 | `spice/` | the hand-written levels above the leaves: `lysdelta` (top) and `lysdelta_trim` (replica, its comparator and the search logic in d_cosim) |
-| `rtl/` | the calibration search in SystemVerilog |
-| `benches/` | ngspice testbenches, the shared bench sources and design checks run outside CI (`benches/checks/`) |
-| `lysdelta/` | measurement code that turns bench waveforms into figures |
+| `rtl/` | the calibration search and the real-number model of the modulator in SystemVerilog |
+| `benches/` | ngspice testbenches, the shared bench sources, the search logic's testbenches (`benches/logic/`) and design checks run outside CI (`benches/checks/`) |
+| `flow/` | the settings of the kit's stock OpenROAD flow for the search logic |
+| `lysdelta/` | measurement code that turns bench waveforms into figures, the command benches, and the datasheet's and plots' generators |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | the review of the plan and the design notes |
+| `doc/` | the datasheet, the review of the plan and the design notes |
