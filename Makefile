@@ -34,11 +34,15 @@ build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1.spice
 snapshot: build/gds/integrator1.gds
 	$(KLAYOUT_PYTHON) -B layout/snapshot.py $< doc/integrator1.png
 
-rtl: build/rtl/lysdelta_cal.vvp
+rtl: build/rtl/lysdelta_cal.vvp build/rtl/lysdelta_model.vvp
 
 build/rtl/lysdelta_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+build/rtl/lysdelta_model.vvp: rtl/lysdelta_model.sv $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -s lysdelta_model -o $@ $^
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -207,7 +207,9 @@ def inner_nodes(netlist, cell):
             for token in line.split()[1:] if "=" not in token}
 
 
-def transient_deck(header, netlist, supply, code, vddl, refn, mid, cycles):
+def transient_deck(header, netlist, supply, code, vddl, refn, mid, cycles, amplitude=0.5,
+                   periods=INPUT_PERIODS, extra=()):
+    """Deck of the clocked loop; amplitude is the tone's share of half of full scale, extra lists more saved nodes."""
     initial = []
     for instance, cell in (("xi1", "integrator1"), ("xi2", "integrator2")):
         nodes = inner_nodes(netlist, cell)
@@ -216,7 +218,8 @@ def transient_deck(header, netlist, supply, code, vddl, refn, mid, cycles):
         initial.append(f"v({instance}.vddl)={vddl}")
         if "z" in nodes:
             initial.append(f"v({instance}.z)={refn}")
-    frequency = INPUT_PERIODS / (cycles * PERIOD)
+    frequency = periods / (cycles * PERIOD)
+    saved = " ".join(f"v({node})" for node in NAMES + list(extra))
     stop = cycles * PERIOD + 2e-9
     phases = "p1 p1b p1e p1eb p2 p2b p2e p2eb"
     high = ("p1b", "p1eb", "p2", "p2e", "cp1", "cp2b")
@@ -237,7 +240,7 @@ vstart start 0 {supply}
 * header code held by sources in place of the search logic
 {"".join(f"vcode{b} code{b} 0 {supply if code >> b & 1 else 0}{chr(10)}" for b in range(6))}
 * column input behind 5 kohm and 1 pF
-vin_src vin_src 0 sin({mid} {0.5 * (mid - refn)} {frequency:.6g} 0 0 0)
+vin_src vin_src 0 sin({mid} {amplitude * (mid - refn)} {frequency:.6g} 0 0 0)
 rvin vin_src vin 5k
 cvin vin 0 1p
 
@@ -261,10 +264,10 @@ xq vdd vss out2 g2 qclk p1b d db comparator
 .option noopiter
 
 .control
-save v(out1) v(out2) v(g2) v(d) v(vin) v(p1) v(p1e) v(p2e)
+save {saved}
 * Hold the step to 0.5 ns, because with 1 ns the run stopped with a too-small timestep at fast or slow.
 tran 0.1n {stop * 1e9:.1f}n 0 0.5n
-wrdata loop.dat v(out1) v(out2) v(g2) v(d) v(vin) v(p1) v(p1e) v(p2e)
+wrdata loop.dat {saved}
 .endc
 .end
 """
