@@ -14,7 +14,7 @@ import numpy as np
 
 from lysdelta import loop
 from lysdelta.loop import cycle_samples, deck_head, env, fit_loop, inner_nodes, ngspice, transient_deck
-from lysdelta.measure import MeasureError, plane_fit
+from lysdelta.measure import MeasureError
 from lysdelta.report import print_figures
 from lysdelta.spectrum import BAND, bitstream_sndr_db
 from lysdelta.waves import read_wrdata
@@ -25,11 +25,11 @@ RATE = 25e6
 CODES = 64
 GRID = 7
 FIT_PASSES = 6
-KERNEL = 0.5
+TRIP_CODES = 2
 
 STEP_CYCLES = 200
 STEP_AMPLITUDE = 0.8
-STEP_PERIODS = 11
+STEP_PERIODS = 2
 EXTRA = {"g1": "g1", "vddl1": "xi1.vddl", "vddl2": "xi2.vddl"}
 
 NOISE_START = 1e3
@@ -42,7 +42,7 @@ TONE_AMPLITUDE = 0.5
 LIMIT = 1000.0
 
 GLOBAL_NAMES = ["half_scale", "quantizer_threshold"]
-STAGE_NAMES = ["a_in", "a_fb", "leak_other", "gain", "charge_factor", "offset", "trip_supply",
+STAGE_NAMES = ["a_in", "a_fb", "a_prev", "leak_other", "gain", "charge_factor", "offset", "trip_supply",
                "supply_recovery", "supply_rise", "supply_fall", "supply_integrate", "supply_autozero",
                "supply_start", "noise_input", "noise_x", "noise_g", "table_span", "table_step"]
 RUN_NAMES = ["input_dc", "input_amplitude", "input_periods", "record_cycles", "cycles", "seed"]
@@ -152,13 +152,19 @@ def cell_index(values, span, grid=GRID):
     return np.clip((np.asarray(values, dtype=float) + span) / (2 * span) * (grid - 1), 0, grid - 1)
 
 
+def surface_terms(previous, step):
+    """Terms of the large-signal surface: curvature in x[n-1] and in the step, their product, and the
+    odd square that tells rising steps from falling ones."""
+    return np.column_stack([np.ones_like(previous), previous ** 2, step ** 2, previous * step, step * np.abs(step)])
+
+
 def step_table(previous, linear, residual, span, step_span, grid=GRID):
     """Tabulate the residual over x[n-1] and the linear fit's step x[n] - x[n-1].
 
     The grid runs from -span to +span in x[n-1] and from -step_span to +step_span in the step, so
-    that its cells follow the band near x[n] = x[n-1] where the loop's states lie. Each cell is the
-    mean of the residuals weighted by a Gaussian of half a grid pitch about it, since a wider one
-    halves a slewing stage's table.
+    that its cells follow the band near x[n] = x[n-1] where the loop's states lie. A cell holds the
+    least-squares surface of surface_terms at its centre, because a few hundred cycles leave too few
+    samples in a cell for a mean of its own.
     """
     previous, linear, residual = (np.asarray(x, dtype=float) for x in (previous, linear, residual))
     if not previous.shape == linear.shape == residual.shape or previous.ndim != 1 or previous.size < loop.MIN_ROWS:
@@ -167,23 +173,25 @@ def step_table(previous, linear, residual, span, step_span, grid=GRID):
         raise MeasureError("step table input holds a value that is not finite")
     if not (span > 0 and step_span > 0):
         raise MeasureError("a step table needs positive spans")
-    rows, columns = cell_index(previous, span, grid), cell_index(linear - previous, step_span, grid)
-    table = np.zeros((grid, grid))
-    weight = np.zeros((grid, grid))
+    step = linear - previous
+    basis = surface_terms(previous / span, step / step_span)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise MeasureError("the step table's input does not excite every term of its surface")
+    solution, *_ = np.linalg.lstsq(basis, residual, rcond=None)
+    rows, columns = np.meshgrid(np.linspace(-1, 1, grid), np.linspace(-1, 1, grid), indexing="ij")
+    table = (surface_terms(rows.ravel(), columns.ravel()) @ solution).reshape(grid, grid)
+
+    # Hold a cell with no sample within one pitch at the nearest cell that has one, so that the
+    # surface is not carried into corners the run never reached.
+    near = np.zeros((grid, grid), dtype=bool)
+    row_index, column_index = cell_index(previous, span, grid), cell_index(step, step_span, grid)
     for i in range(grid):
         for j in range(grid):
-            kernel = np.exp(-0.5 * ((rows - i) ** 2 + (columns - j) ** 2) / KERNEL ** 2)
-            weight[i, j] = kernel.sum()
-            if weight[i, j] > 0:
-                table[i, j] = (kernel * residual).sum() / weight[i, j]
-
-    # Fill a cell with no sample within one pitch from the nearest cell that has one, because a
-    # kernel mean there rests on the tails of far samples.
-    filled = weight >= math.exp(-2.0)
-    if not filled.any():
+            near[i, j] = np.any((row_index - i) ** 2 + (column_index - j) ** 2 <= 1.0)
+    if not near.any():
         raise MeasureError("no cell of the step table holds a sample")
-    cells = np.argwhere(filled)
-    for i, j in np.argwhere(~filled):
+    cells = np.argwhere(near)
+    for i, j in np.argwhere(~near):
         nearest = cells[np.argmin((cells[:, 0] - i) ** 2 + (cells[:, 1] - j) ** 2)]
         table[i, j] = table[nearest[0], nearest[1]]
     return table
@@ -200,37 +208,45 @@ def interpolate(table, span, step_span, previous, linear):
             + (1 - s) * t * table[i, j + 1] + s * t * table[i + 1, j + 1])
 
 
-def stage_parameters(state, before, drive, feedback, gate_step, supply_step, stage):
-    """Fit one stage with the supply's part taken out, and tabulate what the linear fit leaves."""
-    state, before, drive, feedback, gate_step, supply_step = (
-        np.asarray(x, dtype=float) for x in (state, before, drive, feedback, gate_step, supply_step))
+def stage_parameters(state, before, drive, feedback, previous, gate_step, supply_step, trip, stage):
+    """Fit one stage with the supply's part taken out, and tabulate what the linear fit leaves.
 
-    # gain and trip-point sensitivity from the gate's end-of-phase error
-    slope_state, slope_supply = plane_fit(gate_step, state, supply_step)
-    if not slope_state < 0:
-        raise MeasureError(f"stage {stage}'s gate does not move against its output (slope {slope_state:.3g})")
-    gain = -1 / slope_state
+    previous is the decision of the cycle before, gate_step G's move over the integrate phase,
+    supply_step VDDL's move over it, and trip the trip point's slope against VDDL.
+    """
+    state, before, drive, feedback, previous, gate_step, supply_step = (
+        np.asarray(x, dtype=float) for x in (state, before, drive, feedback, previous, gate_step, supply_step))
+
+    # gain from G's end-of-phase error without the trip point's move
+    error = gate_step - trip * supply_step
+    if not (error.shape == state.shape and np.all(np.isfinite(error))) or np.ptp(state) <= 0:
+        raise MeasureError(f"stage {stage}'s gate record does not match its states")
+    slope = np.polyfit(state, error, 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"stage {stage}'s gate does not move against its output (slope {slope:.3g})")
+    gain = -1 / slope
 
     # Fit the state without the supply's trip-point error, whose charge factor 1 + C1/C2 rests on the
     # input weight, so repeat until the weight holds still.
-    linear_fit = loop.fit_stage(state, before, drive, feedback)
+    linear_fit = loop.fit_stage(state, before, drive, feedback, previous)
     for _ in range(FIT_PASSES):
         charge_factor = 1 + linear_fit.gain_in
-        corrected = state - charge_factor * slope_supply * supply_step
-        linear_fit = loop.fit_stage(corrected, before, drive, feedback)
+        corrected = state - charge_factor * trip * supply_step
+        linear_fit = loop.fit_stage(corrected, before, drive, feedback, previous)
     linear = ((1 - linear_fit.leak) * before + linear_fit.gain_in * drive - linear_fit.gain_fb * feedback
-              + linear_fit.offset)
+              + linear_fit.gain_prev * previous + linear_fit.offset)
     residual = corrected - linear
     span = 1.05 * np.abs(before).max()
     step_span = 1.05 * np.abs(linear - before).max()
     values = {
         f"a_in{stage}": linear_fit.gain_in,
         f"a_fb{stage}": linear_fit.gain_fb,
+        f"a_prev{stage}": linear_fit.gain_prev,
         f"leak_other{stage}": linear_fit.leak - charge_factor / gain,
         f"gain{stage}": gain,
         f"charge_factor{stage}": charge_factor,
         f"offset{stage}": linear_fit.offset,
-        f"trip_supply{stage}": slope_supply,
+        f"trip_supply{stage}": trip,
         f"table_span{stage}": span,
         f"table_step{stage}": step_span,
     }
@@ -300,12 +316,12 @@ def parse_noise(text, names):
     return {name: found[name] for name in names}
 
 
-def noise_deck(header, netlist, supply, code, mid, stage, node):
-    """A stage held in its sampling phase, where C1, X and G are frozen, for .noise of one node."""
+def held_deck(header, netlist, supply, code, mid, stage, control, title):
+    """A stage held in its sampling phase, where C1, X and G are frozen and G sits at the trip point."""
     high = {1: ("p1", "p1e", "p2b", "p2eb"), 2: ("p2", "p2e", "p1b", "p1eb")}[stage]
     phases = "p1 p1b p1e p1eb p2 p2b p2e p2eb".split()
     cell = f"integrator{stage}"
-    deck = deck_head(f"lysdelta model sampled noise of stage {stage}", header, netlist)
+    deck = deck_head(f"lysdelta model {title} of stage {stage}", header, netlist)
     deck += f"""
 vdd vdd 0 {supply}
 vss vss 0 0
@@ -314,6 +330,7 @@ rrefp refp_src refp 50
 vrefn_src refn_src 0 {{vrefn}}
 rrefn refn_src refn 50
 vstart start 0 {supply}
+* Stage 2's input stands behind the column's 5 kohm in place of stage 1's output.
 vin_src vin_src 0 dc {mid} ac 1
 rvin vin_src vin 5k
 cvin vin 0 1p
@@ -326,13 +343,46 @@ vdb db 0 {supply}
 xi vdd vss vin refp refn start code5 code4 code3 code2 code1 code0 {" ".join(phases)} cp cpb d db out g {cell}
 .control
 """
+    return deck + control + ".endc\n.end\n"
+
+
+def noise_deck(header, netlist, supply, code, mid, stage, node):
+    """.noise of one frozen node of a stage held in its sampling phase."""
     # G is a port, and stage 2's C1 top plate is its input port, so both are named at the top.
     top = "xi.ct" if stage == 1 else "vin"
     outputs = {"input": f"v({top},xi.cb)", "x": "v(xi.x)", "g": "v(g)"}
-    return deck + noise_control({node: outputs[node]}, "vin_src") + ".endc\n.end\n"
+    return held_deck(header, netlist, supply, code, mid, stage, noise_control({node: outputs[node]}, "vin_src"),
+                     "sampled noise")
 
 
-def clocked_parameters(waves, supply, mid, half_scale):
+def trip_deck(header, netlist, supply, code, mid, stage):
+    """The trip point against the local supply, from the codes about the search's."""
+    control = ""
+    for trial in trip_codes(code):
+        control += "".join(f"alter vcode{b} dc = {supply if trial >> b & 1 else 0}\n" for b in range(6))
+        control += f"op\nlet vl = v(xi.vddl)\necho trip {trial} $&v(out) $&vl\n"
+    return held_deck(header, netlist, supply, code, mid, stage, control, "trip point")
+
+
+def trip_codes(code):
+    return [trial for trial in range(code - TRIP_CODES, code + TRIP_CODES + 1) if 0 <= trial < CODES]
+
+
+def trip_sensitivity(text, code):
+    """Slope of the trip point against VDDL from trip_deck's lines."""
+    found = {int(trial): (float(trip), float(level))
+             for trial, trip, level in re.findall(r"^trip (\d+) (\S+) (\S+)", text, re.M)
+             if re.fullmatch(r"[-+.0-9eE]+", trip + level)}
+    missing = [trial for trial in trip_codes(code) if trial not in found]
+    if missing:
+        raise MeasureError(f"no trip point at codes {missing}")
+    trip, level = np.array([found[trial] for trial in trip_codes(code)]).T
+    if np.ptp(level) < 1e-3:
+        raise MeasureError("the local supply does not move with the code")
+    return float(np.polyfit(level, trip, 1)[0])
+
+
+def clocked_parameters(waves, supply, mid, half_scale, trips):
     """Both stages, both local supplies and the quantizer from one clocked run."""
     samples = cycle_samples(waves, supply, mid, half_scale)
 
@@ -352,8 +402,10 @@ def clocked_parameters(waves, supply, mid, half_scale):
     x1, x2, u, v = samples["x1"], samples["x2_next"], samples["u"], samples["v"]
     values = {"half_scale": half_scale}
     tables, residuals = {}, {}
-    stage1 = stage_parameters(x1[1:], x1[:-1], u[1:], v[1:], gate["x1"][1:], steps["x1"][1:], 1)
-    stage2 = stage_parameters(x2[1:], x2[:-1], x1[1:], v[1:], gate["x2_next"][1:], steps["x2_next"][1:], 2)
+    stage1 = stage_parameters(x1[2:], x1[1:-1], u[2:], v[2:], v[1:-1], gate["x1"][2:], steps["x1"][2:],
+                              trips[1], 1)
+    stage2 = stage_parameters(x2[2:], x2[1:-1], x1[2:], v[2:], v[1:-1], gate["x2_next"][2:],
+                              steps["x2_next"][2:], trips[2], 2)
     for stage, (found, table, residual) in ((1, stage1), (2, stage2)):
         values.update(found)
         tables[stage], residuals[stage] = table, residual
@@ -457,13 +509,20 @@ def block_parameters(workdir):
             noise[f"noise_{node}{stage}"] = parse_noise(text, [node])[node]
     say("sampled noise per sample (uV rms): " + ", ".join(f"{k} {v * 1e6:.1f}" for k, v in noise.items()))
 
+    # trip point against the local supply
+    trips = {}
+    for stage in (1, 2):
+        text = ngspice(trip_deck(header, netlist, supply, code, mid, stage), workdir, f"trip{stage}.sp")
+        trips[stage] = trip_sensitivity(text, code)
+    say(f"trip point against VDDL: {trips[1]:.3f} and {trips[2]:.3f} V/V")
+
     # clocked run of both stages with a large tone
     say(f"running {STEP_CYCLES} clocked cycles at {STEP_AMPLITUDE} of full scale")
     deck = transient_deck(header, netlist, supply, code, vddl[code], refn, mid, STEP_CYCLES,
                           amplitude=STEP_AMPLITUDE, periods=STEP_PERIODS, extra=EXTRA.values())
     ngspice(deck, workdir, "steps.sp")
     waves = read_wrdata(workdir / "loop.dat", loop.NAMES + list(EXTRA))
-    values, tables, residuals, samples = clocked_parameters(waves, supply, mid, half_scale)
+    values, tables, residuals, samples = clocked_parameters(waves, supply, mid, half_scale, trips)
     values.update(noise)
     say(f"{samples['x1'].size} cycles kept; x1 from {samples['x1'].min() * 1e3:.0f} to "
         f"{samples['x1'].max() * 1e3:.0f} mV, x2 from {samples['x2_next'].min() * 1e3:.0f} to "
@@ -589,6 +648,7 @@ def figures(workdir):
     for stage in (1, 2):
         result[f"a_in{stage}"] = values[f"a_in{stage}"]
         result[f"a_fb{stage}"] = values[f"a_fb{stage}"]
+        result[f"a_prev{stage}"] = values[f"a_prev{stage}"]
         result[f"leak{stage}_pct"] = (values[f"charge_factor{stage}"] / values[f"gain{stage}"]
                                       + values[f"leak_other{stage}"]) * 100
         result[f"gain{stage}_db"] = 20 * math.log10(values[f"gain{stage}"])

@@ -14,7 +14,7 @@ module lysdelta_model;
   // file parameters
   real half_scale, quantizer_threshold;
   real input_dc, input_amplitude, input_periods, record_cycles, cycles, seed_value;
-  real a_in [1:2], a_fb [1:2], leak_other [1:2], gain [1:2], charge_factor [1:2], offset [1:2];
+  real a_in [1:2], a_fb [1:2], a_prev [1:2], leak_other [1:2], gain [1:2], charge_factor [1:2], offset [1:2];
   real trip_supply [1:2];
   real supply_recovery [1:2], supply_rise [1:2], supply_fall [1:2];
   real supply_integrate [1:2], supply_autozero [1:2], supply_start [1:2];
@@ -26,7 +26,7 @@ module lysdelta_model;
   // loop state
   real x [1:2];
   real supply [1:2];
-  real u, v;
+  real u, v, v_previous;
   integer seed;
 
   // clock, start and the search
@@ -58,6 +58,7 @@ module lysdelta_model;
     known = 1'b1;
     if      (base == "a_in")             a_in[s] = value;
     else if (base == "a_fb")             a_fb[s] = value;
+    else if (base == "a_prev")           a_prev[s] = value;
     else if (base == "leak_other")       leak_other[s] = value;
     else if (base == "gain")             gain[s] = value;
     else if (base == "charge_factor")    charge_factor[s] = value;
@@ -103,7 +104,7 @@ module lysdelta_model;
     input_dc = Unset; input_amplitude = Unset; input_periods = Unset; record_cycles = Unset;
     cycles = Unset; seed_value = Unset;
     for (int s = 1; s <= 2; s++) begin
-      a_in[s] = Unset; a_fb[s] = Unset; leak_other[s] = Unset; gain[s] = Unset;
+      a_in[s] = Unset; a_fb[s] = Unset; a_prev[s] = Unset; leak_other[s] = Unset; gain[s] = Unset;
       charge_factor[s] = Unset; offset[s] = Unset; trip_supply[s] = Unset;
       supply_recovery[s] = Unset; supply_rise[s] = Unset; supply_fall[s] = Unset;
       supply_integrate[s] = Unset; supply_autozero[s] = Unset; supply_start[s] = Unset;
@@ -119,7 +120,7 @@ module lysdelta_model;
            || input_amplitude == Unset || input_periods == Unset || record_cycles == Unset
            || cycles == Unset || seed_value == Unset;
     for (int s = 1; s <= 2; s++) begin
-      missing |= a_in[s] == Unset || a_fb[s] == Unset || leak_other[s] == Unset || gain[s] == Unset
+      missing |= a_in[s] == Unset || a_fb[s] == Unset || a_prev[s] == Unset || leak_other[s] == Unset || gain[s] == Unset
               || charge_factor[s] == Unset || offset[s] == Unset || trip_supply[s] == Unset
               || supply_recovery[s] == Unset || supply_rise[s] == Unset || supply_fall[s] == Unset
               || supply_integrate[s] == Unset || supply_autozero[s] == Unset
@@ -195,10 +196,12 @@ module lysdelta_model;
   endfunction
 
   // One integrate phase of stage s:
-  //   x[n] = (1 - k/A - p) x[n-1] + a_in drive - a_fb v + c + T(x[n-1], linear) + k dtrip/dVDDL dVDDL + a_in noise
+  //   x[n] = (1 - k/A - p) x[n-1] + a_in drive - a_fb v[n] + a_prev v[n-1] + c
+  //          + T(x[n-1], linear) + k dtrip/dVDDL dVDDL + a_in noise
   task automatic integrate(input int s, input real drive);
     real linear, state, level, sampled;
-    linear = (1.0 - charge_factor[s] / gain[s] - leak_other[s]) * x[s] + a_in[s] * drive - a_fb[s] * v + offset[s];
+    linear = (1.0 - charge_factor[s] / gain[s] - leak_other[s]) * x[s] + a_in[s] * drive - a_fb[s] * v
+           + a_prev[s] * v_previous + offset[s];
     sampled = noise_input[s] * gaussian() + noise_input[s] * gaussian() + noise_x[s] * gaussian() + noise_g[s] * gaussian();
     state = linear + step_error(s, x[s], linear) + a_in[s] * sampled;
 
@@ -242,11 +245,13 @@ module lysdelta_model;
     x[2] = 0.0;
     supply[1] = supply_start[1];
     supply[2] = supply_start[2];
+    v = half_scale;
     for (int n = 0; n < $rtoi(cycles); n++) begin
       @(posedge clk);
       u = input_dc + input_amplitude * $sin(2.0 * Pi * input_periods * n / record_cycles);
 
       // decide on stage 2's state at the end of P1
+      v_previous = v;
       v = x[2] >= quantizer_threshold ? half_scale : -half_scale;
 
       // P2: stage 1 integrates while stage 2 auto-zeroes

@@ -21,25 +21,26 @@ OPENING = 20
 def synthetic_stage(cycles=400, gain=60.0, trip=0.7, leak=0.06, residual=None, seed=4):
     # Drive one stage with a fast tone, random decisions and random supply steps.
     rng = np.random.default_rng(seed)
-    a_in, a_fb, offset = 0.22, 0.20, -2e-3
+    a_in, a_fb, a_prev, offset = 0.22, 0.20, 0.01, -2e-3
     factor = 1 + a_in
     u = 0.24 * np.sin(2 * np.pi * 11 * np.arange(cycles) / cycles)
     v = np.where(rng.random(cycles) > 0.5, 0.3, -0.3)
     supply = rng.normal(0, 1e-3, cycles)
     x = np.zeros(cycles)
     for n in range(1, cycles):
-        linear = (1 - leak) * x[n - 1] + a_in * u[n] - a_fb * v[n] + offset
+        linear = (1 - leak) * x[n - 1] + a_in * u[n] - a_fb * v[n] + a_prev * v[n - 1] + offset
         extra = residual(x[n - 1], linear) if residual else 0.0
         x[n] = linear + extra + factor * trip * supply[n]
     gate = -x / gain + trip * supply
-    return x[1:], x[:-1], u[1:], v[1:], gate[1:], supply[1:]
+    return x[1:], x[:-1], u[1:], v[1:], v[:-1], gate[1:], supply[1:]
 
 
 def test_linear_stage_comes_back_exactly():
     print("fitting a linear stage with finite gain and a supply term")
-    values, table, residual = stage_parameters(*synthetic_stage(), stage=1)
+    values, table, residual = stage_parameters(*synthetic_stage(), trip=0.7, stage=1)
     assert values["a_in1"] == pytest.approx(0.22, abs=1e-9)
     assert values["a_fb1"] == pytest.approx(0.20, abs=1e-9)
+    assert values["a_prev1"] == pytest.approx(0.01, abs=1e-9)
     assert values["gain1"] == pytest.approx(60.0, rel=1e-6)
     assert values["trip_supply1"] == pytest.approx(0.7, abs=1e-6)
     assert values["charge_factor1"] / values["gain1"] + values["leak_other1"] == pytest.approx(0.06, abs=1e-9)
@@ -49,7 +50,7 @@ def test_linear_stage_comes_back_exactly():
 
 def test_ideal_stage_table_is_zero():
     print("an ideal stage leaves an empty step table")
-    _, table, _ = stage_parameters(*synthetic_stage(gain=1e9, leak=0.0), stage=2)
+    _, table, _ = stage_parameters(*synthetic_stage(gain=1e9, leak=0.0), trip=0.7, stage=2)
     assert table.shape == (GRID, GRID)
     assert np.abs(table).max() < 1e-9
 
@@ -59,15 +60,16 @@ def test_table_follows_a_stage_that_slews():
     # residual that the table must follow, and a table of zeros would not.
     print("a stage that slews slowly upward")
     slew = lambda before, linear: -2.0 * max(linear - before, 0.0) ** 2
-    state, before, drive, feedback, gate, supply = synthetic_stage(residual=slew)
-    values, table, spread = stage_parameters(state, before, drive, feedback, gate, supply, stage=1)
+    state, before, drive, feedback, previous, gate, supply = synthetic_stage(residual=slew)
+    values, table, spread = stage_parameters(state, before, drive, feedback, previous, gate, supply, 0.7, 1)
     leak = values["charge_factor1"] / values["gain1"] + values["leak_other1"]
-    linear = (1 - leak) * before + values["a_in1"] * drive - values["a_fb1"] * feedback + values["offset1"]
+    linear = ((1 - leak) * before + values["a_in1"] * drive - values["a_fb1"] * feedback
+              + values["a_prev1"] * previous + values["offset1"])
     residual = state - values["charge_factor1"] * values["trip_supply1"] * supply - linear
     read = interpolate(table, values["table_span1"], values["table_step1"], before, linear)
     assert spread > 1e-3
-    assert np.std(residual - read) < 0.4 * np.std(residual)
-    assert np.corrcoef(read, residual)[0, 1] > 0.9
+    assert np.std(residual - read) < 0.3 * np.std(residual)
+    assert np.corrcoef(read, residual)[0, 1] > 0.95
 
 
 def test_constant_residual_fills_the_table():
@@ -171,6 +173,17 @@ def test_replica_parse_rejects_missing_and_garbled_codes():
     lines[5] = "replica 5 nan 0.9"
     with pytest.raises(MeasureError):
         parse_replica("\n".join(lines))
+
+
+def test_trip_sensitivity_and_its_failures():
+    print("trip point against VDDL from five codes, then with a code missing and a flat supply")
+    lines = [f"trip {code} {0.425 + 0.72 * 0.004 * (code - 20)} {0.903 + 0.004 * (code - 20)}" for code in range(18, 23)]
+    assert model.trip_sensitivity("\n".join(lines), 20) == pytest.approx(0.72)
+    with pytest.raises(MeasureError):
+        model.trip_sensitivity("\n".join(lines[:-1]), 20)
+    flat = [f"trip {code} 0.425 0.903" for code in range(18, 23)]
+    with pytest.raises(MeasureError):
+        model.trip_sensitivity("\n".join(flat), 20)
 
 
 def test_noise_parse_rejects_missing_and_garbled_figures():
