@@ -27,7 +27,7 @@ GRID = 7
 FIT_PASSES = 6
 TRIP_CODES = 2
 
-STEP_CYCLES = 200
+STEP_CYCLES = 160
 STEP_AMPLITUDE = 0.8
 STEP_PERIODS = 2
 EXTRA = {"g1": "g1", "vddl1": "xi1.vddl", "vddl2": "xi2.vddl"}

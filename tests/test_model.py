@@ -346,3 +346,25 @@ def test_garbled_bitstream_fails(tmp_path):
     path.write_text("0\n1\n2\n")
     with pytest.raises(MeasureError):
         model.read_bits(path)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_VDD", "SIGNOFF_NETLIST", "SIGNOFF_IREF"])
+def test_block_runs_need_signoff_environment(tmp_path, monkeypatch, name):
+    print(f"block runs without {name}")
+    settings = {"SIGNOFF_VDD": "1.2", "SIGNOFF_VREFP": "0.9", "SIGNOFF_VREFN": "0.3", "SIGNOFF_IREF": "5e-6",
+                "SIGNOFF_FCLK": "25e6", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "h.spice"),
+                "SIGNOFF_NETLIST": str(tmp_path / "n.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for key, value in settings.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv(name)
+    with pytest.raises(MeasureError):
+        model.block_parameters(tmp_path)
+
+
+def test_block_runs_refuse_another_clock(tmp_path, monkeypatch):
+    print("block runs at 20 MHz")
+    for key, value in {"SIGNOFF_VDD": "1.2", "SIGNOFF_VREFP": "0.9", "SIGNOFF_VREFN": "0.3",
+                       "SIGNOFF_IREF": "5e-6", "SIGNOFF_FCLK": "20e6"}.items():
+        monkeypatch.setenv(key, value)
+    with pytest.raises(MeasureError):
+        model.block_parameters(tmp_path)
