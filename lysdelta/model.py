@@ -16,7 +16,7 @@ from lysdelta import loop
 from lysdelta.loop import cycle_samples, deck_head, env, fit_loop, inner_nodes, ngspice, transient_deck
 from lysdelta.measure import MeasureError
 from lysdelta.report import print_figures
-from lysdelta.spectrum import BAND, bitstream_sndr_db
+from lysdelta.spectrum import BAND, bitstream_harmonic_dbc, bitstream_sndr_db
 from lysdelta.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -635,6 +635,9 @@ def figures(workdir):
     oversampling = RATE / (2 * BAND)
     result = {"sndr_db": sndr, "sndr_linear_db": sndr_linear, "sndr_noiseless_db": sndr_quiet,
               "code": run.code, "done_cycles": run.done_cycle}
+    periods = round(TONE_FREQUENCY / RATE * MODEL_CYCLES)
+    for order in (2, 3):
+        result[f"hd{order}_dbc"] = bitstream_harmonic_dbc(run.decisions, RATE, periods * RATE / MODEL_CYCLES, order)
     total = 0.0
     for node, label in zip(NOISE_NODES, ("c1", "x", "g")):
         # C1 is sampled twice a cycle, in the sampling phase and again by the transfer.
@@ -663,7 +666,8 @@ def figures(workdir):
     print("# sndr_db is an estimate from the real-number model, 2^16 cycles at 20 kHz and -6 dBFS, "
           "sinc3 by 25, 0 to 100 kHz, with each stage's fit, step table, local supply and sampled noise "
           "taken from this corner's block runs")
-    print("# sndr_linear_db leaves the step tables out and sndr_noiseless_db the noise; noise is referred "
+    print("# hd2_dbc and hd3_dbc are the model's harmonics at the same tone; "
+          "sndr_linear_db leaves the step tables out and sndr_noiseless_db the noise; noise is referred "
           "to VIN in uV rms, per sample and in band; offsets are referred to each stage's input in mV")
     return result
 

@@ -94,3 +94,27 @@ def bitstream_sndr_db(bits, rate, band=BAND, signal=None, factor=DECIMATION):
     if levels.size > 2:
         raise MeasureError(f"bitstream holds {levels.size} levels")
     return sndr_db(sinc_decimate(bits, factor), rate / factor, band, signal)
+
+
+def harmonic_dbc(values, rate, signal, order, band=BAND):
+    """Power of the tone's harmonic of the given order against the tone's, in dBc, over one window lobe each."""
+    values = _record(values, "record")
+    if values.size < MIN_SAMPLES:
+        raise MeasureError(f"{values.size} samples, {MIN_SAMPLES} needed")
+    if order < 2:
+        raise MeasureError("a harmonic's order starts at 2")
+    resolution = rate / values.size
+    peak = int(round(signal / resolution))
+    if not LOBE_BINS < peak or order * signal > band:
+        raise MeasureError(f"harmonic {order} of {signal} Hz is not inside the band clear of DC")
+    power = np.abs(np.fft.rfft((values - values.mean()) * window(values.size))) ** 2
+    lobe = lambda center: power[center - LOBE_BINS:center + LOBE_BINS + 1].sum()
+    tone, harmonic = lobe(peak), lobe(order * peak)
+    if tone <= 0 or harmonic <= 0:
+        raise MeasureError("record holds no tone or no harmonic")
+    return 10 * math.log10(harmonic / tone)
+
+
+def bitstream_harmonic_dbc(bits, rate, signal, order, factor=DECIMATION):
+    """harmonic_dbc of a +-1 or 0/1 bitstream after sinc^3 decimation by factor."""
+    return harmonic_dbc(sinc_decimate(_record(bits, "bitstream"), factor), rate / factor, signal, order)

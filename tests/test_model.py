@@ -195,7 +195,6 @@ def test_noise_parse_rejects_missing_and_garbled_figures():
         parse_noise("noise g \n", ["g"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
 def test_noise_of_known_capacitor(tmp_path):
     # Equipartition gives kT/C on every capacitor of a resistor network, 203 uV rms on 100 fF.
     print("integrated noise of an RC ladder")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from lysdelta.measure import MeasureError
-from lysdelta.spectrum import bitstream_sndr_db, sinc_decimate, sndr_db
+from lysdelta.spectrum import bitstream_sndr_db, harmonic_dbc, sinc_decimate, sndr_db
 
 RATE = 25e6
 CYCLES = 1 << 16
@@ -97,3 +97,26 @@ def test_tone_outside_band_fails():
     print("a stated tone above the band must fail")
     with pytest.raises(MeasureError):
         sndr_db(sinc_decimate(tone()), RATE / 25, signal=200e3)
+
+
+@pytest.mark.parametrize("second, third", [(-60.0, -70.0), (-70.0, -60.0)])
+def test_harmonics_come_back(second, third):
+    # The tone sits on a whole number of periods of the decimated record, so the lobes hold it all.
+    print(f"tone with HD2 {second} dBc and HD3 {third} dBc")
+    cycles = 1 << 16
+    periods = round(20e3 / RATE * cycles / 25) * 25
+    phase = 2 * np.pi * periods * np.arange(cycles) / cycles
+    record = 0.5 * (np.sin(phase) + 10 ** (second / 20) * np.sin(2 * phase) + 10 ** (third / 20) * np.sin(3 * phase))
+    out = sinc_decimate(record)
+    frequency = periods * RATE / cycles
+    droop = lambda f: 60 * math.log10(abs(math.sin(math.pi * f / RATE * 25) / (25 * math.sin(math.pi * f / RATE))))
+    assert harmonic_dbc(out, RATE / 25, frequency, 2) == pytest.approx(second + droop(2 * frequency) - droop(frequency), abs=0.2)
+    assert harmonic_dbc(out, RATE / 25, frequency, 3) == pytest.approx(third + droop(3 * frequency) - droop(frequency), abs=0.2)
+
+
+def test_harmonic_outside_band_fails():
+    print("a fifth harmonic of 30 kHz lies beyond 100 kHz")
+    with pytest.raises(MeasureError):
+        harmonic_dbc(sinc_decimate(tone()), RATE / 25, 30e3, 5)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(sinc_decimate(tone()), RATE / 25, 20e3, 1)
