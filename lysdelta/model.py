@@ -24,7 +24,7 @@ SOURCES = [ROOT / "rtl/lysdelta_model.sv", ROOT / "rtl/lysdelta_cal.sv"]
 RATE = 25e6
 CODES = 64
 GRID = 7
-FIT_PASSES = 6
+FIT_PASSES = 30
 TRIP_CODES = 2
 
 STEP_CYCLES = 160
@@ -42,7 +42,8 @@ TONE_AMPLITUDE = 0.5
 LIMIT = 1000.0
 
 GLOBAL_NAMES = ["half_scale", "quantizer_threshold"]
-STAGE_NAMES = ["a_in", "a_fb", "a_prev", "leak_other", "gain", "charge_factor", "offset", "trip_supply",
+STAGE_NAMES = ["a_in", "a_fb", "a_prev", "leak_other", "gain", "charge_factor", "offset", "output_square",
+               "output_odd", "trip_supply",
                "supply_recovery", "supply_rise", "supply_fall", "supply_integrate", "supply_autozero",
                "supply_start", "noise_input", "noise_x", "noise_g", "table_span", "table_step"]
 RUN_NAMES = ["input_dc", "input_amplitude", "input_periods", "record_cycles", "cycles", "seed"]
@@ -208,6 +209,14 @@ def interpolate(table, span, step_span, previous, linear):
             + (1 - s) * t * table[i, j + 1] + s * t * table[i + 1, j + 1])
 
 
+def carry(shown, square, odd, passes=20):
+    """The carried state q whose output q + square q^2 + odd q abs(q) is shown."""
+    carried = np.array(shown, dtype=float)
+    for _ in range(passes):
+        carried = shown - square * carried ** 2 - odd * carried * np.abs(carried)
+    return carried
+
+
 def stage_parameters(state, before, drive, feedback, previous, gate_step, supply_step, trip, stage):
     """Fit one stage with the supply's part taken out, and tabulate what the linear fit leaves.
 
@@ -227,15 +236,29 @@ def stage_parameters(state, before, drive, feedback, previous, gate_step, supply
     gain = -1 / slope
 
     # Fit the state without the supply's trip-point error, whose charge factor 1 + C1/C2 rests on the
-    # input weight, so repeat until the weight holds still.
+    # input weight. The output at the end of the integrate phase is the carried state q plus a
+    # static error g(q) = square q^2 + odd q abs(q) that the next cycle does not carry, so g comes
+    # from g(x[n]) - (1 - p) g(x[n-1]) in what the linear fit leaves. Repeat until both hold still.
+    square = odd = 0.0
     linear_fit = loop.fit_stage(state, before, drive, feedback, previous)
+    carried, carried_before = state, before
     for _ in range(FIT_PASSES):
         charge_factor = 1 + linear_fit.gain_in
         corrected = state - charge_factor * trip * supply_step
-        linear_fit = loop.fit_stage(corrected, before, drive, feedback, previous)
-    linear = ((1 - linear_fit.leak) * before + linear_fit.gain_in * drive - linear_fit.gain_fb * feedback
+        carried, carried_before = carry(corrected, square, odd), carry(before, square, odd)
+        linear_fit = loop.fit_stage(carried, carried_before, drive, feedback, previous)
+        linear = ((1 - linear_fit.leak) * carried_before + linear_fit.gain_in * drive
+                  - linear_fit.gain_fb * feedback + linear_fit.gain_prev * previous + linear_fit.offset)
+        keep = 1 - linear_fit.leak
+        basis = np.column_stack([carried ** 2 - keep * carried_before ** 2,
+                                 carried * np.abs(carried) - keep * carried_before * np.abs(carried_before)])
+        step_square, step_odd = np.linalg.lstsq(basis, carried - linear, rcond=None)[0]
+        square, odd = square + step_square, odd + step_odd
+    carried, carried_before = carry(corrected, square, odd), carry(before, square, odd)
+    linear = ((1 - linear_fit.leak) * carried_before + linear_fit.gain_in * drive - linear_fit.gain_fb * feedback
               + linear_fit.gain_prev * previous + linear_fit.offset)
-    residual = corrected - linear
+    residual = carried - linear
+    before = carried_before
     span = 1.05 * np.abs(before).max()
     step_span = 1.05 * np.abs(linear - before).max()
     values = {
@@ -246,6 +269,8 @@ def stage_parameters(state, before, drive, feedback, previous, gate_step, supply
         f"gain{stage}": gain,
         f"charge_factor{stage}": charge_factor,
         f"offset{stage}": linear_fit.offset,
+        f"output_square{stage}": float(square),
+        f"output_odd{stage}": float(odd),
         f"trip_supply{stage}": trip,
         f"table_span{stage}": span,
         f"table_step{stage}": step_span,
@@ -656,6 +681,8 @@ def figures(workdir):
                                       + values[f"leak_other{stage}"]) * 100
         result[f"gain{stage}_db"] = 20 * math.log10(values[f"gain{stage}"])
         result[f"offset{stage}_mv"] = values[f"offset{stage}"] / values[f"a_in{stage}"] * 1e3
+        result[f"output_square{stage}_per_v"] = values[f"output_square{stage}"]
+        result[f"output_odd{stage}_per_v"] = values[f"output_odd{stage}"]
         result[f"trip_supply{stage}"] = values[f"trip_supply{stage}"]
         result[f"supply_recovery{stage}"] = values[f"supply_recovery{stage}"]
         result[f"supply_rise{stage}_mv_per_v"] = values[f"supply_rise{stage}"] * 1e3

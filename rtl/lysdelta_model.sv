@@ -15,7 +15,7 @@ module lysdelta_model;
   real half_scale, quantizer_threshold;
   real input_dc, input_amplitude, input_periods, record_cycles, cycles, seed_value;
   real a_in [1:2], a_fb [1:2], a_prev [1:2], leak_other [1:2], gain [1:2], charge_factor [1:2], offset [1:2];
-  real trip_supply [1:2];
+  real output_square [1:2], output_odd [1:2], trip_supply [1:2];
   real supply_recovery [1:2], supply_rise [1:2], supply_fall [1:2];
   real supply_integrate [1:2], supply_autozero [1:2], supply_start [1:2];
   real noise_input [1:2], noise_x [1:2], noise_g [1:2];
@@ -63,6 +63,8 @@ module lysdelta_model;
     else if (base == "gain")             gain[s] = value;
     else if (base == "charge_factor")    charge_factor[s] = value;
     else if (base == "offset")           offset[s] = value;
+    else if (base == "output_square")    output_square[s] = value;
+    else if (base == "output_odd")       output_odd[s] = value;
     else if (base == "trip_supply")      trip_supply[s] = value;
     else if (base == "supply_recovery")  supply_recovery[s] = value;
     else if (base == "supply_rise")      supply_rise[s] = value;
@@ -105,7 +107,8 @@ module lysdelta_model;
     cycles = Unset; seed_value = Unset;
     for (int s = 1; s <= 2; s++) begin
       a_in[s] = Unset; a_fb[s] = Unset; a_prev[s] = Unset; leak_other[s] = Unset; gain[s] = Unset;
-      charge_factor[s] = Unset; offset[s] = Unset; trip_supply[s] = Unset;
+      charge_factor[s] = Unset; offset[s] = Unset; output_square[s] = Unset; output_odd[s] = Unset;
+      trip_supply[s] = Unset;
       supply_recovery[s] = Unset; supply_rise[s] = Unset; supply_fall[s] = Unset;
       supply_integrate[s] = Unset; supply_autozero[s] = Unset; supply_start[s] = Unset;
       noise_input[s] = Unset; noise_x[s] = Unset; noise_g[s] = Unset; table_span[s] = Unset; table_step[s] = Unset;
@@ -121,7 +124,8 @@ module lysdelta_model;
            || cycles == Unset || seed_value == Unset;
     for (int s = 1; s <= 2; s++) begin
       missing |= a_in[s] == Unset || a_fb[s] == Unset || a_prev[s] == Unset || leak_other[s] == Unset || gain[s] == Unset
-              || charge_factor[s] == Unset || offset[s] == Unset || trip_supply[s] == Unset
+              || charge_factor[s] == Unset || offset[s] == Unset || output_square[s] == Unset
+              || output_odd[s] == Unset || trip_supply[s] == Unset
               || supply_recovery[s] == Unset || supply_rise[s] == Unset || supply_fall[s] == Unset
               || supply_integrate[s] == Unset || supply_autozero[s] == Unset
               || supply_start[s] == Unset || noise_input[s] == Unset || noise_x[s] == Unset
@@ -191,6 +195,11 @@ module lysdelta_model;
          + supply_fall[s] * (output_step < 0.0 ? output_step : 0.0);
   endfunction
 
+  // Output of stage s at the end of its integrate phase, with the static error that the next cycle does not carry
+  function automatic real presented(int s, real state);
+    return state + output_square[s] * state * state + output_odd[s] * state * (state < 0.0 ? -state : state);
+  endfunction
+
   function automatic real gaussian;
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
@@ -198,6 +207,7 @@ module lysdelta_model;
   // One integrate phase of stage s:
   //   x[n] = (1 - k/A - p) x[n-1] + a_in drive - a_fb v[n] + a_prev v[n-1] + c
   //          + T(x[n-1], linear) + k dtrip/dVDDL dVDDL + a_in noise
+  // where x is the carried state and the output step is presented(x).
   task automatic integrate(input int s, input real drive);
     real linear, state, level, sampled;
     linear = (1.0 - charge_factor[s] / gain[s] - leak_other[s]) * x[s] + a_in[s] * drive - a_fb[s] * v
@@ -206,8 +216,8 @@ module lysdelta_model;
     state = linear + step_error(s, x[s], linear) + a_in[s] * sampled;
 
     // solve the supply's dip against the step it feeds, twice
-    level = supply_after(s, supply[s], state, 1'b1);
-    level = supply_after(s, supply[s], state + charge_factor[s] * trip_supply[s] * (level - supply[s]), 1'b1);
+    level = supply_after(s, supply[s], presented(s, state), 1'b1);
+    level = supply_after(s, supply[s], presented(s, state + charge_factor[s] * trip_supply[s] * (level - supply[s])), 1'b1);
     x[s] = state + charge_factor[s] * trip_supply[s] * (level - supply[s]);
     supply[s] = level;
     if (x[s] > Limit || x[s] < -Limit) $fatal(1, "model: stage %0d diverged", s);
@@ -215,7 +225,7 @@ module lysdelta_model;
 
   // One auto-zero phase of stage s, which returns its output to the trip point
   task automatic autozero(input int s);
-    supply[s] = supply_after(s, supply[s], -x[s], 1'b0);
+    supply[s] = supply_after(s, supply[s], -presented(s, x[s]), 1'b0);
   endtask
 
   // Run the search and then the loop
@@ -252,14 +262,14 @@ module lysdelta_model;
 
       // decide on stage 2's state at the end of P1
       v_previous = v;
-      v = x[2] >= quantizer_threshold ? half_scale : -half_scale;
+      v = presented(2, x[2]) >= quantizer_threshold ? half_scale : -half_scale;
 
       // P2: stage 1 integrates while stage 2 auto-zeroes
       integrate(1, u);
       autozero(2);
 
       // P1: stage 2 integrates stage 1's state while stage 1 auto-zeroes
-      integrate(2, x[1]);
+      integrate(2, presented(1, x[1]));
       autozero(1);
 
       $fdisplay(bits_fd, "%0d", v > 0.0);

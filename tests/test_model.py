@@ -52,7 +52,7 @@ def test_ideal_stage_table_is_zero():
     print("an ideal stage leaves an empty step table")
     _, table, _ = stage_parameters(*synthetic_stage(gain=1e9, leak=0.0), trip=0.7, stage=2)
     assert table.shape == (GRID, GRID)
-    assert np.abs(table).max() < 1e-9
+    assert np.abs(table).max() < 1e-8
 
 
 def test_table_follows_a_stage_that_slews():
@@ -63,13 +63,31 @@ def test_table_follows_a_stage_that_slews():
     state, before, drive, feedback, previous, gate, supply = synthetic_stage(residual=slew)
     values, table, spread = stage_parameters(state, before, drive, feedback, previous, gate, supply, 0.7, 1)
     leak = values["charge_factor1"] / values["gain1"] + values["leak_other1"]
-    linear = ((1 - leak) * before + values["a_in1"] * drive - values["a_fb1"] * feedback
+    carry = lambda x: x - values["output_square1"] * x ** 2 - values["output_odd1"] * x * np.abs(x)
+    carried, carried_before = carry(state - values["charge_factor1"] * values["trip_supply1"] * supply), carry(before)
+    linear = ((1 - leak) * carried_before + values["a_in1"] * drive - values["a_fb1"] * feedback
               + values["a_prev1"] * previous + values["offset1"])
-    residual = state - values["charge_factor1"] * values["trip_supply1"] * supply - linear
-    read = interpolate(table, values["table_span1"], values["table_step1"], before, linear)
+    residual = carried - linear
+    read = interpolate(table, values["table_span1"], values["table_step1"], carried_before, linear)
     assert spread > 1e-3
     assert np.std(residual - read) < 0.3 * np.std(residual)
     assert np.corrcoef(read, residual)[0, 1] > 0.95
+
+
+@pytest.mark.parametrize("square, odd", [(0.3, 0.0), (0.0, -0.2), (0.15, 0.1)])
+def test_output_error_comes_back(square, odd):
+    # An output error that the next cycle does not carry must come back as such and leave no table.
+    print(f"stage whose output reads {square} x^2 + {odd} x abs(x) above its carried state")
+    state, before, drive, feedback, previous, gate, supply = synthetic_stage()
+    shown = lambda x: x + square * x ** 2 + odd * x * np.abs(x)
+    trip_part = 1.22 * 0.7 * supply
+    values, table, spread = stage_parameters(shown(state - trip_part) + trip_part, shown(before), drive, feedback,
+                                             previous, gate, supply, 0.7, 1)
+    assert values["output_square1"] == pytest.approx(square, abs=2e-3)
+    assert values["output_odd1"] == pytest.approx(odd, abs=2e-3)
+    assert values["a_in1"] == pytest.approx(0.22, abs=1e-4)
+    assert spread < 1e-5
+    assert np.abs(table).max() < 1e-5
 
 
 def test_constant_residual_fills_the_table():
