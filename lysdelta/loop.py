@@ -209,7 +209,7 @@ def inner_nodes(netlist, cell):
 
 def transient_deck(header, netlist, supply, code, vddl, refn, mid, cycles, amplitude=0.5,
                    periods=INPUT_PERIODS, extra=()):
-    """Deck of the clocked loop; amplitude is the tone's share of half of full scale, extra lists more saved nodes."""
+    """Deck of the clocked loop, with the tone's amplitude as a share of half of full scale and extra nodes to save."""
     initial = []
     for instance, cell in (("xi1", "integrator1"), ("xi2", "integrator2")):
         nodes = inner_nodes(netlist, cell)

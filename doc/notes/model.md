@@ -74,7 +74,7 @@ From `signoff sim signoff/lysdelta.toml model --corner CORNER` at commit 92dc4ff
 
 The model reads 44 to 51 dB, limited by a second harmonic at -45 to -52 dBc. Without the step tables it reads 57 to 60 dB, with both harmonics below -65 dBc. A 4,096-cycle transistor run of the loop deck with integrator1 extracted and a 30.5 kHz tone at -6 dBFS read 53.4 dB at tt and 53.6 dB at fast, with the second harmonic at -56.6 and -56.8 dBc (design review, R30). So the step table finds the even-order error that limits the transistors, but the model over-reads it by about 3 dB of SNDR and 6 dB of HD2 at tt and fast, while the linear fit alone misses it. In band the noise is 34 to 38 uV, which alone would allow 69 to 70 dB.
 
-The split of the output error g from the carried table came from the first cut's residual. Fitted on x[n]^2 and x[n-1]^2, stage 1's residual at tt took nearly equal and opposite weights (+0.28 and -0.34 per V) and fell from 1.86 to 0.87 mV rms, which is the mark of an error on the measured output that the next cycle does not carry. With the whole residual in a carried table, as in commit 5ed6f5d, the model read 48.6, 44.3 and 48.8 dB with HD2 at -49.3, -44.7 and -49.7 dBc. Development scripts outside the project put the same residual into carried tables of other forms. A surface on x[n-1] and x[n], in the model on the 200-cycle run of commit dd16cb4 at tt, read 47.7 to 48.7 dB. Terms of the decision times the state or the input, in the difference equations without noise or supply on the 160-cycle run of commit 5ed6f5d at tt, read 38.7 to 43.0 dB. So a carried table of any of these forms over-reads the harmonic.
+The split of the output error g from the carried table came from the first cut's residual. Fitted on x[n]^2 and x[n-1]^2, stage 1's residual at tt took nearly equal and opposite weights (+0.28 and -0.34 per V) and fell from 1.86 to 0.87 mV rms, which is the mark of an error on the measured output that the next cycle does not carry. With the whole residual in a carried table, as in commit 5ed6f5d, the model read 48.6, 44.3 and 48.8 dB with HD2 at -49.3, -44.7 and -49.7 dBc. Development scripts outside the project put the same residual into carried tables of other forms. A surface on x[n-1] and x[n], in the model on the 200-cycle run of commit dd16cb4 at tt, read 47.7 to 48.7 dB. Terms of the decision times the state or the input, in the difference equations without noise or supply on the 160-cycle run of commit 5ed6f5d at tt, read 38.7 to 42.7 dB. So a carried table of any of these forms over-reads the harmonic.
 
 The gain printed here comes from the end of a 20 ns phase and holds the stage's incomplete settling, so it reads below the integrators bench's DC gain (37.9 dB at tt). At slow the clocked run stopped with 'timestep too small' at node REFP after 7.8 us when it was 200 cycles long, so it is 160 cycles. Each corner's run takes 5.4 to 5.8 CPU minutes on one thread, so the three corners and the planted fault's three reruns take about 34 CPU minutes of a CI run.
 
