@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from lysdelta import loop
-from lysdelta.loop import cycle_samples, deck_head, env, fit_loop, inner_nodes, ngspice, transient_deck
+from lysdelta.loop import cycle_samples, deck_head, env, inner_nodes, ngspice, transient_deck
 from lysdelta.measure import MeasureError
 from lysdelta.report import print_figures
 from lysdelta.spectrum import BAND, bitstream_harmonic_dbc, bitstream_sndr_db

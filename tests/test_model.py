@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -9,7 +10,7 @@ import pytest
 from lysdelta import model
 from lysdelta.loop import IDEAL1, IDEAL2, ngspice, run_loop
 from lysdelta.measure import MeasureError
-from lysdelta.model import (GRID, Parameters, fit_supply, ideal_parameters, interpolate, parse_noise,
+from lysdelta.model import (GRID, fit_supply, ideal_parameters, interpolate, parse_noise,
                             parse_replica, quantizer_threshold, read_parameters, run_model, search,
                             stage_parameters, step_table, window_density, write_parameters)
 from lysdelta.spectrum import bitstream_sndr_db
@@ -338,7 +339,7 @@ def test_model_rejects_garbled_parameter_file(tmp_path, damage):
         lines.append("step 3 0 0 1e-3")
     path.write_text("\n".join(lines) + "\n")
     vvp = model.compile_model(tmp_path)
-    result = model.subprocess.run(["vvp", "-n", str(vvp), f"+parameters={path}", f"+bits={tmp_path / 'b'}"],
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={path}", f"+bits={tmp_path / 'b'}"],
                                   capture_output=True, text=True)
     assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
     with pytest.raises(MeasureError):
