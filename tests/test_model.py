@@ -340,7 +340,7 @@ def test_model_rejects_garbled_parameter_file(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     vvp = model.compile_model(tmp_path)
     result = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={path}", f"+bits={tmp_path / 'b'}"],
-                                  capture_output=True, text=True)
+                            capture_output=True, text=True)
     assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
     with pytest.raises(MeasureError):
         read_parameters(path)
