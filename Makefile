@@ -79,15 +79,18 @@ modulator: deps all
 crossings: deps all
 	$(PYTHON) -B benches/checks/crossings.py
 
-# Run the whole modulator at fast with a -6 dBFS tone of 3 periods in 4096 cycles and print its
-# spectrum, outside CI. The run takes about 3 hours on one thread. Read the waveform whatever
-# signoff sim's exit code, because the deck prints no figure of its own, and the script fails on
-# a missing or short waveform.
+# Run the whole modulator at fast with a -6 dBFS tone of 3 periods in 4096 cycles, and the model
+# bench at fast for the model's parameters, then print both spectra, outside CI. The transistor run
+# takes about 3 hours on one thread. Read the waveform whatever signoff sim's exit code, because the
+# deck prints no figure of its own and the model bench's sndr row is unmet, and the script fails on
+# a missing or short waveform or parameter file.
 spectrum: deps all
 	@mkdir -p build
+	signoff sim signoff/lysdelta.toml model --corner fast --out build/signoff/model-fast || \
+		echo "signoff sim exited with $$?; reading the model's parameters"
 	signoff sim benches/checks/spectrum.toml spectrum --corner fast || \
 		echo "signoff sim exited with $$?; reading the waveform"
-	$(PYTHON) -B benches/checks/spectrum.py
+	$(PYTHON) -B benches/checks/spectrum.py --model build/signoff/model-fast/spec/model/fast/model.par
 
 # Write the datasheet's figure tables and plots from finished runs of signoff run and make
 # spectrum, for example make datasheet plots RUN="CI run of commit abc1234".

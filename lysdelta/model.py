@@ -571,11 +571,12 @@ def compile_model(workdir):
     return target
 
 
-def run_model(parameters, workdir, fraction=None, tone=None, cycles=MODEL_CYCLES, seed=1, name="model"):
+def run_model(parameters, workdir, fraction=None, tone=None, cycles=MODEL_CYCLES, seed=1, name="model",
+              record=None):
     """Run the search from START, then the loop for cycles, and return the decisions after DONE.
 
     The input is a DC level at fraction of full scale, or tone = (frequency, amplitude as a share of
-    half of full scale) on a whole number of periods in the record.
+    half of full scale) on a whole number of periods in a record of record cycles (default: cycles).
     """
     if (fraction is None) == (tone is None):
         raise MeasureError("give the model either a fraction of full scale or a tone")
@@ -589,11 +590,14 @@ def run_model(parameters, workdir, fraction=None, tone=None, cycles=MODEL_CYCLES
         run = {"input_dc": (2 * fraction - 1) * half_scale, "input_amplitude": 0.0, "input_periods": 0}
     else:
         frequency, amplitude = tone
-        periods = round(frequency / RATE * cycles)
+        record = cycles if record is None else record
+        if not (isinstance(record, int) and record > 0):
+            raise MeasureError(f"record must be a positive count, not {record!r}")
+        periods = round(frequency / RATE * record)
         if periods < 1:
-            raise MeasureError(f"a {frequency:g} Hz tone has no whole period in {cycles} cycles")
+            raise MeasureError(f"a {frequency:g} Hz tone has no whole period in {record} cycles")
         run = {"input_dc": 0.0, "input_amplitude": amplitude * half_scale, "input_periods": periods}
-    run.update({"record_cycles": cycles, "cycles": cycles, "seed": seed})
+    run.update({"record_cycles": cycles if record is None else record, "cycles": cycles, "seed": seed})
     path = workdir / f"{name}.par"
     bits = workdir / f"{name}.bits"
     write_parameters(parameters, path, run)

@@ -10,7 +10,7 @@ import pytest
 from lysdelta import model
 from lysdelta.loop import IDEAL1, IDEAL2, ngspice, run_loop
 from lysdelta.measure import MeasureError
-from lysdelta.model import (GRID, fit_supply, ideal_parameters, interpolate, parse_noise,
+from lysdelta.model import (GRID, ModelRun, fit_supply, ideal_parameters, interpolate, parse_noise,
                             parse_replica, quantizer_threshold, read_parameters, run_model, search,
                             stage_parameters, step_table, window_density, write_parameters)
 from lysdelta.spectrum import bitstream_sndr_db
@@ -242,6 +242,15 @@ def test_ideal_model_matches_ideal_loop(tmp_path, fraction):
     counts = abs(run.decisions[OPENING:].sum() - ideal[OPENING:].sum())
     assert counts <= 1
     assert window_density(run, OPENING, WINDOW) == pytest.approx(fraction, abs=1.5 / WINDOW)
+
+
+def test_window_outside_the_decisions_fails():
+    print("a window that starts before DONE or ends after the last decision fails")
+    run = ModelRun(np.zeros(300, dtype=int), 58, 20)
+    assert window_density(run, 100, 200) == 0.0
+    for opening in (-1, 101):
+        with pytest.raises(MeasureError):
+            window_density(run, opening, 200)
 
 
 def test_doubled_feedback_is_caught(tmp_path):

@@ -186,3 +186,24 @@ def test_script_takes_another_start(tmp_path, run, capsys):
     assert "the record starts at cycle 80 as asked" in capsys.readouterr().out
     assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path / "late"), "--start", "250"]) == 1
     assert not (tmp_path / "late").exists()
+
+
+def test_script_runs_the_model_beside_the_transistors(tmp_path, run, capsys):
+    from lysdelta.model import ideal_parameters, write_parameters
+    print("running the spectrum script with the ideal model beside a synthetic run")
+    waves, _ = run
+    time = waves["clk"][0]
+    columns = []
+    for name in NAMES:
+        columns += [time, waves[name][1]]
+    np.savetxt(tmp_path / "spectrum.dat", np.column_stack(columns), fmt="%.9e")
+    write_parameters(ideal_parameters(), tmp_path / "model.par")
+    script = load_script()
+    assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path), "--model",
+                        str(tmp_path / "model.par")]) == 0
+    printed = capsys.readouterr().out
+    assert "model: SNDR" in printed and "transistors: SNDR" in printed
+    _, model = read_spectrum(tmp_path / "spectrum_fast_model.csv")
+    assert model[PERIODS] == pytest.approx(-6.02, abs=0.1)
+    assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path), "--model",
+                        str(tmp_path / "missing.par")]) == 1

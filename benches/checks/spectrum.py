@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from lysdelta.measure import MeasureError  # noqa: E402
 from lysdelta.spectrum import bitstream_tone_spectrum  # noqa: E402
 from lysdelta.tone_record import (CYCLES, NAMES, PERIODS, RATE, cycle_bits, input_tone,  # noqa: E402
-                                  summary, write_spectrum)
+                                  summary, write_spectra, write_spectrum)
 from lysdelta.waves import WaveError, read_wrdata  # noqa: E402
 
 DATA = ROOT / "build/signoff/spectrum/spec/spectrum/fast/spectrum.dat"
@@ -22,6 +22,9 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", default=DATA, type=Path, help=f"waveform file (default {DATA})")
     parser.add_argument("--label", default="fast", help="corner named in the CSV's file name")
     parser.add_argument("--out", default=ROOT / "build", type=Path, help="folder for the CSV")
+    parser.add_argument("--model", type=Path, default=None,
+                        help="parameter file of the model bench at the same corner (model.par); the model then "
+                             "runs the same tone from DONE and its spectrum is written beside the transistors'")
     parser.add_argument("--start", type=int, default=None,
                         help="first cycle of the record, counted from the first cycle after DONE "
                              "(default: where the modulator bench's window opens)")
@@ -47,6 +50,20 @@ def main(argv=None):
     except (MeasureError, WaveError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
+
+    # run the model on the same tone and record
+    if args.model is not None:
+        from lysdelta.model import read_parameters, run_model
+        try:
+            print(f"running the model with the parameters of {args.model}", flush=True)
+            args.out.mkdir(parents=True, exist_ok=True)
+            estimate = run_model(read_parameters(args.model), args.out, tone=(PERIODS * RATE / CYCLES, 0.5),
+                                 cycles=opening + CYCLES + 64, record=CYCLES, name=f"model_spectrum_{args.label}")
+            write_spectra(bits, estimate.decisions, opening, args.out, args.label)
+        except (MeasureError, WaveError) as error:
+            print(f"spectrum: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     # print and write the spectrum
     print(summary("transistors", spectrum))
