@@ -1,10 +1,7 @@
 """Loop estimate from a clocked run of both integrators."""
 
-import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +10,7 @@ import numpy as np
 
 from lysdelta.measure import MeasureError, crossings, sample
 from lysdelta.report import print_figures
+from lysdelta.runs import env, ngspice, prepare
 from lysdelta.spectrum import bitstream_sndr_db
 from lysdelta.waves import read_wrdata
 
@@ -151,24 +149,6 @@ def fit_loop(samples, previous=False):
     return stage1, stage2
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def ngspice(deck, workdir, name):
-    path = workdir / name
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    (workdir / f"{path.stem}.log").write_text(result.stdout + result.stderr)
-    failed = re.search(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", result.stdout + result.stderr, re.M)
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"ngspice failed on {path}, see {path.stem}.log")
-    return result.stdout
-
-
 def deck_head(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n"
 
@@ -281,9 +261,7 @@ def figures(workdir, cycles):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     mid = (refp + refn) / 2
     half_scale = (refp - refn) / 2
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, workdir / ".spiceinit")
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    prepare(workdir)
 
     # find the header code on the replica
     print(f"searching the header code at {env('SIGNOFF_CORNER')}", file=sys.stderr, flush=True)

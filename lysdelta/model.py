@@ -1,10 +1,8 @@
 """Real-number model of the modulator and its SNDR estimate."""
 
 import math
-import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -13,9 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from lysdelta import loop
-from lysdelta.loop import cycle_samples, deck_head, env, inner_nodes, ngspice, transient_deck
+from lysdelta.loop import cycle_samples, deck_head, inner_nodes, transient_deck
 from lysdelta.measure import MeasureError
 from lysdelta.report import print_figures
+from lysdelta.runs import env, ngspice, prepare
 from lysdelta.spectrum import BAND, bitstream_harmonic_dbc, bitstream_sndr_db
 from lysdelta.waves import read_wrdata
 
@@ -510,9 +509,7 @@ def block_parameters(workdir):
     env("SIGNOFF_IREF")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     mid, half_scale = (refp + refn) / 2, (refp - refn) / 2
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, workdir / ".spiceinit")
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    prepare(workdir)
     for cell, nodes in (("integrator1", {"ct", "cb", "x", "vddl"}), ("integrator2", {"cb", "x", "vddl"})):
         absent = nodes - inner_nodes(netlist, cell)
         if absent:

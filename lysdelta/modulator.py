@@ -29,8 +29,9 @@ SETTLE_AVERAGE = 8
 SAMPLE_LEAD = 1e-9
 
 
-def figures(waves, supply, fraction, label="quarter"):
-    """Return the bench's figures from its waveforms, the density ones named after the input."""
+def start_up(waves, supply):
+    """Times of the ramp's end, DONE and the settled local supplies, the clock edges after the ramp,
+    and the opening of the measurement window."""
     half = supply / 2
     time, vdd = waves["vdd"]
     ramp_end = first_crossing(time, vdd, (1 - 1e-6) * supply, 1)
@@ -55,6 +56,13 @@ def figures(waves, supply, fraction, label="quarter"):
     if after_done.size <= SKIP_CYCLES:
         raise MeasureError(f"only {after_done.size} clock cycles after DONE")
     opening = max(after_done[SKIP_CYCLES], ready)
+    return ramp_end, done_rise, ready, edges, opening
+
+
+def figures(waves, supply, fraction, label="quarter"):
+    """Return the bench's figures from its waveforms, the density ones named after the input."""
+    half = supply / 2
+    ramp_end, done_rise, ready, edges, opening = start_up(waves, supply)
     window = edges[edges >= opening][:WINDOW_CYCLES + 1]
     if window.size < WINDOW_CYCLES + 1:
         raise MeasureError(f"only {window.size - 1} clock cycles after the supplies settled, "

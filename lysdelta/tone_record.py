@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lysdelta.measure import MeasureError, crossings, first_crossing, sample, settle_time
-from lysdelta.modulator import SAMPLE_LEAD, SETTLE_AVERAGE, SETTLE_TOLERANCE, SKIP_CYCLES, TAIL_CYCLES
+from lysdelta.measure import MeasureError, sample
+from lysdelta.modulator import SAMPLE_LEAD, start_up
 from lysdelta.spectrum import bitstream_tone_spectrum
 
 NAMES = ["clk", "bs", "done", "p2", "vddl1", "vddl2", "vdd", "vin", "out1", "out2"]
@@ -25,28 +25,10 @@ def cycle_bits(waves, supply):
     edges[i] and opening is the index of the cycle at which the modulator bench's window opens.
     """
     half = supply / 2
-    time, vdd = waves["vdd"]
-    ramp_end = first_crossing(time, vdd, (1 - 1e-6) * supply, 1)
-    done_rise = first_crossing(*waves["done"], half, 1)
-    edges = crossings(*waves["clk"], half, 1)
-    edges = edges[edges > ramp_end]
-
-    # find when both local supplies have settled
-    tail = edges[-TAIL_CYCLES:]
-    if tail.size < TAIL_CYCLES or tail[0] <= done_rise:
-        raise MeasureError(f"fewer than {TAIL_CYCLES} clock cycles after DONE")
-    ready = done_rise
-    kernel = np.ones(SETTLE_AVERAGE) / SETTLE_AVERAGE
-    for name in ("vddl1", "vddl2"):
-        levels = np.convolve(sample(*waves[name], edges), kernel, mode="valid")
-        final = float(np.median(levels[-TAIL_CYCLES:]))
-        ready = max(ready, settle_time(edges[SETTLE_AVERAGE - 1:], levels, final, SETTLE_TOLERANCE))
+    _, done_rise, _, edges, opening_time = start_up(waves, supply)
 
     # sample a decision at the end of every cycle after DONE
     after_done = edges[edges > done_rise]
-    if after_done.size <= SKIP_CYCLES + 1:
-        raise MeasureError(f"only {after_done.size} clock cycles after DONE")
-    opening_time = max(after_done[SKIP_CYCLES], ready)
     opening = int(np.searchsorted(after_done, opening_time))
     bits = (sample(*waves["bs"], after_done[1:] - SAMPLE_LEAD) > half).astype(int)
     return bits, after_done[:-1], opening
