@@ -141,6 +141,14 @@ def test_both_spectra_written_in_their_own_files(tmp_path, run):
     assert spectra["model"].hd2_dbc < -75
 
 
+def write_waves(path, waves):
+    time = waves["clk"][0]
+    columns = []
+    for name in NAMES:
+        columns += [time, waves[name][1]]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
 def load_script():
     spec = importlib.util.spec_from_file_location("spectrum_check", ROOT / "benches/checks/spectrum.py")
     script = importlib.util.module_from_spec(spec)
@@ -151,11 +159,7 @@ def load_script():
 def test_script_reads_a_wrdata_file(tmp_path, run, capsys):
     print("running the spectrum script on a synthetic waveform file")
     waves, decisions = run
-    time = waves["clk"][0]
-    columns = []
-    for name in NAMES:
-        columns += [time, waves[name][1]]
-    np.savetxt(tmp_path / "spectrum.dat", np.column_stack(columns), fmt="%.9e")
+    write_waves(tmp_path / "spectrum.dat", waves)
     assert load_script().main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert f"input: {PERIODS} periods in {CYCLES} cycles at -6.02 dBFS" in printed
@@ -176,11 +180,7 @@ def test_script_fails_on_a_missing_or_garbled_file(tmp_path):
 def test_script_takes_another_start(tmp_path, run, capsys):
     print("running the spectrum script from a later cycle, and from one too late")
     waves, _ = run
-    time = waves["clk"][0]
-    columns = []
-    for name in NAMES:
-        columns += [time, waves[name][1]]
-    np.savetxt(tmp_path / "spectrum.dat", np.column_stack(columns), fmt="%.9e")
+    write_waves(tmp_path / "spectrum.dat", waves)
     script = load_script()
     assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path), "--start", "80"]) == 0
     assert "the record starts at cycle 80 as asked" in capsys.readouterr().out
@@ -192,11 +192,7 @@ def test_script_runs_the_model_beside_the_transistors(tmp_path, run, capsys):
     from lysdelta.model import ideal_parameters, write_parameters
     print("running the spectrum script with the ideal model beside a synthetic run")
     waves, _ = run
-    time = waves["clk"][0]
-    columns = []
-    for name in NAMES:
-        columns += [time, waves[name][1]]
-    np.savetxt(tmp_path / "spectrum.dat", np.column_stack(columns), fmt="%.9e")
+    write_waves(tmp_path / "spectrum.dat", waves)
     write_parameters(ideal_parameters(), tmp_path / "model.par")
     script = load_script()
     assert script.main([str(tmp_path / "spectrum.dat"), "--out", str(tmp_path), "--model",
