@@ -149,6 +149,12 @@ def fit_loop(samples, previous=False):
     return stage1, stage2
 
 
+def static_sources(supply):
+    """Supply, references behind their 50 ohm, and START held high, as deck lines."""
+    return (f"vdd vdd 0 {supply}\nvss vss 0 0\nvrefp_src refp_src 0 {{vrefp}}\nrrefp refp_src refp 50\n"
+            f"vrefn_src refn_src 0 {{vrefn}}\nrrefn refn_src refn 50\nvstart start 0 {supply}\n")
+
+
 def deck_head(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n"
 
@@ -209,14 +215,7 @@ def transient_deck(header, netlist, supply, code, vddl, refn, mid, cycles, ampli
                      header, netlist)
     deck += f"""
 * supplies, references and start
-vdd vdd 0 {supply}
-vss vss 0 0
-vrefp_src refp_src 0 {{vrefp}}
-rrefp refp_src refp 50
-vrefn_src refn_src 0 {{vrefn}}
-rrefn refn_src refn 50
-vstart start 0 {supply}
-
+{static_sources(supply)}
 * header code held by sources in place of the search logic
 {"".join(f"vcode{b} code{b} 0 {supply if code >> b & 1 else 0}{chr(10)}" for b in range(6))}
 * column input behind 5 kohm and 1 pF

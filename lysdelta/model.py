@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from lysdelta import loop
-from lysdelta.loop import cycle_samples, deck_head, inner_nodes, transient_deck
+from lysdelta.loop import cycle_samples, deck_head, inner_nodes, static_sources, transient_deck
 from lysdelta.measure import MeasureError
 from lysdelta.report import print_figures
 from lysdelta.runs import env, ngspice, prepare
@@ -347,13 +347,7 @@ def held_deck(header, netlist, supply, code, mid, stage, control, title):
     cell = f"integrator{stage}"
     deck = deck_head(f"lysdelta model {title} of stage {stage}", header, netlist)
     deck += f"""
-vdd vdd 0 {supply}
-vss vss 0 0
-vrefp_src refp_src 0 {{vrefp}}
-rrefp refp_src refp 50
-vrefn_src refn_src 0 {{vrefn}}
-rrefn refn_src refn 50
-vstart start 0 {supply}
+{static_sources(supply)}
 * Stage 2's input stands behind the column's 5 kohm in place of stage 1's output.
 vin_src vin_src 0 dc {mid} ac 1
 rvin vin_src vin 5k
