@@ -33,11 +33,12 @@ def run_corner(run, corners=CORNERS):
 def bench_figures(folder, bench, name, corners=CORNERS):
     """{run: value} of a figure that a bench printed as 'name = value' in a signoff run folder.
 
-    A run is a folder under spec/BENCH holding run.log or post.log, named by its corner and, for a
-    mismatch sample, _sample_N after it.
+    A run is a folder under spec/BENCH holding run.log, post.log or, for a command bench, command.log,
+    named by its corner and, for a mismatch sample, _sample_N after it.
     """
     base = Path(folder) / "spec" / bench
-    runs = sorted({path.parent for pattern in ("run.log", "post.log") for path in base.rglob(pattern)})
+    logs = ("run.log", "post.log", "command.log")
+    runs = sorted({path.parent for pattern in logs for path in base.glob(f"*/{pattern}")})
     if not runs:
         raise ReportError(f"{base} holds no run of the {bench} bench")
     pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.M)
@@ -45,7 +46,7 @@ def bench_figures(folder, bench, name, corners=CORNERS):
     for run in runs:
         key = run.relative_to(base).as_posix()
         run_corner(key, corners)
-        texts = [path.read_text(errors="replace") for path in (run / "run.log", run / "post.log") if path.is_file()]
+        texts = [path.read_text(errors="replace") for path in (run / name for name in logs) if path.is_file()]
         matches = [match for text in texts for match in pattern.findall(text)]
         if len(matches) > 1:
             raise ReportError(f"{run} prints {name} {len(matches)} times")

@@ -24,7 +24,7 @@ def run_folder(root, bench, runs):
     for run, text in runs.items():
         folder = root / "spec" / bench / run
         folder.mkdir(parents=True)
-        (folder / ("post.log" if bench == "modulator" else "run.log")).write_text(text)
+        (folder / ("command.log" if bench == "modulator" else "run.log")).write_text(text)
     return root
 
 
@@ -85,6 +85,14 @@ def test_density_and_code_plots_drawn(tmp_path):
     code_plot(tmp_path, tmp_path / "code.png", "synthetic")
     for name in ("density.png", "code.png"):
         assert 5000 < (tmp_path / name).stat().st_size < LIMIT
+
+
+def test_model_density_is_not_read_as_the_transistors(tmp_path):
+    print("reading the transistors' density beside the model's in a command bench log")
+    run_folder(tmp_path, "modulator", {"tt": "model_quarter_density = 0.3\nquarter_density = 0.25\n",
+                                       "fast": "quarter_density = 0.245\nmodel_quarter_density = 0.2\n"})
+    found = bench_figures(tmp_path, "modulator", "quarter_density")
+    assert found == {"tt": 0.25, "fast": 0.245}
 
 
 def test_density_plot_without_densities_fails(tmp_path):
