@@ -239,8 +239,8 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - degrades a budget
      - Open, for the later work: re-measure the dip with the project's SNDR code and the corrected
        injection, then resize the decoupling.
-     - ``doc/notes/stage1-decoupling.md``, and the model's supply state at every corner once the
-       model is merged.
+     - ``doc/notes/stage1-decoupling.md``, and the model's one-pole supply state at every corner
+       (``supply_recovery1`` and the supply draw that the model bench prints).
    * - R27
      - Third round: S_AZ opens after S5, so G's island (about 110 fF with the gate) keeps its kT
        charge in the state each cycle, about 23 uV in band on the schematic and 30 uV extracted
@@ -248,8 +248,8 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - degrades a margin
      - The model carries the sampled noise of G as well as that of C1 and X, each from ``.noise``
        at its corner.
-     - The model's ``sndr`` row and the noise terms that the model bench prints, from the model
-       that is being built.
+     - The model's ``sndr`` row and the noise terms that the model bench prints (``noise_g_band_uv``
+       beside those of C1 and X, ``doc/notes/model.md``).
    * - R28
      - Third round: stage 1 put into the loop as a table of its extracted step response loses
        6.2, 3.9 and 6.1 dB against the linear four-term fit at tt, slow and fast, because the fit
@@ -258,8 +258,8 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - blocks a requirement
      - The loop is judged by step tables in the model and by transistor spectra, not by the fit
        alone, and R24 comes first.
-     - The model's step table, printed by the model bench of the model that is being built, the
-       agreement rows, and the transistor spectrum beside the model's.
+     - The model's step table (``table1_peak_mv`` and ``sndr_linear_db`` beside ``sndr_db`` in the
+       model bench), the agreement rows, and the transistor spectrum beside the model's.
    * - R29
      - Third round: the 0.36 V trip-point floor behind stage 1's narrow NMOS leaves room for
        ±0.2 V, but x1 peaks at 0.15 to 0.16 V at -6 dBFS. A 0.32 V floor allows an NMOS W/L
@@ -282,8 +282,7 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        switch and column source, stage 1's asymmetric step, the gain over the swing, the
        local-supply dip), then mend that part. The column floorplan of R24 is the first candidate.
      - The transistor spectrum of the whole modulator at fast (``make spectrum``), which prints
-       SNDR, HD2 and HD3 over 4096 cycles, with the model's spectrum beside it once the model is
-       merged.
+       SNDR, HD2 and HD3 over 4096 cycles with the model's spectrum beside it.
 
 The third round (R24 to R30) was one outside review of the drawn first integrator and the loop.
 It read the specification, the plan, both integrators' netlists, the layout script and the loop

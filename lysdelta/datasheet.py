@@ -62,7 +62,8 @@ SOURCES = {
     },
 }
 AGREEMENT = "model against extracted integrator1"
-STATUS = {"pass": "met", "fail": "**unmet**"}
+STATUS = {"pass": "met", "fail": "**unmet**", "stretch met": "met (stretch, gates nothing)",
+          "stretch missed": "missed (stretch, gates nothing)"}
 
 
 class ReportError(ValueError):
@@ -158,6 +159,7 @@ def collect(config, report, values, root=ROOT):
     """Rows of a configuration with their per-corner values and the report's status for each."""
     corners, specs = load_config(config, root)
     items = {item.get("name"): item for item in report["checks"].get("spec", {}).get("items", [])}
+    notes = report["checks"].get("spec", {}).get("notes", [])
     figures = report.get("figures", {})
     rows = []
     for spec in specs:
@@ -176,6 +178,12 @@ def collect(config, report, values, root=ROOT):
         if item is not None:
             row.status = item.get("status")
             row.text = item.get("text", "")
+        elif row.stretch:
+            # A stretch row gates nothing, so the report gives it a note and no item.
+            said = [note for note in notes if re.match(rf"stretch row {re.escape(row.name)}, (met|missed)\b", note)]
+            if len(said) == 1:
+                row.status = "stretch met" if said[0].startswith(f"stretch row {row.name}, met") else "stretch missed"
+                row.text = said[0]
         value = figures.get(f"spec.{row.name}")
         if isinstance(value, (int, float)) and math.isfinite(value):
             row.worst = float(value)

@@ -59,6 +59,12 @@ def test_samples_show_their_worst(tables):
     assert cells[4:] == ["8.05", "", "", "16.9", "met"]
 
 
+def test_stretch_rows_take_their_verdict_from_the_report_notes(tables):
+    print("reading the stretch rows, which the report holds as notes")
+    assert row_line(tables, "Supply power, stretch")[-1] == "met (stretch, gates nothing)"
+    assert row_line(tables, "SNDR at -6 dBFS, 20 kHz, stretch (estimate)")[-1] == "not measured"
+
+
 def test_rows_missing_from_the_report_are_not_measured(tables):
     print("rows without figures must not read as met")
     assert row_line(tables, "Stage 2 inverter gain")[-1] == "not measured"
@@ -74,7 +80,7 @@ def test_extracted_block_table_and_area(tables):
     assert row_line(section, "Stage 1 inverter gain")[3:] == ["extracted integrator1", "37.88", "38.55", "36.62",
                                                               "0.62", "met"]
     assert "| integrator1.area_um2 | 55,654 | layout, signoff/integrator1.toml |" in tables
-    assert "| lysdelta | spec | fail | 8 of 11 items passed |" in tables
+    assert "| lysdelta | spec | fail | 7 of 10 items passed |" in tables
 
 
 def test_pass_without_a_value_is_not_measured(tmp_path):

@@ -21,46 +21,43 @@ and switches the replica off.
 
 ## Results
 
-Every figure below is on transistors. The whole-circuit rows simulate integrator1's extracted
-layout (capacitance only, see Layout below) and the other blocks' schematics with junction areas and
-estimated wire loads. The figures come from one run of `.ci/run` on a fresh clone of commit cae6f5e
-with HOME an empty folder: 44.5 minutes of wall time and 320 minutes of CPU time on 8 cores,
-`SIGNOFF PASS` for signoff/integrator1.toml and `SIGNOFF OPEN` for signoff/lysdelta.toml. The
-figures in brackets are those of the schematic with its estimated wire loads, before the block was
-drawn into the whole circuit, from the CI run of commit 04130c6. The calibration bench holds no
-integrator. After a run, the values of each corner and seed are in
-`build/signoff/lysdelta/report.json`.
+The figures below come from one run of `.ci/run` on a fresh clone of commit e0b1904 with HOME an
+empty folder: 48.1 minutes of wall time and 305 minutes of CPU time on 8 cores, with one other
+simulation on the machine, `SIGNOFF PASS` for signoff/integrator1.toml and `SIGNOFF OPEN` for
+signoff/lysdelta.toml. The transistor rows simulate integrator1's extracted layout (capacitance
+only, see Layout below) and the other blocks' schematics with junction areas and estimated wire
+loads. The calibration bench holds no integrator. The SNDR rows come from the real-number model,
+whose parameters come from block runs on the same netlists at each corner, and are estimates.
+`doc/datasheet.md` holds the same figures with their margins, and after a run the values of each
+corner and seed are in `build/signoff/lysdelta/report.json`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Quarter-scale density error (% of full scale) | at most 2 | 0.0 (0.0) | 0.0 (0.0) | 0.0 (0.5) | met |
-| Supply power (uW) | at most 140 (stretch 90) | 56.97 (40.7) | 50.61 (35.7) | 66.08 (48.7) | met, stretch met |
-| Start-up to DONE and settled local supplies (us) | at most 20 | 4.40 (4.36) | 4.36 (4.40) | 6.20 (6.12) | met |
-| Stage 1 inverter gain (dB) | at least 36 | 37.88 (37.87) | 38.55 (38.54) | 36.62 (36.59) | met |
-| Stage 2 inverter gain (dB) | at least 36 | 38.23 (38.21) | 38.32 (38.32) | 36.43 (36.39) | met |
+| Quarter-scale density error (% of full scale) | at most 2 | 0.0 | 0.5 | 0.5 | met |
+| Supply power (uW) | at most 140 (stretch 90) | 56.69 | | | met, stretch met |
+| Start-up to DONE and settled local supplies (us) | at most 20 | 4.40 | 4.44 | 6.16 | met |
+| Stage 1 inverter gain (dB) | at least 36 | 37.88 | 38.55 | 36.62 | met |
+| Stage 2 inverter gain (dB) | at least 36 | 38.24 | 38.29 | 36.45 | met |
 | Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 | | 21.66 (5.73) | | **unmet** |
-| Loop SQNR from the fitted difference equations (dB, estimate) | at least 68 (project row) | 63.1 (64.4) | 58.4 (63.6) | 58.6 (60.9) | **unmet** |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 21.58 | | **unmet** |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
-| Replica current error, 20 mismatch seeds, worst (%) | at most 25 | 8.05 | 6.75 | 7.52 | met (doc/notes/calibration.md) |
-| SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | | | | not built: needs the model |
-| Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | | | | not built: needs the model |
-| Logic bench, reset test, OpenROAD flow | no failure, no slack below 0 | | | | not built |
+| Replica current error, nominal and worst of 20 mismatch seeds (%) | at most 25 | 2.39, 8.05 | 2.02, 6.75 | 2.98, 7.52 | met |
+| SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | 49.9 | 44.2 | 50.7 | **unmet** |
+| Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | 0, 0.5, 0 | 0.5, 1.0, 1.0 | 0.5, 0.5, 0 | met |
+| Search logic: bench failures, unknown outputs after reset | none | 0, 0 | | | met |
+| OpenROAD flow: violations, setup and hold slack at slow and fast with 5% derate (ns) | none, at least 0 | 0, 6.54, 0.25 | | | met |
+| Loop SQNR from the fitted difference equations (dB, estimate, project row) | at least 68 | 63.1 | 58.4 | 58.6 | **unmet** |
 
-With integrator1 extracted, power rose by 15 to 17 uW (the layout's clock lines carry about 450 fF),
-the settling error at slow from 5.73 to 21.66 mV and the loop estimate fell by 1.3 to 5.2 dB,
-because the tracks from the capacitor array to the switches load X, CB, G, Z and OUT with 40 to 90
-fF each where the schematic estimated 5 to 20 fF. About a quarter of the added settling error at tt
-comes from a fault of Magic's extraction on the charge-injection dummies (`signoff/pending`,
-extraction-junctions; doc/notes/integrator1-layout.md). signoff's values.csv labels these rows'
-netlist 'schematic', although the runs list integrator1 as extracted and give the figures of the
-extracted block (its gain rows equal those of signoff/integrator1.toml, which are labelled 'layout').
-The quantizer's decision settles on D 0.91 ns before P2 rises at tt, 1.17 ns at slow and 0.80 ns
-at fast, since its output latch opens on the late P1's fall. At fast the loop's fit of stage 2 is
-ill-conditioned (doc/notes/integrator-leak.md). `signoff/pending` lists every open item with its
-reason, and `doc/notes/` holds the design notes behind each figure. The block benches at the
-crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md); the
-integrator and settling crossings there ran on the schematic.
+The model reads 44 to 51 dB because its step table of stage 1 carries a second harmonic of -45 to
+-52 dBc, where the linear fit alone reads 57 to 60 dB (doc/notes/model.md). Transistor runs of the
+loop deck read 53.4 dB at tt and 53.6 dB at fast with HD2 near -57 dBc (design review R30), so the
+loop misses the 62 dB row on transistors too, and the model over-reads the harmonic. The density
+against input level has a slope of 0.96 at tt and 0.94 at fast (0.73 and 0.715 at three quarters
+of full scale), which the model reproduces within one decision of the 200. The quantizer's decision
+settles on D 0.91 ns before P2 rises at tt, 1.16 ns at slow and 0.79 ns at fast. The block benches
+at the crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md);
+the integrator and settling crossings there ran on the schematic. `signoff/pending` lists every open
+item with its reason, and `doc/notes/` holds the design notes behind each figure.
 
 ## Layout
 
@@ -76,7 +73,7 @@ of `signoff/lysdelta.toml` that holds stage 1 simulates the same extraction.
 |---|---|
 | integrator1 area | 55,654 um2 (375.53 x 148.20 um), against 1,890 um2 for the inverter delta-sigma reference's whole column |
 | MIM in integrator1 | 28,289 um2, of which 26,645 um2 is the five 8 pF decoupling plates |
-| Stage 1 gain on the extraction (dB) | 37.88 at tt, 38.55 at slow, 36.62 at fast (at least 36), from signoff/integrator1.toml in the CI run of commit cae6f5e |
+| Stage 1 gain on the extraction (dB) | 37.88 at tt, 38.55 at slow, 36.62 at fast (at least 36), from signoff/integrator1.toml in the CI run of commit e0b1904 |
 
 The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
 integrator1.area_um2. The decoupling sets it, as the lysdelta architecture (Budgets: Area) expects.
@@ -118,7 +115,13 @@ make check
 ```
 
 Both commands install the Python packages of `requirements.txt`, netlist the schematics into
-`build/xschem/` and compile the search logic into `build/rtl/`.
+`build/xschem/` and compile the search logic and the model into `build/rtl/`.
+
+Three longer targets run outside CI. `make spectrum` runs the whole modulator at fast for 4096
+cycles with a -6 dBFS tone and prints its in-band spectrum, SNDR, HD2 and HD3 beside the model's
+(about 3 hours on one thread). `make datasheet RUN="CI run of commit ..."` writes the datasheet's
+figure tables from the reports of a finished `make check`, and `make plots RUN="..."` draws its
+plots into `doc/`.
 
 ## Layout of the sources
 

@@ -78,6 +78,25 @@ The split of the output error g from the carried table came from the first cut's
 
 The gain printed here comes from the end of a 20 ns phase and holds the stage's incomplete settling, so it reads below the integrators bench's DC gain (37.9 dB at tt). At slow the clocked run stopped with 'timestep too small' at node REFP after 7.8 us when it was 200 cycles long, so it is 160 cycles. Each corner's run takes 5.4 to 5.8 CPU minutes on one thread, so the three corners and the planted fault's three reruns take about 34 CPU minutes of a CI run.
 
+## Agreement with the transistors
+
+The modulator bench runs the whole circuit at a quarter, a half and three quarters of full scale and
+the model at the same corner from its own block runs, and compares the mean density over the same
+200 cycles: the model's window opens as many cycles after its DONE as the transistors' window opened
+after theirs. In the CI run of commit e0b1904:
+
+| Input | tt: transistors, model | slow: transistors, model | fast: transistors, model | Agreement (% of full scale) |
+|---|---|---|---|---|
+| 1/4 | 0.250, 0.250 | 0.245, 0.250 | 0.245, 0.250 | 0, 0.5, 0.5 |
+| 1/2 | 0.490, 0.495 | 0.485, 0.495 | 0.480, 0.485 | 0.5, 1.0, 0.5 |
+| 3/4 | 0.730, 0.730 | 0.730, 0.740 | 0.715, 0.715 | 0, 1.0, 0 |
+
+Every agreement row holds its 1.5% limit. The transistors' density has a slope of 0.96 at tt and
+0.94 at fast against input, with an offset near -1% of full scale. A leaking loop sets its DC
+transfer by both stages' weights and leaks (design review R17), and the model, which takes them from
+its block runs, shows the same slope. Slow is the closest to the limit, at 1.0% at a half and three
+quarters.
+
 ## Planted fault
 
 `tests/faults/cd2_half_size.patch` draws stage 2's C_D2 at 2.04 um square in place of 2.88 um. Applied to a copy of commit 92dc4ff and run at tt (6.01 CPU minutes), the model fitted b2 = 0.0248 against 0.0502 and read 47.9 dB against 49.9 dB (59.2 dB against 60.4 dB without the step tables). The row `sndr` fails at every corner without the fault, so the check counts the fault as catching nothing until that row is met.

@@ -180,3 +180,46 @@ and not the tolerance set most of its timepoints.
 
 spice/lysdelta_trim.spice, which holds the search logic and its bridges, therefore sets
 `.option xtrtol=7`, so that every deck with an XSPICE device keeps the usual tolerance.
+
+## Whole CI run with the model and the agreement
+
+One run of `.ci/run` on a fresh clone of commit e0b1904, with HOME an empty folder, took 48.1
+minutes of wall time and 305 minutes of CPU time on 8 cores (`/usr/bin/time`: user 303.3 min,
+system 1.8 min). The transistor spectrum (`make spectrum`, one ngspice thread) ran on the same
+machine throughout, so the wall time is a little longer than a run alone would take. The spec
+group of signoff/lysdelta.toml took 2333 s and its four planted faults 524 s.
+
+The modulator bench now runs the whole circuit three times side by side (a quarter, a half and
+three quarters of full scale) and the model's block runs beside them, so it holds four processes
+while signoff counts it as one run. The modulator, model and loop benches print the CPU time of
+their own simulations (`resource.getrusage` of their child processes), so their rows give measured
+CPU time. The other rows give each run's wall time from its command file to the last file of its
+folder, summed; with more runs than cores at times, these overstate the CPU time.
+
+| Bench | Runs | Minutes | Kind | Before (commit cae6f5e, wall) |
+|---|---|---|---|---|
+| modulator (three whole-circuit runs and the model's block runs a corner) | 3 | 145.2 | CPU, measured | 100.3 (one whole-circuit run a corner) |
+| calibration (3 nominal, 60 mismatch seeds) | 63 | 121.9 | wall, summed | 151.3 |
+| integrators | 3 | 30.4 | wall, summed | 30.5 |
+| signoff/integrator1.toml: integrators | 3 | 30.5 | wall, summed | 31.3 |
+| model | 3 | 14.6 | CPU, measured | |
+| loop | 3 | 10.6 | CPU, measured | 11.8 |
+| settling | 1 | 10.2 | wall | 10.7 |
+| flow | 1 | 2.6 | wall | |
+| logic | 1 | 0.1 | wall | |
+| faults: cd2_half_size (model, three corners side by side) | 3 | 8.7 | wall of the fault | |
+| faults: stage2_wide_inverter (loop) | 3 | 7.1 | wall of the fault | 15.3 |
+| faults: refcomparator_drains_exchanged (calibration) | 3 | 2.3 | wall of the fault | 8.2 |
+| faults: search_cleared_on_wrong_sense (logic) | 1 | 0.1 | wall of the fault | |
+
+Each whole-circuit run took 48.4 CPU minutes for its three inputs and the model's block runs,
+about 14.5 minutes a whole-circuit run with `xtrtol=7`, against 30 to 35 minutes before, so the
+six added runs cost about the CPU time that the three runs took before. The model's block runs
+take 4.8 to 5.0 CPU minutes a corner.
+
+The run is over the 250 CPU minutes aimed at by 55 minutes. The calibration's 60 mismatch seeds
+(about 1.5 minutes each) and the nine whole-circuit runs are four fifths of it. On a machine with 2
+cores the run would take about 155 minutes, over CI's 120, so a smaller machine needs the
+whole-circuit runs shortened further. Two ways that were not tried: end each whole-circuit run when
+its 200-cycle window closes (it runs 35 to 80 cycles past it), and raise START sooner after the
+clock starts (12.5 idle cycles a run).

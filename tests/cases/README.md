@@ -16,3 +16,4 @@ Inputs of the measurement tests, written by the project.
 | logic/reset_cen_not_reset.log | the reset test on the search RTL with the reset of cen deleted |
 | logic/search_stopped.log, logic/search_fail_lines_lost.log, logic/reset_garbled.log | written for these tests in the benches' formats |
 | logic/lysdelta_cal_unclosed.sv, logic/fatal_bench.sv | written for these tests, a source that does not compile and a bench that stops with $fatal |
+| datasheet/lysdelta/report.json, datasheet/lysdelta/spec/values.csv, datasheet/integrator1/report.json, datasheet/integrator1/spec/values.csv | written for these tests in the form of signoff's reports, with figures of the CI run of commit cae6f5e; stretch rows stand as notes, as signoff writes them |
