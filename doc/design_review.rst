@@ -282,7 +282,8 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        switch and column source, stage 1's asymmetric step, the gain over the swing, the
        local-supply dip), then mend that part. The column floorplan of R24 is the first candidate.
      - The transistor spectrum of the whole modulator at fast (``make spectrum``), which prints
-       SNDR, HD2 and HD3 over 4096 cycles with the model's spectrum beside it.
+       SNDR, HD2 and HD3 over 4096 cycles with the model's spectrum beside it: 54.1 dB, HD2 -55.5
+       dBc and HD3 -69.8 dBc on the tree of commit e0b1904 (``doc/notes/transistor-spectrum.md``).
 
 The third round (R24 to R30) was one outside review of the drawn first integrator and the loop.
 It read the specification, the plan, both integrators' netlists, the layout script and the loop

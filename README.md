@@ -50,8 +50,10 @@ corner and seed are in `build/signoff/lysdelta/report.json`.
 
 The model reads 44 to 51 dB because its step table of stage 1 carries a second harmonic of -45 to
 -52 dBc, where the linear fit alone reads 57 to 60 dB (doc/notes/model.md). Transistor runs of the
-loop deck read 53.4 dB at tt and 53.6 dB at fast with HD2 near -57 dBc (design review R30), so the
-loop misses the 62 dB row on transistors too, and the model over-reads the harmonic. The density
+loop deck read 53.4 dB at tt and 53.6 dB at fast with HD2 near -57 dBc (design review R30), and
+the whole circuit at fast over 4096 cycles read 54.1 dB with HD2 at -55.5 dBc where the model read
+51.0 dB and -51.6 dBc on the same record (doc/notes/transistor-spectrum.md), so the loop misses the
+62 dB row on transistors too, and the model over-reads the harmonic. The density
 against input level has a slope of 0.96 at tt and 0.94 at fast (0.73 and 0.715 at three quarters
 of full scale), which the model reproduces within one decision of the 200. The quantizer's decision
 settles on D 0.91 ns before P2 rises at tt, 1.16 ns at slow and 0.79 ns at fast. The block benches

@@ -179,7 +179,11 @@ full scale has a row, and the model reproduces the slope (doc/notes/model.md).
 Transistor runs of the loop deck with integrator1 extracted (4,096 cycles, a 30.5 kHz tone at
 -6 dBFS, outside CI, from the deck of the CI run of commit 9f74545) read 53.4 dB SNDR at tt and
 53.6 dB at fast, with HD2 at -56.6 and -56.8 dBc and HD3 at -62.0 and -62.9 dBc. The second
-harmonic, not the leak, limits the loop today, and its source is not found yet.
+harmonic, not the leak, limits the loop today, and its source is not found yet. The whole circuit
+at fast with its own calibration, over 4096 cycles with an 18.3 kHz tone at -6 dBFS (`make
+spectrum` on the tree of commit e0b1904), read 54.1 dB with HD2 at -55.5 dBc and HD3 at -69.8 dBc,
+where the model read 51.0 dB, -51.6 dBc and -82.4 dBc on the same record
+(doc/notes/transistor-spectrum.md).
 
 ## Area and power
 
@@ -212,6 +216,12 @@ The layout of integrator1, drawn by `layout/integrator1.py` (`make snapshot`):
 ![integrator1](integrator1.png)
 
 `make plots RUN="..."` draws three more plots into `doc/` from the same runs as the tables.
+
+The transistors' in-band spectrum beside the model's, at fast over the same 4096 cycles (`make
+spectrum` on the tree of commit e0b1904, the model with the parameters of the CI run of commit
+e0b1904):
+
+![transistor and model spectra](spectrum.png)
 
 The mean density of BS against input level, with the ideal line, from the whole-circuit runs of the
 CI run of commit e0b1904:
