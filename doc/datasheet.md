@@ -200,10 +200,10 @@ chip, which today's 28,289 um² of MIM a column allows for six columns.
 | Part | Power at tt (uW) | Source |
 |---|---|---|
 | Whole circuit after calibration | 56.69 | extracted integrator1, CI run of commit e0b1904 |
-| Both inverters | about 11 | stage 1 at about 4.9 uA (the replica's current) and stage 2 at 4.45 to 4.59 uA, at 1.2 V |
+| Both inverters | about 11 | estimate at 1.2 V: stage 1 at the replica's 4.88 uA (calibration bench at tt, CI run of commit e0b1904) and stage 2 at 4.45 to 4.59 uA (a development sweep outside the project, doc/notes/integrator-leak.md) |
 | Clock generator with its loads, alone | 45.8 | schematic, clock generator check (doc/notes/clockgen.md) |
 | Quantizer with its output toggling every cycle, alone | 7.5 | schematic, comparator check (doc/notes/comparator.md) |
-| integrator1's clock wiring | about 16 | 450 fF of extracted clock lines charged at 1.2 V and 25 MHz |
+| integrator1's clock wiring | about 16 | estimate: 450 fF of extracted clock lines (doc/notes/integrator1-layout.md) charged at 1.2 V and 25 MHz |
 
 The block figures come from checks with their own loads, so they do not add up to the whole
 circuit's. The whole-circuit bench measures the current of VDD alone, so no split of the 56.69 uW
