@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Second-harmonic split on the loop deck."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lysdelta.loop import NAMES, PERIOD, SKIP_CYCLES, cycle_samples, transient_deck  # noqa: E402
+import numpy as np  # noqa: E402
+
+from lysdelta.measure import MeasureError, crossings, sample  # noqa: E402
+from lysdelta.spectrum import bitstream_tone_spectrum  # noqa: E402
+from lysdelta.waves import WaveError, read_wrdata  # noqa: E402
+
+RUN = ROOT / "build/signoff/lysdelta.sim.loop/spec/loop/tt"
+SCHEMATIC = ROOT / "build/xschem/integrator1.spice"
+RATE = 1 / PERIOD
+REFP, REFN = 0.9, 0.3
+MID = (REFP + REFN) / 2
+LEAD = 72
+TAIL = 56
+EXTRA = ["vddl1", "vin_src"]
+
+# Ideal quantizer: the sign of INP - INN is tracked while QCLK is high and passed on while LE is
+# high, as the StrongARM and its output latch do, with 20 ps edges.
+IDEAL_COMPARATOR = """.subckt comparator VDD VSS INP INN CLK LE OUT OUTB
+bdecide decide 0 v=0.6*(1+tanh(1e4*(v(inp)-v(inn))))
+stake decide held clk 0 ideal_switch
+cheld held 0 10f
+spass held passed le 0 ideal_switch
+cpassed passed 0 10f
+bout outsrc 0 v=v(vdd)*0.5*(1+tanh(40*(v(passed)-0.6)))
+boutb outbsrc 0 v=v(vdd)*0.5*(1-tanh(40*(v(passed)-0.6)))
+rout outsrc OUT 100
+routb outbsrc OUTB 100
+cout OUT 0 10f
+coutb OUTB 0 10f
+.model ideal_switch sw vt=0.6 vh=0.05 ron=100 roff=1e12
+.ends
+"""
+
+
+def subcircuit(text, cell):
+    found = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
+    if not found:
+        raise MeasureError(f"no subcircuit {cell}")
+    return found
+
+
+def replace_subcircuit(text, cell, body):
+    found = subcircuit(text, cell)
+    return text[:found.start()] + body + text[found.end():]
+
+
+def hold_supply(text, level):
+    """Hold integrator1's local supply with an ideal source inside its subcircuit."""
+    found = subcircuit(text, "integrator1")
+    body = found.group(0)
+    if not re.search(r"\bvddl\b", body, re.I):
+        raise MeasureError("integrator1 has no node vddl")
+    body = re.sub(r"^\.ends", f"vhold_vddl vddl VSS {level}\n.ends", body, count=1, flags=re.M | re.I)
+    return text[:found.start()] + body + text[found.end():]
+
+
+def run_settings(run):
+    """Supply, header code and replica VDDL of a finished loop bench run."""
+    deck = (run / "loop.sp").read_text()
+    supply = float(re.search(r"^vdd vdd 0 (\S+)", deck, re.M).group(1))
+    vddl = float(re.search(r"v\(xi1\.vddl\)=(\S+)", deck).group(1))
+    code = sum(1 << int(bit) for bit, level in re.findall(r"^vcode(\d) code\d 0 (\S+)", deck, re.M)
+               if float(level) > supply / 2)
+    return supply, code, vddl
+
+
+def build(args, out):
+    supply, code, vddl = run_settings(args.run)
+    cells = (args.run / "cells.spice").read_text()
+    header = (args.run / "header.spice").read_text()
+
+    # apply the variant to the cells
+    if "schematic" in args.variant:
+        schematic = SCHEMATIC.read_text()
+        cells = replace_subcircuit(cells, "integrator1", subcircuit(schematic, "integrator1").group(0))
+        if re.search(r"^\.include", schematic, re.M):
+            raise MeasureError(f"{SCHEMATIC} includes other files")
+    if "hold_vddl1" in args.variant:
+        cells = hold_supply(cells, args.vddl1 if args.vddl1 is not None else vddl)
+    if "ideal_comparator" in args.variant:
+        cells = replace_subcircuit(cells, "comparator", IDEAL_COMPARATOR)
+    if args.options:
+        header += f".option {args.options}\n"
+    (out / "cells.spice").write_text(cells)
+    (out / "header.spice").write_text(header)
+
+    # build the deck with the tone on the record's length and run it longer
+    amplitude = 10 ** (args.level / 20)
+    deck = transient_deck(out / "header.spice", out / "cells.spice", supply, code, vddl, REFN, MID,
+                          args.cycles, amplitude=amplitude, periods=args.periods,
+                          extra=["xi1.vddl", "vin_src"])
+    total = LEAD + SKIP_CYCLES + args.cycles + TAIL
+    stop = total * PERIOD + 2e-9
+    deck, count = re.subn(r"^tran 0\.1n \S+ 0 (\S+)",
+                          lambda m: f"tran 0.1n {stop * 1e9:.1f}n 0 {args.max_step or m.group(1)}",
+                          deck, flags=re.M)
+    if count != 1:
+        raise MeasureError("the deck has no tran line to lengthen")
+    if "half_clock" in args.variant:
+        deck, count = re.subn(r"pulse\(0 (\S+) 1n 0\.2n 0\.2n \S+ \S+\)",
+                              lambda m: f"pulse(0 {m.group(1)} 1n 0.2n 0.2n {PERIOD - 0.2e-9:.4g} {2 * PERIOD:.4g})", deck)
+        deck, count_sine = re.subn(r"sin\((\S+) (\S+) (\S+) 0 0 0\)",
+                                   lambda m: f"sin({m.group(1)} {m.group(2)} {float(m.group(3)) / 2:.6g} 0 0 0)", deck)
+        deck = re.sub(r"^tran 0\.1n (\S+)n", lambda m: f"tran 0.1n {2 * float(m.group(1)):.1f}n", deck, flags=re.M)
+        if count != 1 or count_sine != 1:
+            raise MeasureError("the deck's clock or tone line was not found")
+    if "ideal_vin" in args.variant:
+        deck = deck.replace("vin_src vin_src 0", "vin_src vin 0")
+        deck = re.sub(r"^rvin .*\n|^cvin .*\n", "", deck, flags=re.M)
+        deck = deck.replace("v(vin_src)", "v(vin)")
+    if "source_1ohm" in args.variant:
+        deck = re.sub(r"^rvin vin_src vin 5k", "rvin vin_src vin 1", deck, flags=re.M)
+    if args.vin_cap is not None:
+        deck = re.sub(r"^cvin vin 0 1p", f"cvin vin 0 {args.vin_cap}", deck, flags=re.M)
+    (out / "harmonic.sp").write_text(deck)
+    return supply, code, vddl, total
+
+
+def simulate(out):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The kit's start-up file loads its models from $PDK, which must name this kit.
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with (out / "harmonic.log").open("w") as log:
+        code = subprocess.run(["ngspice", "-b", "harmonic.sp"], cwd=out, stdout=log, env=environment,
+                              stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    text = (out / "harmonic.log").read_text(errors="replace")
+    stopped = re.search(r"(timestep too small.*|doAnalyses.*|simulation interrupted.*)", text, re.I)
+    if code != 0 or stopped:
+        reached = re.findall(r"time = (\S+)", text[-4000:], re.I)
+        where = f" at {reached[-1]} s" if reached else ""
+        raise MeasureError(f"ngspice stopped{where}: {stopped.group(1) if stopped else f'exit {code}'} "
+                           f"after {minutes:.1f} CPU minutes")
+    return minutes
+
+
+def analyse(out, args, supply):
+    names = NAMES + EXTRA
+    waves = read_wrdata(out / "loop.dat", names)
+    if "ideal_vin" in args.variant:
+        waves["vin_src"] = waves["vin"]
+    samples = cycle_samples(waves, supply, MID, (REFP - REFN) / 2)
+    bits = samples["decision"].astype(float)
+    spectrum = bitstream_tone_spectrum(bits, args.periods, args.cycles, LEAD, RATE)
+
+    # stage 1's update with even-order terms, and VIN against its source when P1 falls
+    state, before = samples["x1"][1:], samples["x1"][:-1]
+    drive, feedback, previous = samples["u"][1:], samples["v"][1:], samples["v"][:-1]
+    names = ["a_in", "a_fb", "leak", "a_prev", "x1[n-1]^2", "u^2", "offset"]
+    basis = np.column_stack([drive, -feedback, -before, previous, before ** 2, drive ** 2, np.ones(drive.size)])
+    solution, *_ = np.linalg.lstsq(basis, state - before, rcond=None)
+    residual = state - before - basis @ solution
+    spread = np.sqrt(np.diag(np.linalg.inv(basis.T @ basis)) * residual.var())
+    terms = {name: (value, error) for name, value, error in zip(names, solution, spread)}
+    falls = crossings(*waves["p1"], supply / 2, -1)
+    falls = falls[falls > (SKIP_CYCLES + LEAD) * PERIOD]
+    settling = sample(*waves["vin"], falls) - sample(*waves["vin_src"], falls)
+    source = sample(*waves["vin_src"], falls) - MID
+    column = np.polyfit(source, settling, 2)
+
+    # local supply over the record
+    time, level = waves["vddl1"]
+    period = 2 * PERIOD if "half_clock" in args.variant else PERIOD
+    record = (time > (SKIP_CYCLES + LEAD) * period)
+    return spectrum, float(level[record].mean()), float(level[record].min()), bits.size, terms, residual.std(), column
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop deck variants for the second harmonic, read as a coherent tone.")
+    parser.add_argument("name", help="run folder name under --root")
+    parser.add_argument("--root", type=Path, default=Path("/tmp/harmonic"), help="parent of the run folders")
+    parser.add_argument("--run", type=Path, default=RUN, help=f"finished loop bench run (default {RUN})")
+    parser.add_argument("--variant", nargs="*", default=[],
+                        choices=["ideal_vin", "source_1ohm", "hold_vddl1", "schematic", "ideal_comparator", "half_clock"])
+    parser.add_argument("--cycles", type=int, default=1024, help="record length in cycles")
+    parser.add_argument("--periods", type=int, default=1, help="tone periods in the record")
+    parser.add_argument("--level", type=float, default=-6.02, help="tone in dBFS")
+    parser.add_argument("--vddl1", type=float, default=None, help="held VDDL1 (default the replica's)")
+    parser.add_argument("--vin-cap", default=None, help="column line capacitance in place of 1p")
+    parser.add_argument("--options", default="", help="extra .option line")
+    parser.add_argument("--max-step", default=None, help="maximum time step in place of the deck's")
+    parser.add_argument("--analyse", action="store_true", help="read a finished run only")
+    args = parser.parse_args(argv)
+    out = args.root / args.name
+    out.mkdir(parents=True, exist_ok=True)
+
+    try:
+        # write the deck and run it
+        supply, code, vddl, total = build(args, out)
+        print(f"{args.name}: code {code}, VDDL {vddl:.4f} V, {total} cycles, variant {args.variant or 'none'}, "
+              f"{args.periods} periods in {args.cycles} at {args.level:.2f} dBFS", flush=True)
+        minutes = None
+        if not args.analyse:
+            spiceinit = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+            shutil.copy(args.run / ".spiceinit" if (args.run / ".spiceinit").is_file() else spiceinit, out)
+            print(f"{args.name}: running ngspice in {out}", flush=True)
+            minutes = simulate(out)
+            print(f"{args.name}: ngspice took {minutes:.1f} CPU minutes", flush=True)
+
+        # read the spectrum
+        spectrum, mean, lowest, rows, terms, residual, column = analyse(out, args, supply)
+    except (MeasureError, WaveError, OSError) as error:
+        print(f"{args.name}: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.name}: {rows} cycles, record from cycle {LEAD} after the first {SKIP_CYCLES}", flush=True)
+    print(f"{args.name}: SNDR {spectrum.sndr_db:.2f} dB, tone {spectrum.tone_dbfs:.2f} dBFS, "
+          f"HD2 {spectrum.hd2_dbc:.2f} dBc, HD3 {spectrum.hd3_dbc:.2f} dBc, "
+          f"VDDL1 mean {mean:.4f} V, lowest {lowest:.4f} V"
+          + (f", {minutes:.1f} CPU minutes" if minutes is not None else ""))
+    print(f"{args.name}: stage 1 fit, residual {residual * 1e3:.3f} mV: "
+          + ", ".join(f"{name} {value:+.5f} ({error:.5f})" for name, (value, error) in terms.items()))
+    print(f"{args.name}: VIN less its source at P1's fall against the source's offset from mid-scale: "
+          f"{column[2] * 1e3:+.3f} mV {column[1] * 1e3:+.3f} mV/V {column[0] * 1e3:+.3f} mV/V^2")
+    for frequency, power in zip(spectrum.frequencies, spectrum.power_dbfs):
+        print(f"{frequency / 1e3:10.2f} kHz {power:8.2f} dBFS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

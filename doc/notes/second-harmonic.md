@@ -1,0 +1,90 @@
+# Source of the second harmonic
+
+## Finding
+
+The second harmonic is made by something that runs out of time at 25 MHz. Run at half the clock rate, with everything else unchanged, the loop reads HD2 at -69.5 dBc and 68.9 dB SNDR in place of -54.3 dBc and 53.5 dB. An ideal column source and an ideal local supply for stage 1 change nothing, and the harmonic falls with input level as a square law. On the extraction, stage 1's falling step (which the narrow NMOS must sink) ends P2 short of its settled value, and the hand estimate of that error accounts for the harmonic's size. integrator1 on its schematic netlist, which settles about twice as fast and shows no such even error on OUT1, still reads HD2 at -54.0 dBc, so the extraction's slower settling is not the whole source, and the part that the half-rate run removes is not yet isolated.
+
+## Runs
+
+Every run is a development copy of the loop bench's deck (integrator1 extracted, integrator2, clock generator and quantizer on their schematics, code 20 from the replica search, VDDL started at 0.903 V) at tt, 1.2 V and 27 C, made and read by `benches/checks/harmonic.py`. The deck runs the record plus 136 cycles. The record starts 80 cycles after the start, and the decisions, sampled as the loop bench samples D, are read by `bitstream_tone_spectrum` (sinc3 by 32, rectangular window, exactly one or two tone periods in the record). The options are the project's (gear, reltol 1e-3, rshunt 1e12, one thread) with the loop deck's 0.5 ns maximum step, unless the table says otherwise. CPU time is ngspice's own, from the script's rusage.
+
+| Run | Cycles in the record | Tone | SNDR | HD2 | HD3 | CPU minutes |
+|---|---|---|---|---|---|---|
+| loop deck as it is | 1024 | 24.4 kHz, -6.37 dBFS | 53.49 dB | -54.28 dBc | -68.66 dBc | 33.9 |
+| input at -12 dBFS | 2048 | 24.4 kHz, -12.40 dBFS | 53.19 dB | -60.49 dBc (at the floor) | -60.78 dBc (at the floor) | 61.4 |
+| ideal VIN at S1 (no 5 kohm, no 1 pF) | 1024 | 24.4 kHz, -6.33 dBFS | 52.55 dB | -52.61 dBc | -77.49 dBc | 33.9 |
+| clock and tone at half rate (12.5 MHz) | 768 | 32.6 kHz at 25 MHz, -6.11 dBFS | 68.92 dB | -69.47 dBc | -78.16 dBc | 27.2 |
+| VDDL1 held at 0.9019 V by an ideal source | 768 | 32.6 kHz, -6.36 dBFS | 52.75 dB | -52.84 dBc | -69.94 dBc | 22.4 |
+| integrator1 on its schematic netlist (no wire loads), `itl4=100` | 768 | 32.6 kHz, -6.05 dBFS | 53.11 dB | -53.95 dBc | -60.66 dBc | 16.8 |
+
+The tone is named at the 25 MHz rate, so the half-rate run holds the same oversampling ratio and band in bins. The 1024-cycle records leave 4 bins below 100 kHz and the 768-cycle record 3, so SNDR there is rough, while HD2 stands 10 to 20 dB clear of the neighbouring bins in every -6 dBFS run.
+
+Each run printed a least-squares fit of stage 1's update (the loop bench's four terms plus the previous decision, x1[n-1]^2 and u^2, in volts per cycle). The term in x1[n-1]^2 is the signature of an error on OUT1 that the next cycle does not carry in full.
+
+| Run | Fit residual | x1[n-1]^2 (1/V) | u^2 (1/V) | VIN less its source when P1 falls |
+|---|---|---|---|---|
+| loop deck as it is | 0.93 mV | -0.357 ± 0.010 | +0.019 ± 0.004 | -0.70 mV, -3.3 mV/V, +0.9 mV/V² |
+| input at -12 dBFS | 0.66 mV | -0.275 ± 0.007 | +0.023 ± 0.007 | -0.69 mV, -3.5 mV/V, +1.1 mV/V² |
+| ideal VIN at S1 | 0.89 mV | -0.370 ± 0.010 | +0.017 ± 0.003 | none |
+| half rate | 0.41 mV | +0.014 ± 0.004 | -0.002 ± 0.002 | -0.63 mV, -0.4 mV/V, +0.6 mV/V² |
+| VDDL1 held | 0.96 mV | -0.396 ± 0.012 | +0.016 ± 0.004 | -0.70 mV, -3.3 mV/V, +0.5 mV/V² |
+| integrator1 schematic | 1.30 mV | +0.017 ± 0.013 | -0.008 ± 0.006 | -1.14 mV, -1.3 mV/V, +1.6 mV/V² |
+
+## Reading the runs
+
+**Input level.** From -6 to -12 dBFS the harmonic's absolute level fell from -60.7 to -72.9 dBFS, 12.2 dB for 6 dB of input, which is the square law. At -12 dBFS HD2 sits among noise bins of -70 to -83 dBFS, so -60.5 dBc is an upper bound. An error of slope 1 would have read about -66.7 dBFS, clear of that floor. HD3 at -12 dBFS is also at the floor and says nothing.
+
+**Column source and input switch.** With VIN driven straight onto S1, HD2 read -52.6 dBc, within the run-to-run spread of the -54.3 dBc with the 5 kohm and 1 pF. The column line does not settle fully when P1 falls (3.3 mV per V of input in the loop deck, 0.9 mV per V² of even part), but that error is a few tenths of a millivolt at -6 dBFS and almost linear, and it moves the input weight, not the harmonic.
+
+**Time per phase.** Doubling every phase removed the harmonic by 15 dB and removed the x1[n-1]^2 term from the fit (from -0.36 to +0.01 per V). The inverter's gain over the swing and the quantizer's static behaviour are the same at half rate, so they are not the source.
+
+**Local supply.** With VDDL1 held by an ideal source, HD2 read -52.8 dBc, so the supply's dip is not the source, as the hand estimate below expects.
+
+**Schematic against extraction.** With integrator1 on its schematic netlist, the x1[n-1]^2 term is gone and the leak falls from 7.8% to 4.5%, but HD2 stays at -54.0 dBc. The extraction's slow falling step therefore makes an even error of about the right size, yet a second effect of the same size remains on the schematic at 25 MHz and goes away at half rate. Its candidates are the timing of D against P2 (stage 1's DAC switches, REFP through the PMOS and REFN through the NMOS), stage 2's settling and the clock generator's phases. None of them was split here.
+
+## Mechanism and hand estimate
+
+At the end of P2 the summing node X is off its auto-zero level by the stage's unsettled error plus x1 over the inverter's gain. OUT1, read against the trip point, carries that error in full, while the state keeps only the share κ = (C1 + C_X + C_AZ in series with the gate)/C2, because the charge on X's other capacitors is lost when C1 is reset. With C1 = 100 fF, about 30 fF on X and 400 fF in series with about 110 fF on G, κ is about 0.54.
+
+The fit of the loop deck gives an even output error of 0.36 x1² (V), which is about 8 mV at x1 = 0.15 V. The settling bench at slow sees the same asymmetry (a falling 0.2 V step left 5.3 mV at 16 ns on the schematic, a rising one 1.5 mV, and 21.7 mV extracted), because the NMOS is held to a W/L near 0.67 in moderate inversion. In the difference equations with ideal weights, an output error of 0.36 x1², of which the share κ is carried, gives:
+
+| κ | HD2 at -6 dBFS | HD2 at -12 dBFS |
+|---|---|---|
+| 0.3 | -54.5 dBc | -59.1 dBc |
+| 0.54 | -49.2 dBc | -60.0 dBc |
+| 0.54, with stage 1's 7.8% leak and its odd error | -52.3 dBc | -60.3 dBc |
+
+against -54.3 and -60.5 dBc on transistors. The estimate holds within 2 to 5 dB and, like the model's step table, reads high rather than low. The output error that is not carried reaches stage 2 only and is shaped, so alone it gives about -84 dBc.
+
+The local supply's dip, measured as 11.1 mV per V on rising steps and 8.8 mV per V on falling ones at 40 pF (stage 1 decoupling note), has an even part near 1.2 mV per V of |x1|. With the trip point at 0.72 V per V it is an error near 0.001 |x1|, which the same equations put at about -85 dBc.
+
+## Proposed mend
+
+The mend cannot be chosen until the schematic's harmonic is split. The next runs, in order of cost, are the schematic deck with ideal phases from the clock generator's timing, with D forced valid before P2 rises, and with stage 2 at half its load. Stage 1's falling step must in any case settle within P2. The half-rate run shows the size of the gain: with twice the time, HD2 is at -69.5 dBc and SNDR at 68.9 dB, with the leak unchanged. The settling time constant near 6 ns of the drawn block (design review R24) leaves about e^(-19/6), or 4%, of the step's linear part at the end of P2. The column floorplan of R24, which is expected to bring it back near 3 ns, leaves about 0.2%. It removes the extraction's even error, but the schematic run shows that it will not by itself bring HD2 below about -54 dBc, so HD2 must be re-measured on the redrawn extraction with this script. The remaining levers act on the falling step alone: a wider NMOS with the 0.32 V trip-point floor of R29, and a clock generator that gives P2 more of the cycle than P1, which only has to sample and auto-zero. None of these was shown in a run here, because they change integrator1's layout, its inverter or the clock generator.
+
+The input network needs no change for the harmonic.
+
+## Runs that did not finish
+
+| Run | Options | Result |
+|---|---|---|
+| integrator1 on its schematic netlist, 1024 cycles | project's | stopped with 'timestep too small' at node REFP after 10.2 us (5.4 CPU minutes) |
+| integrator1 on its schematic netlist, 768 cycles | maximum step 0.25 ns | stopped the same way after 2.4 us (1.2 CPU minutes) |
+| integrator1 on its schematic netlist, 768 cycles | reltol 1e-4 | had not finished after 20 CPU minutes and was stopped |
+
+`.option itl4=100` (100 Newton iterations per time point in place of 10) carried the schematic deck through 904 cycles, and it is the option to try first on a long run that stops at REFP. It was not tried on the extracted deck. No run with an ideal comparator and none at fast was made, and every figure here is from a single run at tt. The schematic has no estimated wire loads now that integrator1 is drawn.
+
+## Reproducing
+
+```
+make all
+signoff sim signoff/lysdelta.toml loop --corner tt
+python3 benches/checks/harmonic.py base --root /tmp/harmonic
+python3 benches/checks/harmonic.py level12 --cycles 2048 --periods 2 --level -12.04 --root /tmp/harmonic
+python3 benches/checks/harmonic.py ideal_vin --variant ideal_vin --root /tmp/harmonic
+python3 benches/checks/harmonic.py half_clock --variant half_clock --cycles 768 --root /tmp/harmonic
+python3 benches/checks/harmonic.py hold_vddl1 --variant hold_vddl1 --vddl1 0.9019 --cycles 768 --root /tmp/harmonic
+python3 benches/checks/harmonic.py schematic --variant schematic --cycles 768 --options itl4=100 --root /tmp/harmonic
+```
+
+The script takes the loop bench's run folder (build/signoff/lysdelta.sim.loop/spec/loop/tt) for its models, cells, code and VDDL. Other variants are `ideal_comparator` and `source_1ohm`, neither of them run here, and `--options` adds an `.option` line. `--analyse` reads a finished run again. Each 1024-cycle run takes about 34 CPU minutes.
