@@ -13,6 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from lysdelta.model import fit_supply  # noqa: E402
+from lysdelta.spectrum import bitstream_harmonic_dbc, bitstream_sndr_db  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -30,7 +34,15 @@ PERIOD = 40e-9
 EDGE = 0.2e-9
 A1 = A2 = 0.25
 B2 = 1 / 16
-DECAP_PF = 40.0
+C1, C2, C_AZ = 100e-15, 400e-15, 400e-15
+# X, CB and Z together, from the wiring budget of the lysdelta architecture (Layout and model)
+C_X = 20e-15
+DECAPS_PF = (10, 20, 40)
+FS = 25e6
+# 41 periods in 2048 samples after sinc3 by 25, 20.0 kHz
+TONE_PERIODS = 41
+RECORD = 25 * 2048
+WARM_UP = 2000
 
 
 def header(title):
@@ -68,14 +80,37 @@ def search_code(build, workdir):
 
 
 def trip_slope(build, workdir, vddl):
-    # Read the trip point against the local supply from the tied inverter alone.
+    # Read the trip point against the local supply, and G's capacitance to VSS and to VDDL, from the tied inverter alone.
     lines = {l.split(" ", 1)[0]: l for l in (build / "integrator1.spice").read_text().splitlines()}
     pmos = re.sub(r"^XMP \S+ \S+ \S+ \S+", "XMP g g vddl vddl", lines["XMP"])
     nmos = re.sub(r"^XMN \S+ \S+ \S+ \S+", "XMN g g 0 0", lines["XMN"])
     deck = header("trip point against the local supply") + f"vl vddl 0 {vddl}\n{pmos}\n{nmos}\n"
-    deck += f".control\ndc vl {vddl - 0.005} {vddl + 0.005} 0.005\nprint v(g)\n.endc\n.end\n"
-    trips = [float(v) for v in re.findall(r"^\d+\s+\S+\s+(\S+)", run(deck, workdir, "trip.sp"), re.M)]
-    return (trips[-1] - trips[0]) / 0.01
+    probes = " ".join(f"@n.x{d}.nsg13_lv_{t}[{c}]" for d, t in (("mn", "nmos"), ("mp", "pmos"))
+                      for c in ("cgs", "cgb", "cgsol"))
+    deck += f".control\ndc vl {vddl - 0.005} {vddl + 0.005} 0.005\nprint v(g)\nop\nprint {probes}\n.endc\n.end\n"
+    output = run(deck, workdir, "trip.sp")
+    trips = [float(v) for v in re.findall(r"^\d+\s+\S+\s+(\S+)", output, re.M)]
+    caps = [float(v) for v in re.findall(r"= (\S+)", output)[-6:]]
+    return (trips[-1] - trips[0]) / 0.01, sum(caps[:3]), sum(caps[3:])
+
+
+def decoupling_pf(netlist):
+    lines = [l for l in netlist.read_text().splitlines() if l.startswith("XCDEC")]
+    if not lines:
+        sys.exit(f"no decoupling devices XCDEC in {netlist}")
+    area = sum(float(re.search(r" w=(\S+)", l).group(1)) * float(re.search(r" l=(\S+)", l).group(1)) for l in lines)
+    return area * 1e12 * 1.5e-3
+
+
+def scaled_netlist(netlist, target_pf, folder):
+    # Scale every decoupling plate's sides alike, so that the devices sum to target_pf.
+    factor = math.sqrt(target_pf / decoupling_pf(netlist))
+    scale = lambda match: f" {match.group(1)}={float(match.group(2)) * factor:.4e}"
+    lines = [re.sub(r" ([wl])=(\S+)", scale, l) if l.startswith("XCDEC") else l
+             for l in netlist.read_text().splitlines()]
+    path = folder / f"integrator1_{target_pf}pf.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def ideal_decisions(u):
@@ -115,7 +150,7 @@ def phase_sources(cycles):
     return text
 
 
-def measure(build, workdir, code, vddl, cycles):
+def measure(build, stage1, workdir, code, vddl, cycles):
     # Drive stage 1 with a fast sine and the decisions of the ideal loop.
     n = np.arange(cycles)
     u = 0.5 * np.sin(2 * np.pi * 7 * n / cycles)
@@ -130,7 +165,7 @@ def measure(build, workdir, code, vddl, cycles):
         level = VDD if decisions[k - 1] > 0 else 0
         d += [(t_d, d[-1][1]), (t_d + EDGE, level)]
     deck = header("stage 1 supply step")
-    deck += f".include {build}/integrator1.spice\n.include {build}/integrator2.spice\n"
+    deck += f".include {stage1}\n.include {build}/integrator2.spice\n"
     deck += f"vdd vdd 0 {VDD}\nvss vss 0 0\nvstart start 0 {VDD}\n"
     deck += f"vrefp refp_src 0 {REFP}\nrrefp refp_src refp 50\nvrefn refn_src 0 {REFN}\nrrefn refn_src refn 50\n"
     deck += f"vin vin_src 0 pwl({pwl(vin)})\nrvin vin_src vin 5k\ncvin vin 0 1p\n"
@@ -156,38 +191,71 @@ def measure(build, workdir, code, vddl, cycles):
         x1_prev = np.interp(end_p2(k - 1), t, out) - np.interp(end_p1(k - 1), t, out)
         step = np.interp(end_p2(k), t, supply) - np.interp(end_p1(k), t, supply)
         rows.append((x1, x1_prev, step, 0.3 * u[k], 0.3 * decisions[k - 1]))
-    return np.array(rows)
+
+    # supply and output move at the end of every phase, P1 then P2
+    ends = [end(k) for k in range(2, cycles) for end in (end_p1, end_p2)]
+    levels = np.interp(ends, t, supply)
+    outputs = np.interp(ends, t, out)
+    moves = np.diff(outputs, prepend=np.interp(end_p2(1), t, out))
+    integrating = np.tile([False, True], cycles - 2)
+    return np.array(rows), fit_supply(levels, moves, integrating), levels
 
 
-def loop(u, trip_error, decap_pf, leak):
-    # Run the difference equations with the trip-point shift of each P2 added to stage 1.
-    # Each stage keeps (1 - leak) of its state per cycle, as in the fit of the state update.
-    # A shift e moves the summing node by e, which enters as -a1 e plus its first difference.
-    x1 = x2 = 0.0
+def loop(u, injection, supply=None, slope=0.0, reference=0.0, leak=0.0):
+    """Difference equations in volts, with stage 1's local supply stepped at the end of every phase.
+
+    The supply follows its fitted one-pole update. A trip-point move e over P2 adds alpha e to the
+    charge on C2, and OUT1 ends P2 at k e above that, which stage 2 sees against the trip point of the
+    next P1. Each stage keeps (1 - leak) of its state per cycle.
+    """
+    alpha, k = injection
+    half = 0.3
+    charge = x2 = trip = 0.0
     v = 1.0
-    error_prev = 0.0
+    level_p1 = reference
     out = np.empty(len(u))
-    for k in range(len(u)):
-        x1_new = (1 - leak) * x1 + A1 * (u[k] - v)
-        error = trip_error(x1_new * 0.3, x1 * 0.3) * DECAP_PF / decap_pf / 0.3
-        x1 = x1_new - A1 * error + error - error_prev
-        error_prev = error
-        x2 = (1 - leak) * x2 + A2 * x1 - B2 * v
+
+    def after(level, move, integrating):
+        return (level - supply.recovery * level + (supply.integrate if integrating else supply.autozero)
+                + supply.rise * max(move, 0) + supply.fall * min(move, 0))
+
+    for n in range(len(u)):
+        # integrate, solving the dip against the step that it feeds
+        charge = (1 - leak) * charge + A1 * half * (u[n] - v)
+        error = 0.0
+        if supply:
+            for _ in range(3):
+                level_p2 = after(level_p1, charge + (alpha + k) * error - trip, True)
+                error = slope * (level_p2 - level_p1)
+        charge += alpha * error
+        shown = charge + k * error
+
+        # auto-zero, with OUT1 back at the next trip point
+        if supply:
+            level_p1 = after(level_p2, trip - shown, False)
+            trip = slope * (level_p1 - reference)
+
+        # stage 2 integrates OUT1's move from P2 to the next P1
+        x2 = (1 - leak) * x2 + A2 * (shown - trip) - B2 * half * v
         v = 1.0 if x2 >= 0 else -1.0
-        out[k] = v
+        out[n] = v
     return out
 
 
-def loop_sndr(trip_error, decap_pf, leak=0.0, cycles=1 << 15, fin=20e3, fs=25e6, osr=125):
-    n = np.arange(cycles)
-    bin_in = round(fin / fs * cycles)
-    out = loop(0.5 * np.sin(2 * np.pi * bin_in * n / cycles), trip_error, decap_pf, leak)
-    window = np.hanning(cycles)
-    spectrum = np.abs(np.fft.rfft(out * window)) ** 2
-    band = int(cycles / 2 / osr)
-    signal = spectrum[bin_in - 3:bin_in + 4].sum()
-    noise = spectrum[1:band].sum() - signal
-    return 10 * math.log10(signal / noise)
+def loop_figures(injection, supply=None, slope=0.0, reference=0.0, leak=0.0):
+    """SNDR and HD2 after sinc3 by 25 on a coherent tone at -6 dBFS."""
+    tail = 72
+    n = np.arange(WARM_UP + tail + RECORD)
+    u = 0.5 * np.sin(2 * np.pi * TONE_PERIODS * (n - WARM_UP - tail) / RECORD)
+    bits = loop(u, injection, supply, slope, reference, leak)[WARM_UP:]
+    tone = TONE_PERIODS * FS / RECORD
+    return bitstream_sndr_db(bits, FS, signal=tone)[0], bitstream_harmonic_dbc(bits, FS, tone, 2)
+
+
+def injection(slope, to_vss, to_supply):
+    """Weights of a trip-point move e over P2: alpha e onto C2's charge, and k e on OUT1 only."""
+    k = 1 + (to_vss + to_supply * (1 - 1 / slope)) / C_AZ
+    return (C1 + C_X) / C2 * k + k - 1, k
 
 
 def main():
@@ -203,57 +271,77 @@ def main():
             sys.exit(f"{args.build}/{cell}.spice is missing, run make netlists first")
     os.environ["PDK"] = "ihp-sg13g2"
     build = args.build.resolve()
+    drawn_pf = decoupling_pf(build / "integrator1.spice")
+    runs = {}
     with tempfile.TemporaryDirectory(prefix="supply_step_") as tmp:
         workdir = Path(tmp)
         shutil.copy(SPICEINIT, workdir / ".spiceinit")
 
-        # Find the search code and the trip sensitivity
+        # Find the search code, the trip sensitivity and G's capacitances
         print(f"searching the header code at {PROCESS} {TEMP} C {VDD} V", flush=True)
         code, vddl = search_code(build, workdir)
-        slope = trip_slope(build, workdir, vddl)
-        print(f"code {code}, VDDL {vddl:.3f} V, trip point moves {slope:.3f} V per V of VDDL", flush=True)
+        slope, to_vss, to_supply = trip_slope(build, workdir, vddl)
+        alpha, k = injection(slope, to_vss, to_supply)
+        print(f"code {code}, VDDL {vddl:.3f} V, trip point moves {slope:.3f} V per V of VDDL, "
+              f"G to VSS {to_vss * 1e15:.1f} fF, G to VDDL {to_supply * 1e15:.1f} fF", flush=True)
+        print(f"a trip move e over P2 adds {alpha:.3f} e to the state and {k:.3f} e to OUT1 alone", flush=True)
 
-        # Measure the supply step of each P2
-        print(f"running stage 1 for {args.cycles} cycles", flush=True)
-        rows = measure(build, workdir, code, vddl, args.cycles)
+        # Measure the supply steps at each decoupling value
+        print(f"the netlist holds {drawn_pf:.1f} pF of decoupling", flush=True)
+        for decap in DECAPS_PF:
+            print(f"running stage 1 for {args.cycles} cycles with {decap} pF", flush=True)
+            runs[decap] = measure(build, scaled_netlist(build / "integrator1.spice", decap, workdir), workdir,
+                                  code, vddl, args.cycles)
 
     # Fit the state update for the input and feedback coefficients, the leak and the input offset
+    rows = runs[max(DECAPS_PF)][0]
     x1, x1_prev, step, u_volts, v_volts = rows.T
     update = np.c_[u_volts, -v_volts, -x1_prev, np.ones(len(x1))]
     gain_in, gain_dac, leak, offset = np.linalg.lstsq(update, x1 - x1_prev, rcond=None)[0]
-    print(f"\nstage 1: input coefficient {gain_in:.4f}, feedback coefficient {gain_dac:.4f} (ideal {A1}), "
-          f"leak {leak * 100:.2f} % per cycle, input offset {offset / gain_in * 1e3:+.2f} mV, "
+    print(f"\nstage 1 at {max(DECAPS_PF)} pF: input coefficient {gain_in:.4f}, feedback coefficient {gain_dac:.4f} "
+          f"(ideal {A1}), leak {leak * 100:.2f} % per cycle, input offset {offset / gain_in * 1e3:+.2f} mV, "
           f"DC transfer {gain_in / gain_dac / (1 + leak):.4f}")
 
-    # Fit the supply step against the output step, each sign apart
-    basis = np.c_[np.clip(x1, 0, None), np.clip(x1, None, 0), x1_prev, np.ones(len(x1))]
-    up, down, prev, const = np.linalg.lstsq(basis, step, rcond=None)[0]
-    residual = np.std(step - basis @ np.array([up, down, prev, const]))
-    print("\n| Output step x1 (mV) | P2 phases | Mean supply step (mV) |")
-    print("|---|---|---|")
+    # Print the supply step against the output step
     edges = [-0.25, -0.15, -0.075, -0.025, 0.025, 0.075, 0.15, 0.25]
+    print("\n| Output step x1 (mV) | P2 phases | " + " | ".join(f"Mean supply step at {d} pF (mV)" for d in DECAPS_PF) + " |")
+    print("|---|---|" + "---|" * len(DECAPS_PF))
     for low, high in zip(edges[:-1], edges[1:]):
         inside = (x1 >= low) & (x1 < high)
         if inside.any():
-            print(f"| {low * 1e3:+.0f} to {high * 1e3:+.0f} | {inside.sum()} | {step[inside].mean() * 1e3:+.3f} |")
-    print(f"\nfit per volt of x1: rising {up * 1e3:.2f} mV/V, falling {down * 1e3:.2f} mV/V, "
-          f"previous state {prev * 1e3:.2f} mV/V, constant {const * 1e3:.3f} mV, residual {residual * 1e6:.1f} uV")
+            means = []
+            for decap in DECAPS_PF:
+                other = runs[decap][0]
+                chosen = (other[:, 0] >= low) & (other[:, 0] < high)
+                means.append(f"{other[chosen, 2].mean() * 1e3:+.3f}" if chosen.any() else "none")
+            print(f"| {low * 1e3:+.0f} to {high * 1e3:+.0f} | {inside.sum()} | " + " | ".join(means) + " |")
 
-    # Estimate the in-band effect for several decoupling values
-    trip_error = lambda now, before: slope * (up * max(now, 0) + down * min(now, 0) + prev * before)
-    print("\n| Decoupling (pF) | SQNR with the supply step (dB) |")
-    print("|---|---|")
-    print(f"| none | {loop_sndr(lambda a, b: 0.0, DECAP_PF):.1f} |")
-    for decap in (10, 20, 40):
-        print(f"| {decap} | {loop_sndr(trip_error, decap):.1f} |", flush=True)
+    # Print the fitted one-pole supply of each run
+    print("\n| Decoupling (pF) | Recovery per phase | Rise (mV/V) | Fall (mV/V) | Residual (uV) |")
+    print("|---|---|---|---|---|")
+    for decap in DECAPS_PF:
+        supply = runs[decap][1]
+        print(f"| {decap} | {supply.recovery:.4f} | {supply.rise * 1e3:.2f} | {supply.fall * 1e3:.2f} | "
+              f"{supply.residual * 1e6:.1f} |")
 
-    # Estimate the effect of the fitted leak, taken for both stages, with and without the input weight
-    no_error = lambda a, b: 0.0
-    print(f"\nwith {leak * 100:.1f} % leak in both stages: SQNR {loop_sndr(no_error, DECAP_PF, leak):.1f} dB")
+    # Run the loop with each fitted supply, without and with the fitted leak
+    print("\n| Decoupling (pF) | SNDR, supply alone (dB) | HD2, supply alone (dBc) | "
+          f"SNDR with {leak * 100:.1f} % leak in both stages (dB) |")
+    print("|---|---|---|---|")
+    sndr, hd2 = loop_figures((alpha, k))
+    print(f"| none | {sndr:.1f} | {hd2:.1f} | {loop_figures((alpha, k), leak=leak)[0]:.1f} |", flush=True)
+    for decap in DECAPS_PF:
+        supply, levels = runs[decap][1], runs[decap][2]
+        reference = float(levels[::2].mean())
+        sndr, hd2 = loop_figures((alpha, k), supply, slope, reference)
+        leaky = loop_figures((alpha, k), supply, slope, reference, leak)[0]
+        print(f"| {decap} | {sndr:.1f} | {hd2:.1f} | {leaky:.1f} |", flush=True)
+
+    # Check the quarter-scale density with and without the input weight
     print("\n| Input weight over feedback weight | Density at a quarter of full scale (ideal 0.25) |")
     print("|---|---|")
     for weight in (1.0, gain_in / gain_dac):
-        quarter = loop(np.full(2200, -0.5 * weight), no_error, DECAP_PF, leak)[-2000:]
+        quarter = loop(np.full(2200, -0.5 * weight), (alpha, k), leak=leak)[-2000:]
         print(f"| {weight:.4f} | {np.mean((quarter + 1) / 2):.4f} |")
 
 

@@ -16,6 +16,21 @@ A step down needs the NMOS to sink the output charge. The trip point must stay a
 | 2 | NMOS 2/3 um, PMOS 24/0.35 um in 4 fingers | 2.7 mV | development bench with ideal phases; rejected because VDDL falls to 0.65 V at ff 85 C |
 | 3 | NMOS 2/3 um, PMOS 28/0.35 um in one finger | 5.29 mV (200 mV step down), 1.53 mV (203 mV step up) | `signoff sim signoff/lysdelta.toml settling --corner slow` |
 
+## Attempts on the drawn layout
+
+These runs simulate the present drawing of integrator1 (the wide-track floorplan) redrawn by `make all` with each sizing, so they compare sizings and do not predict the column floorplan. Every row is at ss, 0 C, 1.14 V with integrator1 extracted.
+
+| Attempt | Stage 1 inverter | Error up / down at slow | Gain1 at fast | Trip point floor (ff 85 C) | Run |
+|---|---|---|---|---|---|
+| 4 | NMOS 2/3 um, PMOS 28/0.35 um | 9.57 / 21.58 mV (179 / 200 mV steps) | 36.7 dB (operating point) | 0.382 V, VDDL 0.764 V | `signoff sim signoff/lysdelta.toml settling --corner slow` |
+| 5 | as 4, the clock generator's phase outputs replaced by ideal trapezoids at the measured crossings and edge times | 9.62 / 22.31 mV | not run | as 4 | development copy of the deck of attempt 4 |
+| 6 | NMOS 3/3 um, PMOS 32/0.35 um | 10.07 / 20.30 mV | 36.24 dB | 0.331 V, VDDL 0.733 V (sweep) and 0.702 V (integrators bench) | `signoff sim signoff/lysdelta.toml settling --corner slow` and `integrators --corner fast` |
+| 7 | NMOS 2.75/3 um, PMOS 28/0.35 um | 9.96 / 20.40 mV | 36.2 dB (operating point) | 0.341 V, VDDL 0.723 V | `signoff sim signoff/lysdelta.toml settling --corner slow` |
+
+Attempt 5 shows that the clock generator adds nothing to the error, because ideal phases read the same figure within 0.7 mV. The error belongs to the circuit and its drawn wiring.
+
+Widening the NMOS toward W/L of 1 gains only 6% on the step down. The local supply sets the limit before the trip point does: at ff 85 C a wider NMOS pulls VDDL below 0.72 V (0.712 V with NMOS 3/3 um and PMOS 28/0.35 um), and the wider PMOS of attempt 6 that restores it in the sweep still leaves VDDL at 0.702 V in the integrators bench. Attempt 7 holds VDDL at 0.723 V in the sweep with no margin. Neither attempt was run through the calibration bench, so the committed unit stays NMOS 2/3 um and PMOS 28/0.35 um. The column floorplan is the lever left, because the drawn tracks take the error from 5.7 mV to 21.6 mV.
+
 ## Fix
 
 None within the specification's capacitors and bias. The unit was chosen for the best settling that meets the gain, trip-point and local-supply limits at every corner (inverter-sizing.md). The row stays unmet with its figure.

@@ -6,36 +6,42 @@ Stage 1's local supply VDDL is decoupled by 40 pF of cap_cmim, as five devices o
 
 Each integrate phase moves OUT1 from the trip point to the trip point plus the whole state x1. The charge for that step comes from VDDL, and the trip point follows VDDL at 0.72 V per V (tt). Because C_AZ stored the trip point at the end of P1, a supply step between the end of P1 and the end of P2 reads as an error at the summing node of the same size as the trip-point shift.
 
+## Charge balance of a supply step
+
+C_AZ holds X - G = A - T1 from the end of P1. Over P2 the local supply moves by dL and the trip point by e = s dL, where s is the tied inverter's slope. G ends P2 at T1 + e. Its island holds C_AZ (G - X) + C_G0 G + C_GL (G - L) constant, where C_G0 is G's capacitance to VSS (mostly the NMOS gate) and C_GL to VDDL (the PMOS gate to source and bulk). X therefore ends P2 at A + k e, with
+
+    k = 1 + (C_G0 + C_GL (1 - 1/s)) / C_AZ
+
+Adding both islands removes C_AZ, and the charge that X's rise draws from C1 (100 fF), X's own wiring C_X and G's capacitances lands on C2 (400 fF). The state across C2 gains alpha e per cycle, with
+
+    alpha = k (C1 + C_X) / C2 + k - 1
+
+OUT1 ends P2 at k e above the carried state, and stage 2 reads it against the trip point of the next P1, so the k e part is not carried. At tt (s = 0.724, C_G0 = 44.9 fF, C_GL = 52.5 fF from the operating point, C_X = 20 fF from the wiring budget) this gives alpha = 0.381 and k = 1.062. The first measurement injected -a1 e instead of +alpha e.
+
 ## Measurement
 
 You can repeat the check with:
 
 ```
 make netlists
-python3 benches/checks/supply_step.py
+python3 benches/checks/supply_step.py --corner tt
 ```
 
-The script finds the search code at tt (code 20, VDDL 0.903 V), then runs integrator1 with integrator2 as its load for 120 cycles at 25 MHz. The input is a fast sine at half of full scale, and D follows the decisions of an ideal loop for that input, so x1 covers both signs. It reads VDDL at the end of each P1 and P2, fits the supply step of each P2 against x1, and runs the difference equations with the resulting trip-point error for 10, 20 and 40 pF. The error enters as -a1 e plus its first difference, and the model has no leak, noise or other error, so the SQNR shows this effect alone.
+The script runs integrator1 with integrator2 as its load for 120 cycles with ideal phase sources, once for each decoupling value (the netlist's decoupling plates scaled in a scratch copy), and fits the one-pole supply update of the model (recovery, per-phase constant, rise and fall per volt of output move) to VDDL at the end of every phase. The difference equations then run with that supply and the injection above for 51,272 cycles, and the last 51,200 are read with the project's sinc3 SNDR on a 20.0 kHz tone at -6 dBFS (41 periods in 2048 decimated samples).
 
-| Output step x1 (mV) | P2 phases | Mean supply step at 40 pF (mV) |
-|---|---|---|
-| -150 to -75 | 25 | +0.568 |
-| -75 to -25 | 36 | +0.079 |
-| -25 to +25 | 32 | -0.090 |
-| +25 to +75 | 20 | -0.439 |
-| +75 to +150 | 5 | -1.059 |
+| Decoupling (tt) | SNDR, supply alone | HD2, supply alone | SNDR with 6.1% leak in both stages |
+|---|---|---|---|
+| none | 84.9 dB | -109.2 dBc | 64.0 dB |
+| 10 pF | 83.3 dB | -96.4 dBc | 62.3 dB |
+| 20 pF | 84.7 dB | -97.9 dBc | 62.3 dB |
+| 40 pF | 84.5 dB | -93.8 dBc | 62.4 dB |
 
-The fit gives -11.1 mV per V of x1 on rising steps and -8.8 mV per V on falling steps, with a further 7.0 mV per V from the state of the cycle before. The dip is larger on rising steps, as expected, but it is not one-sided, because falling steps also shift the supply through the change of inverter current.
+At tt the supply step costs under 0.2 dB at 20 pF against 40 pF, so 20 pF serves. Note that the fitted supply leaves residuals of 256, 420 and 744 uV at 40, 20 and 10 pF, and the recovery per phase (0.09, 0.44, 0.67) grows faster than 1/C, so the fit and not only the circuit shapes the 10 pF figure. The slow and fast corners were not run.
 
-| Decoupling (pF) | SQNR at -6 dBFS with the supply step alone (dB) |
-|---|---|
-| none | 85.4 |
-| 10 | 61.6 |
-| 20 | 67.5 |
-| 40 | 73.2 |
+## First attempt
 
-The estimate of the lysdelta architecture (Integrator) for a fully one-sided dip was 51, 57 and 63 dB. The measured dependence is about 10 dB kinder, and 40 pF leaves 73 dB from this source, so 40 pF is kept. A smaller value would save MIM area at the cost of margin against the 62 dB row once noise and leak are added.
+The first version of the script took a Hann-windowed FFT of the raw bitstream, counted bins 1 to 3 (where the dip's DC shift lands) as noise, and injected the trip error as -a1 e plus its first difference. It read 61.6, 67.5 and 73.2 dB at 10, 20 and 40 pF at tt, which set the 40 pF that was drawn.
 
 ## Limits of this check
 
-The run is at tt only and uses ideal phase sources with 0.2 ns edges behind 100 ohm, not the clock generator. The supply-step fit has a residual of 45 uV, small against the steps. The same script fits the stage 1 state update (input coefficient 0.234, feedback coefficient 0.220, leak 6.0% per cycle, input offset -2.3 mV at tt), which inverter-sizing.md discusses. Run it with `--corner slow` or `--corner fast` for the other corners.
+The run uses ideal phase sources with 0.2 ns edges behind 100 ohm, not the clock generator, and the schematic of integrator1. The same script fits the stage 1 state update at the largest decoupling value, which inverter-sizing.md discusses.
