@@ -237,8 +237,12 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        +0.5 e + 1.17 de. Measured with the project's sinc³ SNDR and that injection, 20 pF stays
        within 0.5 dB of 40 pF once R24 and R25 are in, and would save 13,300 um² a column.
      - degrades a budget
-     - Open, for the later work: re-measure the dip with the project's SNDR code and the corrected
-       injection, then resize the decoupling.
+     - Re-measured at tt with the charge balance (the state carries 0.38 of the trip-point shift
+       and OUT1 a further 1.06 that the next cycle drops) and the project's sinc³ SNDR on a
+       coherent tone: the dip alone reads 83.3, 84.7 and 84.5 dB at 10, 20 and 40 pF, and with
+       6.1% leak in both stages 20 pF costs under 0.2 dB against 40 pF
+       (``doc/notes/stage1-decoupling.md``). Open: slow and fast are not run, and 40 pF stays
+       drawn until the column floorplan of R24 places 20 pF.
      - ``doc/notes/stage1-decoupling.md``, and the model's one-pole supply state at every corner
        (``supply_recovery1`` and the supply draw that the model bench prints).
    * - R27
@@ -266,9 +270,12 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        near 1, which scales the settling error at slow by about 0.65. Even with R24 the estimate
        is 2.7 mV against 1 mV.
      - degrades a margin
-     - Open, for the later work: run the slow settling deck once with ideal phases to split the
-       circuit's share from the clock generator's, then widen the NMOS to the swing that the loop
-       needs, with the gain at the swing's ends checked, and record it as an attempt.
+     - Run on the drawn block at slow: with ideal phases behind the clock generator's edges the
+       settling deck reads 9.62 and 22.31 mV (up, down) against 9.57 and 21.58 mV, so the clock
+       generator adds nothing. An NMOS of 3/3 um and of 2.75/3 um gained about 6% on the step
+       down and took VDDL at ff, 85 C to 0.70 to 0.72 V against its 0.72 V floor, so the unit is
+       unchanged (attempts 4 to 7 in ``doc/notes/integrator-settling-slow.md``). Open: the
+       column floorplan of R24, on which the settling is run again.
      - The ``settling_first`` row (unmet, 21.66 mV at slow in the CI run of commit cae6f5e), the
        ``gain_first`` row and the swing budget at fast.
    * - R30

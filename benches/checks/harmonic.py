@@ -48,6 +48,27 @@ coutb OUTB 0 10f
 """
 
 
+# Clock generator's 50% edges at tt within one 40 ns cycle (rise, fall), read from a 400 ns run of
+# this deck with the transistor clock generator; the ideal phases copy them with 0.15 ns edges.
+PHASE_EDGES = {
+    "P1": (3.232, 22.114), "P1B": (22.200, 3.319), "P1E": (3.185, 21.710), "P1EB": (21.601, 3.072),
+    "P2": (23.601, 1.781), "P2B": (1.858, 23.680), "P2E": (23.551, 1.374), "P2EB": (1.259, 23.423),
+    "CP1": (23.611, 1.437), "CP1B": (1.415, 23.583), "CP2": (3.241, 21.780), "CP2B": (21.752, 3.224),
+    "QCLK": (20.351, 23.561),
+}
+
+
+def ideal_clockgen(period, supply, edge=0.15e-9, start=1e-9):
+    lines = [".subckt clockgen VDD VSS CLK DONE CEN P1 P1B P1E P1EB P2 P2B P2E P2EB CP1 CP1B CP2 CP2B QCLK CCLK"]
+    for name, (rise, fall) in PHASE_EDGES.items():
+        rise, fall = rise * 1e-9, fall * 1e-9
+        low, high, first, second = (0, supply, rise, fall) if rise < fall else (supply, 0, fall, rise)
+        lines.append(f"v{name.lower()} {name} VSS pulse({low} {high} {start + first - edge / 2:.4g} {edge:.3g} {edge:.3g} "
+                     f"{second - first - edge:.4g} {period:.4g})")
+    lines += ["vcclk CCLK VSS 0", ".ends", ""]
+    return "\n".join(lines)
+
+
 def subcircuit(text, cell):
     found = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
     if not found:
@@ -60,12 +81,12 @@ def replace_subcircuit(text, cell, body):
     return text[:found.start()] + body + text[found.end():]
 
 
-def hold_supply(text, level):
-    """Hold integrator1's local supply with an ideal source inside its subcircuit."""
-    found = subcircuit(text, "integrator1")
+def hold_supply(text, level, cell="integrator1"):
+    """Hold an integrator's local supply with an ideal source inside its subcircuit."""
+    found = subcircuit(text, cell)
     body = found.group(0)
     if not re.search(r"\bvddl\b", body, re.I):
-        raise MeasureError("integrator1 has no node vddl")
+        raise MeasureError(f"{cell} has no node vddl")
     body = re.sub(r"^\.ends", f"vhold_vddl vddl VSS {level}\n.ends", body, count=1, flags=re.M | re.I)
     return text[:found.start()] + body + text[found.end():]
 
@@ -93,8 +114,12 @@ def build(args, out):
             raise MeasureError(f"{SCHEMATIC} includes other files")
     if "hold_vddl1" in args.variant:
         cells = hold_supply(cells, args.vddl1 if args.vddl1 is not None else vddl)
+    if "hold_vddl2" in args.variant:
+        cells = hold_supply(cells, vddl, "integrator2")
     if "ideal_comparator" in args.variant:
         cells = replace_subcircuit(cells, "comparator", IDEAL_COMPARATOR)
+    if "ideal_phases" in args.variant:
+        cells = replace_subcircuit(cells, "clockgen", ideal_clockgen(PERIOD, supply))
     if args.options:
         header += f".option {args.options}\n"
     (out / "cells.spice").write_text(cells)
@@ -112,18 +137,23 @@ def build(args, out):
                           deck, flags=re.M)
     if count != 1:
         raise MeasureError("the deck has no tran line to lengthen")
-    if "half_clock" in args.variant:
+    scale = args.clock_scale * (2 if "half_clock" in args.variant else 1)
+    if scale != 1:
         deck, count = re.subn(r"pulse\(0 (\S+) 1n 0\.2n 0\.2n \S+ \S+\)",
-                              lambda m: f"pulse(0 {m.group(1)} 1n 0.2n 0.2n {PERIOD - 0.2e-9:.4g} {2 * PERIOD:.4g})", deck)
+                              lambda m: f"pulse(0 {m.group(1)} 1n 0.2n 0.2n {scale * PERIOD / 2 - 0.2e-9:.4g} {scale * PERIOD:.4g})", deck)
         deck, count_sine = re.subn(r"sin\((\S+) (\S+) (\S+) 0 0 0\)",
-                                   lambda m: f"sin({m.group(1)} {m.group(2)} {float(m.group(3)) / 2:.6g} 0 0 0)", deck)
-        deck = re.sub(r"^tran 0\.1n (\S+)n", lambda m: f"tran 0.1n {2 * float(m.group(1)):.1f}n", deck, flags=re.M)
+                                   lambda m: f"sin({m.group(1)} {m.group(2)} {float(m.group(3)) / scale:.6g} 0 0 0)", deck)
+        deck = re.sub(r"^tran 0\.1n (\S+)n", lambda m: f"tran 0.1n {scale * float(m.group(1)):.1f}n", deck, flags=re.M)
         if count != 1 or count_sine != 1:
             raise MeasureError("the deck's clock or tone line was not found")
     if "ideal_vin" in args.variant:
         deck = deck.replace("vin_src vin_src 0", "vin_src vin 0")
         deck = re.sub(r"^rvin .*\n|^cvin .*\n", "", deck, flags=re.M)
         deck = deck.replace("v(vin_src)", "v(vin)")
+    if "ideal_references" in args.variant:
+        deck, count = re.subn(r"^(rref[pn] \S+ \S+) 50$", r"\1 1m", deck, flags=re.M)
+        if count != 2:
+            raise MeasureError("the deck's reference resistors were not found")
     if "source_1ohm" in args.variant:
         deck = re.sub(r"^rvin vin_src vin 5k", "rvin vin_src vin 1", deck, flags=re.M)
     if args.vin_cap is not None:
@@ -177,7 +207,7 @@ def analyse(out, args, supply):
 
     # local supply over the record
     time, level = waves["vddl1"]
-    period = 2 * PERIOD if "half_clock" in args.variant else PERIOD
+    period = args.clock_scale * (2 if "half_clock" in args.variant else 1) * PERIOD
     record = (time > (SKIP_CYCLES + LEAD) * period)
     return spectrum, float(level[record].mean()), float(level[record].min()), bits.size, terms, residual.std(), column
 
@@ -188,11 +218,12 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=Path("/tmp/harmonic"), help="parent of the run folders")
     parser.add_argument("--run", type=Path, default=RUN, help=f"finished loop bench run (default {RUN})")
     parser.add_argument("--variant", nargs="*", default=[],
-                        choices=["ideal_vin", "source_1ohm", "hold_vddl1", "schematic", "ideal_comparator", "half_clock"])
+                        choices=["ideal_vin", "source_1ohm", "hold_vddl1", "schematic", "ideal_comparator", "half_clock", "ideal_phases", "hold_vddl2", "ideal_references"])
     parser.add_argument("--cycles", type=int, default=1024, help="record length in cycles")
     parser.add_argument("--periods", type=int, default=1, help="tone periods in the record")
     parser.add_argument("--level", type=float, default=-6.02, help="tone in dBFS")
     parser.add_argument("--vddl1", type=float, default=None, help="held VDDL1 (default the replica's)")
+    parser.add_argument("--clock-scale", type=float, default=1.0, help="clock period and tone period scaled by this factor")
     parser.add_argument("--vin-cap", default=None, help="column line capacitance in place of 1p")
     parser.add_argument("--options", default="", help="extra .option line")
     parser.add_argument("--max-step", default=None, help="maximum time step in place of the deck's")

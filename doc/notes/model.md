@@ -108,3 +108,5 @@ quarters.
 ## Limits
 
 The model holds no comparator offset in the search, no metastability and no clock jitter. The clocked run is 160 cycles, so the fitted leak is good to about a percentage point, as the loop bench's note says of its own 136 cycles. The step table is fitted at 0.8 of full scale and read at -6 dBFS.
+
+The model carries the trip point's move over a phase into the state with the weight 1 + a_in (charge_factor, about 1.2). A charge balance of both islands (doc/notes/stage1-decoupling.md, Charge balance of a supply step) gives about 0.38 carried at tt, with a further 1.06 seen on OUT1 only and dropped by the next cycle. The model may therefore over-weight the supply dip by about three times. This was found by reading `stage_parameters` in lysdelta/model.py and the integrate task of rtl/lysdelta_model.sv against that balance, not by a run, and it is not mended.

@@ -74,6 +74,26 @@ The input network needs no change for the harmonic.
 
 `.option itl4=100` (100 Newton iterations per time point in place of 10) carried the schematic deck through 904 cycles, and it is the option to try first on a long run that stops at REFP. It was not tried on the extracted deck. No run with an ideal comparator and none at fast was made, and every figure here is from a single run at tt. The schematic has no estimated wire loads now that integrator1 is drawn.
 
+## Second set of splits
+
+A second set of runs, made the same way with `benches/checks/harmonic.py` on the same loop bench run folder (tt, code 20), added three variants: `ideal_phases` (the clock generator replaced by pulse sources with 0.15 ns edges at its own 50% crossings, read from a 400 ns run of this deck), `ideal_references` (REFP and REFN behind 1 mohm in place of 50 ohm) and `hold_vddl2` (stage 2's local supply held at the replica's 0.903 V), and `--clock-scale` for any clock period. Every record is 768 cycles with one tone period, so three bins lie below 100 kHz. Runs on the schematic netlist carry `--options itl4=100`.
+
+| Run | Record | SNDR | HD2 | HD3 | x1[n-1]^2 (1/V) | CPU minutes |
+|---|---|---|---|---|---|---|
+| extracted, ideal comparator | 768 | 55.34 dB | -55.69 dBc | -66.36 dBc | -0.381 ± 0.011 | 20.8 |
+| extracted, clock period 1.5 times | 768 | 61.47 dB | -68.43 dBc | -62.45 dBc | -0.016 ± 0.005 | 23.5 |
+| schematic, ideal comparator | 768 | 53.27 dB | -53.32 dBc | -72.82 dBc | +0.078 ± 0.020 | 15.9 |
+| schematic, ideal phases | 768 | 51.61 dB | -51.62 dBc | -77.15 dBc | +0.010 ± 0.002 | 10.8 |
+| schematic, ideal references | 768 | 50.17 dB | -50.30 dBc | -65.30 dBc | +0.020 ± 0.014 | 17.0 |
+| schematic, VDDL2 held | 768 | 47.30 dB | -47.61 dBc | -58.85 dBc | -0.010 ± 0.013 | 17.0 |
+| schematic, clock period 1.5 times | 768 | 48.21 dB | -48.32 dBc | -64.23 dBc | +0.070 ± 0.013 | 18.4 |
+
+On the extraction the harmonic follows the time that stage 1 is given: at 1.5 and 2 times the clock period it falls to -68.4 and -69.5 dBc and the even term of the fit goes with it, while an ideal quantizer, an ideal column source and a held VDDL1 leave it at -52.6 to -55.7 dBc. On the drawn block, stage 1's falling step that does not settle within P2 therefore makes the harmonic, and shorter tracks (the column floorplan of the design review, R24) are its mend.
+
+The schematic runs do not behave that way. With no part made ideal that changes the circuit's timing, they spread from -47.6 to -54.0 dBc, and a longer clock period makes the harmonic larger, not smaller, while the fit finds no even term in stage 1. A harmonic that grows with the period points at something slow on a floating node (leakage or a drift after the start) rather than settling, or at the short record: with three bins in band, a slow drift of the state after the start lands in the harmonic's bin. Neither was split here, and the schematic figures are not taken as a second source until a longer record at tt (2048 cycles or more) repeats them. Note that the schematic netlist carries no wire loads since integrator1 was drawn.
+
+These runs took 10.8 to 23.5 CPU minutes each, three to six at a time on the 8 cores.
+
 ## Reproducing
 
 ```
@@ -85,6 +105,13 @@ python3 benches/checks/harmonic.py ideal_vin --variant ideal_vin --root /tmp/har
 python3 benches/checks/harmonic.py half_clock --variant half_clock --cycles 768 --root /tmp/harmonic
 python3 benches/checks/harmonic.py hold_vddl1 --variant hold_vddl1 --vddl1 0.9019 --cycles 768 --root /tmp/harmonic
 python3 benches/checks/harmonic.py schematic --variant schematic --cycles 768 --options itl4=100 --root /tmp/harmonic
+python3 benches/checks/harmonic.py ext_idealq --variant ideal_comparator --cycles 768 --root /tmp/harmonic
+python3 benches/checks/harmonic.py ext_scale15 --clock-scale 1.5 --cycles 768 --root /tmp/harmonic
+python3 benches/checks/harmonic.py sch_idealq --variant schematic ideal_comparator --cycles 768 --options itl4=100 --root /tmp/harmonic
+python3 benches/checks/harmonic.py sch_idealclk --variant schematic ideal_phases --cycles 768 --options itl4=100 --root /tmp/harmonic
+python3 benches/checks/harmonic.py sch_refs --variant schematic ideal_references --cycles 768 --options itl4=100 --root /tmp/harmonic
+python3 benches/checks/harmonic.py sch_vddl2 --variant schematic hold_vddl2 --cycles 768 --options itl4=100 --root /tmp/harmonic
+python3 benches/checks/harmonic.py sch_scale15 --variant schematic --clock-scale 1.5 --cycles 768 --options itl4=100 --root /tmp/harmonic
 ```
 
 The script takes the loop bench's run folder (build/signoff/lysdelta.sim.loop/spec/loop/tt) for its models, cells, code and VDDL. Other variants are `ideal_comparator` and `source_1ohm`, neither of them run here, and `--options` adds an `.option` line. `--analyse` reads a finished run again. Each 1024-cycle run takes about 34 CPU minutes.

@@ -45,3 +45,16 @@ The first version of the script took a Hann-windowed FFT of the raw bitstream, c
 ## Limits of this check
 
 The run uses ideal phase sources with 0.2 ns edges behind 100 ohm, not the clock generator, and the schematic of integrator1. The same script fits the stage 1 state update at the largest decoupling value, which inverter-sizing.md discusses.
+
+## MOS capacitance under the MIM
+
+20 pF of cap_cmim alone takes 13,333 um2, so a column within 15,000 um2 needs MOS capacitance under the plates. Operating-point and AC runs of single devices with the gate on the local supply and source, drain and bulk on VSS (development decks, `ngspice -b` with the kit's models) gave:
+
+| Device | Corner and gate voltage | Gate current | Capacitance |
+|---|---|---|---|
+| sg13_lv_nmos 10/10 um | ff, 85 C, 1.26 V | 291 nA | 1.31 pF (13 fF/um2) |
+| sg13_lv_nmos 10/10 um | ff, 85 C, 0.9 V | 45 nA | 1.27 pF |
+| sg13_hv_nmos 10/10 um | ff, 85 C, 0.9 and 1.26 V | none modelled | 0.44 pF |
+| sg13_hv_nmos, 10 fingers of 8/5 um | tt, 27 C, 0.7, 0.9 and 1.1 V | none modelled | 1.46, 1.62 and 1.68 pF |
+
+The thin-oxide device would draw several percent of the 5 uA bias for a few pF, so the thick-oxide device (about 4 fF/um2) is the one to place under the MIM. Its model holds no gate-leakage term, so its leakage is not simulated. The split is not drawn yet.
