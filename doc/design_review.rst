@@ -284,10 +284,13 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        -56.8 dBc and HD3 at -62.0 and -62.9 dBc, against -72 dBc budgeted. A 10 fF C_g (R25)
        lowered HD3 and the noise floor but left HD2, so the harmonic is the first limit.
      - blocks a requirement
-     - Open: find the source of HD2 before sizing anything for the leak, from its slope against
-       input level and from development copies in which one part at a time is ideal (the input
-       switch and column source, stage 1's asymmetric step, the gain over the swing, the
-       local-supply dip), then mend that part. The column floorplan of R24 is the first candidate.
+     - Split on development copies of the loop deck at tt (``doc/notes/second-harmonic.md``): the
+       harmonic falls as a square law with level, and on the drawn block it goes away with time
+       (-68.4 and -69.5 dBc at 1.5 and 2 times the clock period) while an ideal column source, a
+       held VDDL1 and an ideal quantizer leave it at -52.6 to -55.7 dBc, so stage 1's falling
+       step, unsettled at the end of P2, makes it. Open: the column floorplan of R24 that mends
+       it is not drawn, and the schematic netlist's own -47.6 to -54.0 dBc, which grows with the
+       clock period, is not split.
      - The transistor spectrum of the whole modulator at fast (``make spectrum``), which prints
        SNDR, HD2 and HD3 over 4096 cycles with the model's spectrum beside it: 54.1 dB, HD2 -55.5
        dBc and HD3 -69.8 dBc on the tree of commit e0b1904 (``doc/notes/transistor-spectrum.md``).

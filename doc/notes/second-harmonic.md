@@ -81,6 +81,7 @@ A second set of runs, made the same way with `benches/checks/harmonic.py` on the
 | Run | Record | SNDR | HD2 | HD3 | x1[n-1]^2 (1/V) | CPU minutes |
 |---|---|---|---|---|---|---|
 | extracted, ideal comparator | 768 | 55.34 dB | -55.69 dBc | -66.36 dBc | -0.381 ± 0.011 | 20.8 |
+| extracted, `itl4=100` (control for the schematic runs' option) | 768 | 53.19 dB | -53.50 dBc | -64.77 dBc | -0.361 | 26.3 |
 | extracted, clock period 1.5 times | 768 | 61.47 dB | -68.43 dBc | -62.45 dBc | -0.016 ± 0.005 | 23.5 |
 | schematic, ideal comparator | 768 | 53.27 dB | -53.32 dBc | -72.82 dBc | +0.078 ± 0.020 | 15.9 |
 | schematic, ideal phases | 768 | 51.61 dB | -51.62 dBc | -77.15 dBc | +0.010 ± 0.002 | 10.8 |

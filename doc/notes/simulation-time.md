@@ -53,6 +53,8 @@ by 50 nV in a 20 ns phase, far below any figure here.
 
 ## Whole CI run
 
+The latest whole run, of commit c29d913 on a fresh clone with an empty HOME, took 50.0 minutes of wall time and 319 CPU minutes on 8 cores (from `/usr/bin/time` around `.ci/run`), with one development ngspice run on the machine beside it for its first 40 minutes. No circuit changed since the run of commit e0b1904.
+
 One run of `.ci/run` on a fresh clone (build, Python tests, then `signoff run` with every bench at
 every corner and 60 mismatch samples) took 36 minutes of wall time on 8 cores and 273 minutes of
 CPU time. signoff runs the decks side by side, one thread each.
