@@ -49,7 +49,7 @@ coutb OUTB 0 10f
 
 
 # Clock generator's 50% edges at tt within one 40 ns cycle (rise, fall), read from a 400 ns run of
-# this deck with the transistor clock generator; the ideal phases copy them with 0.15 ns edges.
+# this deck with integrator1's schematic, an ideal quantizer and the transistor clock generator; the ideal phases copy them with 0.15 ns edges.
 PHASE_EDGES = {
     "P1": (3.232, 22.114), "P1B": (22.200, 3.319), "P1E": (3.185, 21.710), "P1EB": (21.601, 3.072),
     "P2": (23.601, 1.781), "P2B": (1.858, 23.680), "P2E": (23.551, 1.374), "P2EB": (1.259, 23.423),

@@ -18,7 +18,7 @@ A step down needs the NMOS to sink the output charge. The trip point must stay a
 
 ## Attempts on the drawn layout
 
-These runs simulate the present drawing of integrator1 (the wide-track floorplan) redrawn by `make all` with each sizing, so they compare sizings and do not predict the column floorplan. Every row is at ss, 0 C, 1.14 V with integrator1 extracted.
+These runs were made on the circuits of commit 3712537, with each sizing changed in a development copy of the generator. They simulate the present drawing of integrator1 (the wide-track floorplan) redrawn by `make all` with each sizing, so they compare sizings and do not predict the column floorplan. Every row is at ss, 0 C, 1.14 V with integrator1 extracted.
 
 | Attempt | Stage 1 inverter | Error up / down at slow | Gain1 at fast | Trip point floor (ff 85 C) | Run |
 |---|---|---|---|---|---|

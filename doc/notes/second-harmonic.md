@@ -6,7 +6,7 @@ The second harmonic is made by something that runs out of time at 25 MHz. Run at
 
 ## Runs
 
-Every run is a development copy of the loop bench's deck (integrator1 extracted, integrator2, clock generator and quantizer on their schematics, code 20 from the replica search, VDDL started at 0.903 V) at tt, 1.2 V and 27 C, made and read by `benches/checks/harmonic.py`. The deck runs the record plus 136 cycles. The record starts 80 cycles after the start, and the decisions, sampled as the loop bench samples D, are read by `bitstream_tone_spectrum` (sinc3 by 32, rectangular window, exactly one or two tone periods in the record). The options are the project's (gear, reltol 1e-3, rshunt 1e12, one thread) with the loop deck's 0.5 ns maximum step, unless the table says otherwise. CPU time is ngspice's own, from the script's rusage.
+Every run is a development copy of the loop bench's deck on the circuits of commit 3712537, made by the script as committed in edb4621 (integrator1 extracted, integrator2, clock generator and quantizer on their schematics, code 20 from the replica search, VDDL started at 0.903 V) at tt, 1.2 V and 27 C, made and read by `benches/checks/harmonic.py`. The deck runs the record plus 136 cycles. The record starts 80 cycles after the start, and the decisions, sampled as the loop bench samples D, are read by `bitstream_tone_spectrum` (sinc3 by 32, rectangular window, exactly one or two tone periods in the record). The options are the project's (gear, reltol 1e-3, rshunt 1e12, one thread) with the loop deck's 0.5 ns maximum step, unless the table says otherwise. CPU time is ngspice's own, from the script's rusage.
 
 | Run | Cycles in the record | Tone | SNDR | HD2 | HD3 | CPU minutes |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The input network needs no change for the harmonic.
 
 ## Second set of splits
 
-A second set of runs, made the same way with `benches/checks/harmonic.py` on the same loop bench run folder (tt, code 20), added three variants: `ideal_phases` (the clock generator replaced by pulse sources with 0.15 ns edges at its own 50% crossings, read from a 400 ns run of this deck), `ideal_references` (REFP and REFN behind 1 mohm in place of 50 ohm) and `hold_vddl2` (stage 2's local supply held at the replica's 0.903 V), and `--clock-scale` for any clock period. Every record is 768 cycles with one tone period, so three bins lie below 100 kHz. Runs on the schematic netlist carry `--options itl4=100`.
+A second set of runs, made the same way with `benches/checks/harmonic.py` as committed in c29d913 on the same loop bench run folder (circuits of commit 3712537, tt, code 20), added three variants: `ideal_phases` (the clock generator replaced by pulse sources with 0.15 ns edges at its own 50% crossings, read from a 400 ns run of this deck), `ideal_references` (REFP and REFN behind 1 mohm in place of 50 ohm) and `hold_vddl2` (stage 2's local supply held at the replica's 0.903 V), and `--clock-scale` for any clock period. Every record is 768 cycles with one tone period, so three bins lie below 100 kHz. Runs on the schematic netlist carry `--options itl4=100`.
 
 | Run | Record | SNDR | HD2 | HD3 | x1[n-1]^2 (1/V) | CPU minutes |
 |---|---|---|---|---|---|---|

@@ -36,7 +36,7 @@ The script runs integrator1 with integrator2 as its load for 120 cycles with ide
 | 20 pF | 84.7 dB | -97.9 dBc | 62.3 dB |
 | 40 pF | 84.5 dB | -93.8 dBc | 62.4 dB |
 
-At tt the supply step costs under 0.2 dB at 20 pF against 40 pF, so 20 pF serves. Note that the fitted supply leaves residuals of 256, 420 and 744 uV at 40, 20 and 10 pF, and the recovery per phase (0.09, 0.44, 0.67) grows faster than 1/C, so the fit and not only the circuit shapes the 10 pF figure. The slow and fast corners were not run.
+The table is one run of the script as committed in 6eb5019, on the circuits of commit 3712537. At tt the supply step costs under 0.2 dB at 20 pF against 40 pF, so 20 pF serves. Note that the fitted supply leaves residuals of 256, 420 and 744 uV at 40, 20 and 10 pF, and the recovery per phase (0.09, 0.44, 0.67) grows faster than 1/C, so the fit and not only the circuit shapes the 10 pF figure. The slow and fast corners were not run.
 
 ## First attempt
 
