@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON)
 CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
@@ -27,9 +28,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 layout: build/gds/integrator1.gds
 
-build/gds/integrator1.gds: layout/integrator1.py build/xschem/integrator1.spice
+# Magic keeps reading its console after a script error, so a run that leaves no GDS fails here.
+build/gds/integrator1.gds: layout/integrator1.tcl build/xschem/integrator1.spice
 	@mkdir -p build/gds
-	$(KLAYOUT_PYTHON) -B layout/integrator1.py build/xschem/integrator1.spice $@
+	rm -f $@
+	NETLIST=build/xschem/integrator1.spice GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null
+	test -s $@
 
 snapshot: build/gds/integrator1.gds
 	$(KLAYOUT_PYTHON) -B layout/snapshot.py $< doc/integrator1.png

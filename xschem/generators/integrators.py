@@ -231,12 +231,18 @@ def arrays(schematic, decoupling_pf, wires, x0, y0):
     schematic.fet("p", "MPRE", x0, y0, "VDDL", "START", "VDD", "VDD", 1, 0.5,
                   note="precharge while START is low, L=0.5u for leakage")
 
-    # split the decoupling into MIM plates of at most 8 pF
-    count = max(1, math.ceil(decoupling_pf / 8.0))
-    side = round(math.sqrt(decoupling_pf * 1000 / count / 1.5), 1)
-    for index in range(count):
-        schematic.cap(f"CDEC{index}", x0 + 250 + 200 * index, y0, "VDDL", "VSS", side, side,
-                      note=f"{decoupling_pf / count:.1f} pF of {decoupling_pf:g}, under the MIM.g area")
+    # split the decoupling into MIM plates of at most 8 pF, or take the drawn plates as given
+    if isinstance(decoupling_pf, list):
+        plates = decoupling_pf
+        total = sum(w * l * 1.5e-3 for w, l in plates)
+    else:
+        count = max(1, math.ceil(decoupling_pf / 8.0))
+        side = round(math.sqrt(decoupling_pf * 1000 / count / 1.5), 1)
+        plates = [(side, side)] * count
+        total = decoupling_pf
+    for index, (w, l) in enumerate(plates):
+        schematic.cap(f"CDEC{index}", x0 + 250 + 200 * index, y0, "VDDL", "VSS", w, l,
+                      note=f"{w * l * 1.5e-3:.1f} pF of {total:.3g}, under the MIM.g area")
 
     if wires:
         schematic.text(x0, y0 + 120, "Estimated wire loads (fF)", 0.4)
@@ -337,7 +343,8 @@ def integrator1():
     inverter(schematic, "IP", 2280, ARRAYS, "P2DB", "P2D")
     nand(schematic, "GN", 2560, ARRAYS, "P2", "DB", "P2NB", "GNM")
     inverter(schematic, "IN", 2940, ARRAYS, "P2NB", "P2N")
-    arrays(schematic, 40, [], 300, ARRAYS + 540)
+    # two plates as wide as the column, one over the header and one below it
+    arrays(schematic, [(64, 72), (64, 72)], [], 300, ARRAYS + 540)
     schematic.write("integrator1")
 
 
