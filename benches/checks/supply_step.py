@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -37,7 +38,7 @@ B2 = 1 / 16
 C1, C2, C_AZ = 100e-15, 400e-15, 400e-15
 # X, CB and Z together, from the wiring budget of the lysdelta architecture (Layout and model)
 C_X = 20e-15
-DECAPS_PF = (10, 20, 40)
+DECAPS_PF = (10, 14, 20, 40)
 FS = 25e6
 # 41 periods in 2048 samples after sinc3 by 25, 20.0 kHz
 TONE_PERIODS = 41
@@ -258,11 +259,18 @@ def injection(slope, to_vss, to_supply):
     return (C1 + C_X) / C2 * k + k - 1, k
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description="Measure stage 1's local-supply step and estimate its in-band effect.")
     parser.add_argument("--build", default=ROOT / "build/xschem", type=Path)
     parser.add_argument("--cycles", default=120, type=int)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--decaps", default=DECAPS_PF, type=int, nargs="+", metavar="PF",
+                        help="decoupling values to run, the largest of which also gives the state update")
     args = parser.parse_args()
     global PROCESS, TEMP, VDD, PASSIVES
     PROCESS, TEMP, VDD, PASSIVES = CORNERS[args.corner]
@@ -271,6 +279,7 @@ def main():
             sys.exit(f"{args.build}/{cell}.spice is missing, run make netlists first")
     os.environ["PDK"] = "ihp-sg13g2"
     build = args.build.resolve()
+    decaps = sorted(set(args.decaps))
     drawn_pf = decoupling_pf(build / "integrator1.spice")
     runs = {}
     with tempfile.TemporaryDirectory(prefix="supply_step_") as tmp:
@@ -288,29 +297,31 @@ def main():
 
         # Measure the supply steps at each decoupling value
         print(f"the netlist holds {drawn_pf:.1f} pF of decoupling", flush=True)
-        for decap in DECAPS_PF:
+        for decap in decaps:
             print(f"running stage 1 for {args.cycles} cycles with {decap} pF", flush=True)
+            start = child_cpu_seconds()
             runs[decap] = measure(build, scaled_netlist(build / "integrator1.spice", decap, workdir), workdir,
                                   code, vddl, args.cycles)
+            print(f"{decap} pF took {(child_cpu_seconds() - start) / 60:.1f} CPU minutes", flush=True)
 
     # Fit the state update for the input and feedback coefficients, the leak and the input offset
-    rows = runs[max(DECAPS_PF)][0]
+    rows = runs[max(decaps)][0]
     x1, x1_prev, step, u_volts, v_volts = rows.T
     update = np.c_[u_volts, -v_volts, -x1_prev, np.ones(len(x1))]
     gain_in, gain_dac, leak, offset = np.linalg.lstsq(update, x1 - x1_prev, rcond=None)[0]
-    print(f"\nstage 1 at {max(DECAPS_PF)} pF: input coefficient {gain_in:.4f}, feedback coefficient {gain_dac:.4f} "
+    print(f"\nstage 1 at {max(decaps)} pF: input coefficient {gain_in:.4f}, feedback coefficient {gain_dac:.4f} "
           f"(ideal {A1}), leak {leak * 100:.2f} % per cycle, input offset {offset / gain_in * 1e3:+.2f} mV, "
           f"DC transfer {gain_in / gain_dac / (1 + leak):.4f}")
 
     # Print the supply step against the output step
     edges = [-0.25, -0.15, -0.075, -0.025, 0.025, 0.075, 0.15, 0.25]
-    print("\n| Output step x1 (mV) | P2 phases | " + " | ".join(f"Mean supply step at {d} pF (mV)" for d in DECAPS_PF) + " |")
-    print("|---|---|" + "---|" * len(DECAPS_PF))
+    print("\n| Output step x1 (mV) | P2 phases | " + " | ".join(f"Mean supply step at {d} pF (mV)" for d in decaps) + " |")
+    print("|---|---|" + "---|" * len(decaps))
     for low, high in zip(edges[:-1], edges[1:]):
         inside = (x1 >= low) & (x1 < high)
         if inside.any():
             means = []
-            for decap in DECAPS_PF:
+            for decap in decaps:
                 other = runs[decap][0]
                 chosen = (other[:, 0] >= low) & (other[:, 0] < high)
                 means.append(f"{other[chosen, 2].mean() * 1e3:+.3f}" if chosen.any() else "none")
@@ -319,7 +330,7 @@ def main():
     # Print the fitted one-pole supply of each run
     print("\n| Decoupling (pF) | Recovery per phase | Rise (mV/V) | Fall (mV/V) | Residual (uV) |")
     print("|---|---|---|---|---|")
-    for decap in DECAPS_PF:
+    for decap in decaps:
         supply = runs[decap][1]
         print(f"| {decap} | {supply.recovery:.4f} | {supply.rise * 1e3:.2f} | {supply.fall * 1e3:.2f} | "
               f"{supply.residual * 1e6:.1f} |")
@@ -330,7 +341,7 @@ def main():
     print("|---|---|---|---|")
     sndr, hd2 = loop_figures((alpha, k))
     print(f"| none | {sndr:.1f} | {hd2:.1f} | {loop_figures((alpha, k), leak=leak)[0]:.1f} |", flush=True)
-    for decap in DECAPS_PF:
+    for decap in decaps:
         supply, levels = runs[decap][1], runs[decap][2]
         reference = float(levels[::2].mean())
         sndr, hd2 = loop_figures((alpha, k), supply, slope, reference)
