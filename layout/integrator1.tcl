@@ -208,6 +208,13 @@ proc assign {channel order} {
         set span($channel,$net) [list $low($net) $high($net)]
     }
     set ntracks($channel) [expr {$fixed + [llength $ends]}]
+    # In the analog channel the packed logic nets go on top, so OUT's track lies next to the NMOS row.
+    if {$channel eq "analog"} {
+        set packed [llength $ends]
+        foreach key [array names track $channel,*] {
+            set track($key) [expr {$track($key) < $fixed ? $track($key) + $packed : $track($key) - $fixed}]
+        }
+    }
     puts "integrator1: channel $channel holds $ntracks($channel) tracks"
     return [expr {0.5 * $ntracks($channel) + 0.3}]
 }
@@ -339,6 +346,8 @@ proc bottom_pin {net x} {
     pin analog $net $x A 0.5 metal4
 }
 
+set analog_order {G X - CB - CT REFN CUTN CUTP REFP VIN VSS Z OUT VDDL}
+
 # --- switch rows --------------------------------------------------------------------------------
 # PMOS above the analog channel with their gates up, NMOS below it with their gates down. Each
 # source and drain reaches its track on its own column: Metal2 from the PMOS row, Metal4 from the
@@ -397,20 +406,36 @@ proc nmos_row {items x} {
 }
 
 set input_side {S1P S3PP S3NP SUP1P SUP2P SUN1P SUN2P}
-lassign [pmos_row [concat $input_side {S2P S5P S4P SCPP DAZP SAZP}] 0.3] left_end left_devices
-set mp_x [expr {$left_end + 4.2}]
-set mp_w [expr {[get MP w] / 8}]
-lassign [put P MP sg13_lv_pmos $mp_x w $mp_w l [get MP l] nf 8 topc 0 botc 1] mp_x1 mp_y1 mp_x2 mp_y2
 set logic_p {MPRE GPPA GPPB IPP GNPA GNPB INP MDP0 MDP1 MDP2 MDP3 MDP4 MDP5}
-lassign [pmos_row $logic_p [expr {$mp_x2 + 3.3}]] p_end right_devices
+lassign [pmos_row [concat $input_side {S2P S5P S4P SCPP DAZP SAZP} $logic_p] 0.3] p_end left_devices
+set right_devices {}
 
-# MN sits under MP, so MP's columns can pass down beside MN's few terminals.
-lassign [nmos_row {S1N S3PN S3NN SUP1N SUP2N SUN1N SUN2N S2N DS2 S5N DS5 S4N SCPN DAZN SAZN} 0.3] n_left n_devices
-set mn_width [expr {[get MN l] + 0.68}]
-set mn_x [expr {max($n_left + 0.3, ($mp_x1 + $mp_x2) / 2 - $mn_width / 2)}]
-lassign [nmos_row {MN} $mn_x] mn_end mn_devices
-lassign [nmos_row {GPNA GPNB IPN GNNA GNNB INN MDN0 MDN1 MDN2 MDN3 MDN4 MDN5} [expr {$mn_end + 0.3}]] n_end logic_n
-set n_devices [concat $n_devices $mn_devices $logic_n]
+# A gap in the NMOS row leaves room for MP's columns.
+lassign [nmos_row {S1N S3PN S3NN SUP1N SUP2N SUN1N SUN2N S2N DS2 S5N DS5 S4N SCPN} 0.3] n_left n_devices
+set mp_gap 2.6
+lassign [nmos_row {DAZN SAZN MN GPNA GPNB IPN GNNA GNNB INN MDN0 MDN1 MDN2 MDN3 MDN4 MDN5} \
+    [expr {$n_left + 0.3 + $mp_gap}]] n_end right_n
+set n_devices [concat $n_devices $right_n]
+
+# MP is one finger of 28 um, as drawn in the schematic, because the kit's model gives split
+# fingers a different drive and the calibrated supply moves. It lies on its side above the NMOS
+# row, drain up toward the channel, with its gate, drain and source taken up in the gap.
+set mp_y 1.9
+set mp_x [expr {$n_left + 0.5}]
+lassign [put N MP sg13_lv_pmos $mp_x w [get MP w] l [get MP l] nf 1 topc 0 botc 1] px1 py1 px2 py2
+set mp_height [expr {$py2 - $py1}]
+select cell MP
+move 0 ${mp_y}um
+clockwise 90
+select clear
+set py1 [expr {$py1 + $mp_y}]
+foreach label {D S G} {
+    lassign $term(MP,$label) lx ly
+    set term(MP,$label) [list [expr {$ly + $mp_y - $py1 + $px1}] [expr {$px2 - $lx + $py1}]]
+}
+set bounds(MP) [list $px1 $py1 [expr {$px1 + $mp_height}] [expr {$py1 + $px2 - $px1}]]
+set mp_length [expr {[lindex $bounds(MP) 2] - $px1}]
+set mp_top [expr {[lindex $bounds(MP) 3] - $base(N)}]
 puts "integrator1: PMOS row ends at $p_end, NMOS row at $n_end"
 
 # Narrow devices get longer source and drain strips to meet the minimum metal areas.
@@ -452,26 +477,27 @@ foreach label {D S} index {0 2} {
 lassign $term(MN,G) x y
 pin analog G $x N [expr {$y - $base(N)}] metal4 metal2
 
-# MP: eight fingers in a well of its own on VDDL, gates joined below and contacted toward G
-set gate_y [lindex $term(MP,G0) 1]
-rect metal2 [expr {[lindex $term(MP,G0) 0] - 0.1}] [expr {$gate_y - 0.145}] \
-    [expr {[lindex $term(MP,G7) 0] + 0.1}] [expr {$gate_y + 0.145}]
-pin analog G [lindex $term(MP,G1) 0] P [expr {$gate_y - $base(P)}] metal2
-set mp_center [lindex $term(MP,D0) 1]
-set drain_bar [expr {$mp_center + 0.9}]
-set source_bar [expr {$mp_center - 0.5}]
-for {set k 0} {$k <= 8} {incr k} {
-    set label [expr {$k % 2 ? "S" : "D"}]$k
-    set x [lindex $term(MP,$label) 0]
-    square via2 $x [expr {$k % 2 ? $source_bar : $drain_bar}] 0.2
+# MP's columns from the gap, and its well tie along its source side
+lassign $term(MP,G) gx gy
+rect metal2 [expr {$gx - 0.35}] [expr {$gy - 0.17}] [expr {$gx + 0.1}] [expr {$gy + 0.17}]
+set gx [expr {$gx - 0.1}]
+pin analog G $gx N [expr {$gy - $base(N)}] metal4 metal2
+foreach label {D S} net {OUT VDDL} offset {0.95 1.6} {
+    set y [lindex $term(MP,$label) 1]
+    set x [expr {$px1 + $offset}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    pin analog $net $x N [expr {$y - $base(N)}] metal4 metal2
 }
-rect metal3 [expr {[lindex $term(MP,D0) 0] - 0.15}] [expr {$drain_bar - 0.15}] \
-    [expr {[lindex $term(MP,D8) 0] + 0.15}] [expr {$drain_bar + 0.15}]
-rect metal3 [expr {[lindex $term(MP,S1) 0] - 0.15}] [expr {$source_bar - 0.15}] \
-    [expr {[lindex $term(MP,S7) 0] + 0.15}] [expr {$source_bar + 0.15}]
+set source_y [lindex $term(MP,S) 1]
+set mp_right [expr {$px1 + $mp_length}]
+rect nwell $px1 [expr {$py1 - 0.8}] $mp_right [expr {$py1 + 0.5}]
+tap ntap [expr {$px1 + 0.4}] [expr {$py1 - 0.55}] [expr {$mp_right - 0.4}] [expr {$py1 - 0.15}]
+for {set x [expr {$px1 + 2.5}]} {$x < $mp_right - 1.0} {set x [expr {$x + 5.0}]} {
+    rect metal1 [expr {$x - 0.2}] [expr {$py1 - 0.5}] [expr {$x + 0.2}] $source_y
+}
+
 # A Metal4 column coming down to a track must not meet one from the NMOS row that rises to a
 # track above it, nor any other column coming down.
-set analog_order {G X - CB - CT REFN CUTN CUTP REFP VIN VSS Z OUT VDDL}
 proc free_x {from to net} {
     global pins analog_order
     set mine [lsearch $analog_order $net]
@@ -482,7 +508,7 @@ proc free_x {from to net} {
             if {$layer ne "metal4" || $other eq $net || abs($px - $x) >= 0.45} continue
             if {$row eq "N" && $channel eq "analog"} {
                 set theirs [lsearch $analog_order $other]
-                if {$theirs < 0 || $theirs > $mine + 1} continue
+                if {$theirs > $mine + 1} continue
             }
             set clear 0
             break
@@ -491,12 +517,6 @@ proc free_x {from to net} {
     }
     error "integrator1: no free column for $net between $from and $to"
 }
-set out_x [free_x [lindex $term(MP,D0) 0] [lindex $term(MP,D8) 0] OUT]
-square via3 $out_x $drain_bar 0.2
-pin analog OUT $out_x P [expr {$drain_bar - $base(P)}] metal4
-set vddl_x [free_x [lindex $term(MP,S1) 0] [lindex $term(MP,S7) 0] VDDL]
-square via3 $vddl_x $source_bar 0.2
-pin analog VDDL $vddl_x P [expr {$source_bar - $base(P)}] metal4
 
 # array pins, each on a column clear of the rows' Metal4
 top_pin G [free_x [expr {$group - 8.0}] [expr {$group - 1.7}] G]
@@ -513,15 +533,6 @@ foreach name {CUP CUN} cx [list [expr {$c1_x + 2.3}] [expr {$c1_x + $cell - 2.3}
     pin analog [net $name 0] $lx A $small_y metal4
 }
 
-# MP's well tie, on its left and on the source bar
-set mp_tap_x [expr {$mp_x1 - 0.35}]
-set mp_activ_low [expr {$mp_center - $mp_w / 2}]
-set mp_activ_high [expr {$mp_center + $mp_w / 2}]
-rect nwell [expr {$mp_x1 - 0.85}] $mp_y1 $mp_x2 $mp_y2
-tap ntap [expr {$mp_x1 - 0.6}] $mp_activ_low [expr {$mp_x1 - 0.1}] $mp_activ_high
-via 1 3 $mp_tap_x $source_bar
-rect metal3 [expr {$mp_tap_x - 0.15}] [expr {$source_bar - 0.15}] [lindex $term(MP,S1) 0] [expr {$source_bar + 0.15}]
-
 # well ties of the PMOS row (VDD) and the NMOS row (VSS)
 set p_top -1e9
 set p_bottom 1e9
@@ -530,7 +541,7 @@ foreach name [concat $left_devices $right_devices] {
     set p_bottom [expr {min($p_bottom, [lindex $bounds($name) 1])}]
 }
 set p_rail [expr {$p_top + 0.5}]
-set segments [list [list 0.0 $left_end 0.2] [list [expr {$mp_x2 + 3.3}] [expr {$p_end + 0.5}] [expr {$p_end + 0.25}]]]
+set segments [list [list 0.0 [expr {$p_end + 0.5}] 0.2]]
 foreach segment $segments {
     lassign $segment x1 x2 x
     rect nwell $x1 $p_bottom $x2 [expr {$p_rail + 0.55}]
@@ -628,6 +639,9 @@ foreach item $pins {
     if {![info exists seen($net)] || $channel ni $seen($net)} {lappend seen($net) $channel}
 }
 set jumper_x [expr {max($p_end, $n_end, $header_right) + 1.0}]
+foreach item $pins {
+    if {[lindex $item 3] eq "A"} {set jumper_x [expr {max($jumper_x, [lindex $item 2] + 0.6)}]}
+}
 foreach net [lsort [array names seen]] {
     if {[llength $seen($net)] > 1} {
         jumper $net $jumper_x $seen($net)
@@ -642,7 +656,7 @@ set height [assign pclock {}]
 set final(P) [expr {$top(pclock) - $height - 0.3 - $p_ceiling}]
 set top(analog) [expr {$final(P) - 0.2}]
 set height [assign analog $analog_order]
-set final(N) [expr {$top(analog) - $height - 1.0}]
+set final(N) [expr {$top(analog) - $height - 0.6 - $mp_top}]
 set top(nclock) [expr {$final(N) + $n_floor - 0.1}]
 set height [assign nclock {}]
 set top(hchan) [expr {$top(nclock) - $height - 0.3}]
@@ -675,7 +689,7 @@ set y $plate_top
 foreach name $plates {
     set height [expr {[get $name l] + 1.2}]
     set y [expr {$y - $height}]
-    place $name cap_cmim 0.5 $y w [get $name w] l [get $name l] wmax 75 lmax 75
+    place $name cap_cmim 0.5 $y w [get $name w] l [get $name l] wmax 100 lmax 100
 }
 foreach name [lrange $plates 1 end] index [lrange {0 1 2 3 4 5 6} 1 [expr {[llength $plates] - 1}]] {
     set edge [expr {$plate_top - $index * ([get $name l] + 1.2)}]
@@ -688,13 +702,12 @@ foreach item $jumpers {
     set low [track_y hchan $net]
     if {$net eq "VSS"} {
         rect metal4 [expr {$x - 0.1}] [expr {$plate_top - 1.15}] [expr {$x + 0.1}] $low
-        rect metal4 59.8 [expr {$plate_top - 1.15}] $x [expr {$plate_top - 0.85}]
-        via 4 5 60.0 [expr {$plate_top - 1.0}]
+        via 4 5 $x [expr {$plate_top - 1.0}]
     } else {
         set land [expr {$plate_top + 0.9}]
         rect metal4 [expr {$x - 0.1}] [expr {$land - 0.25}] [expr {$x + 0.1}] $low
         landing $x $land
-        rect metal6 56.4 [expr {$plate_top - 2.0}] $x [expr {$land + 0.82}]
+        rect metal6 [expr {$x - 0.82}] [expr {$plate_top - 2.0}] [expr {$x + 0.82}] $land
     }
 }
 

@@ -344,7 +344,7 @@ def integrator1():
     nand(schematic, "GN", 2560, ARRAYS, "P2", "DB", "P2NB", "GNM")
     inverter(schematic, "IN", 2940, ARRAYS, "P2NB", "P2N")
     # two plates as wide as the column, one over the header and one below it
-    arrays(schematic, [(64, 72), (64, 72)], [], 300, ARRAYS + 540)
+    arrays(schematic, [(54, 86), (54, 86)], [], 300, ARRAYS + 540)
     schematic.write("integrator1")
 
 
