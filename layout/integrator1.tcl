@@ -184,8 +184,32 @@ proc assign {channel order} {
         set low($net) [expr {[info exists low($net)] ? min($low($net), $x) : $x}]
         set high($net) [expr {[info exists high($net)] ? max($high($net), $x) : $x}]
     }
+    # pack the nets that the order leaves out, then number the tracks top down with the packed
+    # ones in place of the order's star, or after the order when it has none
+    set rest {}
+    foreach net [array names low] {
+        if {$net ni $order} {lappend rest [list $net $low($net)]}
+    }
+    set ends {}
+    array set slot_of {}
+    foreach item [lsort -real -index 1 $rest] {
+        set net [lindex $item 0]
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] > $low($net) - 1.2} {incr slot}
+        if {$slot == [llength $ends]} {lappend ends $high($net)} else {lset ends $slot $high($net)}
+        set slot_of($net) $slot
+    }
+    if {"*" ni $order} {lappend order *}
     set index 0
     foreach net $order {
+        if {$net eq "*"} {
+            foreach packed [array names slot_of] {
+                set track($channel,$packed) [expr {$index + $slot_of($packed)}]
+                set span($channel,$packed) [list $low($packed) $high($packed)]
+            }
+            incr index [llength $ends]
+            continue
+        }
         if {$net ne "-" && ![info exists low($net)]} continue
         if {$net ne "-"} {
             set track($channel,$net) $index
@@ -193,28 +217,7 @@ proc assign {channel order} {
         }
         incr index
     }
-    set fixed $index
-    set rest {}
-    foreach net [array names low] {
-        if {$net ni $order} {lappend rest [list $net $low($net)]}
-    }
-    set ends {}
-    foreach item [lsort -real -index 1 $rest] {
-        set net [lindex $item 0]
-        set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] > $low($net) - 1.2} {incr slot}
-        if {$slot == [llength $ends]} {lappend ends $high($net)} else {lset ends $slot $high($net)}
-        set track($channel,$net) [expr {$fixed + $slot}]
-        set span($channel,$net) [list $low($net) $high($net)]
-    }
-    set ntracks($channel) [expr {$fixed + [llength $ends]}]
-    # In the analog channel the packed logic nets go on top, so OUT's track lies next to the NMOS row.
-    if {$channel eq "analog"} {
-        set packed [llength $ends]
-        foreach key [array names track $channel,*] {
-            set track($key) [expr {$track($key) < $fixed ? $track($key) + $packed : $track($key) - $fixed}]
-        }
-    }
+    set ntracks($channel) $index
     puts "integrator1: channel $channel holds $ntracks($channel) tracks"
     return [expr {0.5 * $ntracks($channel) + 0.3}]
 }
@@ -346,7 +349,7 @@ proc bottom_pin {net x} {
     pin analog $net $x A 0.5 metal4
 }
 
-set analog_order {G X - CB - CT REFN CUTN CUTP REFP VIN VSS Z OUT VDDL}
+set analog_order {G X - CB - CT REFN CUTN CUTP REFP VIN VSS Z OUT VDDL *}
 
 # --- switch rows --------------------------------------------------------------------------------
 # PMOS above the analog channel with their gates up, NMOS below it with their gates down. Each
@@ -412,7 +415,7 @@ set right_devices {}
 
 # A gap in the NMOS row leaves room for MP's columns.
 lassign [nmos_row {S1N S3PN S3NN SUP1N SUP2N SUN1N SUN2N S2N DS2 S5N DS5 S4N SCPN} 0.3] n_left n_devices
-set mp_gap 2.6
+set mp_gap 3.2
 lassign [nmos_row {DAZN SAZN MN GPNA GPNB IPN GNNA GNNB INN MDN0 MDN1 MDN2 MDN3 MDN4 MDN5} \
     [expr {$n_left + 0.3 + $mp_gap}]] n_end right_n
 set n_devices [concat $n_devices $right_n]
@@ -450,9 +453,20 @@ proc strips {name direction} {
 foreach name [concat $left_devices $right_devices] {strips $name -1}
 foreach name $n_devices {if {$name ne "MN"} {strips $name 1}}
 
+# SAZ's G terminal joins its dummy's on Metal2 and takes no column of its own, because a G column
+# beside SAZ's OUT column couples the two over the whole channel.
+array set joined {DAZP,S 1 SAZP,D 1 DAZN,S 1 SAZN,D 1}
+foreach {dummy switch side} {DAZP SAZP -1 DAZN SAZN 1} {
+    lassign $term($dummy,D) x1 y
+    set x2 [lindex $term($switch,D) 0]
+    set y [expr {$y + $side * 0.25}]
+    rect metal2 [expr {$x1 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
+}
+
 # columns of the ordinary devices
 foreach name [concat $left_devices $right_devices] {
     foreach label {D S} index {0 2} {
+        if {[info exists joined($name,$label)]} continue
         lassign $term($name,$label) x y
         pin analog [net $name $index] $x P [expr {$y - $base(P)}] metal2
     }
@@ -462,6 +476,7 @@ foreach name [concat $left_devices $right_devices] {
 foreach name $n_devices {
     if {$name eq "MN"} continue
     foreach label {D S} index {0 2} {
+        if {[info exists joined($name,$label)]} continue
         lassign $term($name,$label) x y
         pin analog [net $name $index] $x N [expr {$y - $base(N)}] metal4 metal2
     }
@@ -482,7 +497,7 @@ lassign $term(MP,G) gx gy
 rect metal2 [expr {$gx - 0.35}] [expr {$gy - 0.17}] [expr {$gx + 0.1}] [expr {$gy + 0.17}]
 set gx [expr {$gx - 0.1}]
 pin analog G $gx N [expr {$gy - $base(N)}] metal4 metal2
-foreach label {D S} net {OUT VDDL} offset {0.95 1.6} {
+foreach label {D S} net {OUT VDDL} offset {1.75 0.9} {
     set y [lindex $term(MP,$label) 1]
     set x [expr {$px1 + $offset}]
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
@@ -506,10 +521,9 @@ proc free_x {from to net} {
         foreach item $pins {
             lassign $item channel other px row y layer
             if {$layer ne "metal4" || $other eq $net || abs($px - $x) >= 0.45} continue
-            if {$row eq "N" && $channel eq "analog"} {
-                set theirs [lsearch $analog_order $other]
-                if {$theirs > $mine + 1} continue
-            }
+            set theirs [lsearch $analog_order $other]
+            if {$theirs < 0} {set theirs [lsearch $analog_order *]}
+            if {$row eq "N" && $channel eq "analog" && $theirs > $mine + 1} continue
             set clear 0
             break
         }
