@@ -85,16 +85,21 @@ crossings: deps all
 
 # Run the whole modulator at fast with a -6 dBFS tone of 3 periods in 4096 cycles, and the model
 # bench at fast for the model's parameters, then print both spectra, outside CI. The transistor run
-# takes about 3 hours on one thread. Read the waveform whatever signoff sim's exit code, because the
-# deck prints no figure of its own and the model bench's sndr row is unmet, and the script fails on
-# a missing or short waveform or parameter file.
+# takes about 3 hours on one thread; SPECTRUM_CYCLES=2048 SPECTRUM_PERIODS=2 halves it. Read the
+# waveform whatever signoff sim's exit code, because the deck prints no figure of its own and the
+# model bench's sndr row is unmet, and the script fails on a missing or short waveform or parameter file.
+SPECTRUM_CYCLES ?= 4096
+SPECTRUM_PERIODS ?= 3
 spectrum: deps all
 	@mkdir -p build
 	signoff sim signoff/lysdelta.toml model --corner fast --out build/signoff/model-fast || \
 		echo "signoff sim exited with $$?; reading the model's parameters"
-	signoff sim benches/checks/spectrum.toml spectrum --corner fast || \
+	signoff sim benches/checks/spectrum.toml spectrum --corner fast \
+		--at record_cycles=$(SPECTRUM_CYCLES) --at tone_periods=$(SPECTRUM_PERIODS) || \
 		echo "signoff sim exited with $$?; reading the waveform"
-	$(PYTHON) -B benches/checks/spectrum.py --model build/signoff/model-fast/spec/model/fast/model.par
+	$(PYTHON) -B benches/checks/spectrum.py --cycles $(SPECTRUM_CYCLES) --periods $(SPECTRUM_PERIODS) \
+		--model build/signoff/model-fast/spec/model/fast/model.par \
+		build/signoff/spectrum.sim.spectrum/spec/spectrum/fast_record_cycles_$(SPECTRUM_CYCLES).0_tone_periods_$(SPECTRUM_PERIODS).0/spectrum.dat
 
 # Write the datasheet's figure tables and plots from finished runs of signoff run and make
 # spectrum, for example make datasheet plots RUN="CI run of commit abc1234".

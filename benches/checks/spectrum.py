@@ -28,6 +28,8 @@ def main(argv=None):
     parser.add_argument("--start", type=int, default=None,
                         help="first cycle of the record, counted from the first cycle after DONE "
                              "(default: where the modulator bench's window opens)")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help=f"record length in cycles (default {CYCLES})")
+    parser.add_argument("--periods", type=int, default=PERIODS, help=f"tone periods in the record (default {PERIODS})")
     args = parser.parse_args(argv)
 
     try:
@@ -44,9 +46,9 @@ def main(argv=None):
             print(f"the record starts at cycle {opening} as asked", flush=True)
 
         # check the input and measure the bitstream
-        level = input_tone(waves, edges, opening)
-        print(f"input: {PERIODS} periods in {CYCLES} cycles at {level:.2f} dBFS", flush=True)
-        spectrum = bitstream_tone_spectrum(bits, PERIODS, CYCLES, opening, RATE)
+        level = input_tone(waves, edges, opening, args.periods, args.cycles)
+        print(f"input: {args.periods} periods in {args.cycles} cycles at {level:.2f} dBFS", flush=True)
+        spectrum = bitstream_tone_spectrum(bits, args.periods, args.cycles, opening, RATE)
     except (MeasureError, WaveError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
@@ -57,9 +59,10 @@ def main(argv=None):
         try:
             print(f"running the model with the parameters of {args.model}", flush=True)
             args.out.mkdir(parents=True, exist_ok=True)
-            estimate = run_model(read_parameters(args.model), args.out, tone=(PERIODS * RATE / CYCLES, 0.5),
-                                 cycles=opening + CYCLES + 64, record=CYCLES, name=f"model_spectrum_{args.label}")
-            write_spectra(bits, estimate.decisions, opening, args.out, args.label)
+            estimate = run_model(read_parameters(args.model), args.out, tone=(args.periods * RATE / args.cycles, 0.5),
+                                 cycles=opening + args.cycles + 64, record=args.cycles,
+                                 name=f"model_spectrum_{args.label}")
+            write_spectra(bits, estimate.decisions, opening, args.out, args.label, args.periods, args.cycles)
         except (MeasureError, WaveError) as error:
             print(f"spectrum: {error}", file=sys.stderr)
             return 1
