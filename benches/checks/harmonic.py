@@ -17,7 +17,7 @@ from lysdelta.loop import NAMES, PERIOD, SKIP_CYCLES, cycle_samples, transient_d
 import numpy as np  # noqa: E402
 
 from lysdelta.measure import MeasureError, crossings, sample  # noqa: E402
-from lysdelta.spectrum import bitstream_tone_spectrum  # noqa: E402
+from lysdelta.spectrum import bitstream_tone_spectrum, tone_spectrum  # noqa: E402
 from lysdelta.waves import WaveError, read_wrdata  # noqa: E402
 
 RUN = ROOT / "build/signoff/lysdelta.sim.loop/spec/loop/tt"
@@ -181,6 +181,30 @@ def simulate(out):
     return minutes
 
 
+def drift(values, periods, cycles):
+    """Line and tone harmonics 1 to 3 fitted over values[LEAD:LEAD + cycles] after the spectrum's sinc3 by 32.
+
+    Returns the line's rise over the record, the line over all values, and the filtered mean less
+    the harmonics over the lead and each eighth of the record.
+    """
+    # Fit the filtered values, because a line fitted to the raw decisions picks up their shaped noise
+    # at the record's edges and reads rises of several mFS on a loop with no drift.
+    kernel = np.ones(1)
+    for _ in range(3):
+        kernel = np.convolve(kernel, np.ones(32) / 32)
+    filtered = np.convolve(values, kernel, mode="same")
+
+    index = np.arange(values.size) - LEAD - cycles / 2
+    phase = 2 * np.pi * periods * index / cycles
+    basis = np.column_stack([np.ones(values.size), index]
+                            + [part(order * phase) for order in (1, 2, 3) for part in (np.cos, np.sin)])
+    record = slice(LEAD, LEAD + cycles)
+    solution, *_ = np.linalg.lstsq(basis[record], filtered[record], rcond=None)
+    level = filtered - basis[:, 2:] @ solution[2:]
+    blocks = [level[kernel.size // 2:LEAD].mean()] + [block.mean() for block in np.split(level[record], 8)]
+    return solution[1] * cycles, solution[1] * index, blocks
+
+
 def analyse(out, args, supply):
     names = NAMES + EXTRA
     waves = read_wrdata(out / "loop.dat", names)
@@ -189,6 +213,14 @@ def analyse(out, args, supply):
     samples = cycle_samples(waves, supply, MID, (REFP - REFN) / 2)
     bits = samples["decision"].astype(float)
     spectrum = bitstream_tone_spectrum(bits, args.periods, args.cycles, LEAD, RATE)
+
+    # slow drift of the decisions and of stage 1's state over the record
+    levels = 2 * bits - 1
+    rise, line, blocks = drift(levels, args.periods, args.cycles)
+    detrended = tone_spectrum(levels - line, args.periods, args.cycles, LEAD, RATE)
+    state_rise, _, state_blocks = drift(samples["x1"], args.periods, args.cycles)
+    trends = {"rise": rise, "blocks": blocks, "hd2_dbc": detrended.hd2_dbc, "sndr_db": detrended.sndr_db,
+              "state_rise": state_rise, "state_blocks": state_blocks}
 
     # stage 1's update with even-order terms, and VIN against its source when P1 falls
     state, before = samples["x1"][1:], samples["x1"][:-1]
@@ -209,7 +241,8 @@ def analyse(out, args, supply):
     time, level = waves["vddl1"]
     period = args.clock_scale * (2 if "half_clock" in args.variant else 1) * PERIOD
     record = (time > (SKIP_CYCLES + LEAD) * period)
-    return spectrum, float(level[record].mean()), float(level[record].min()), bits.size, terms, residual.std(), column
+    return (spectrum, float(level[record].mean()), float(level[record].min()), bits.size, terms, residual.std(), column,
+            trends)
 
 
 def main(argv=None):
@@ -246,7 +279,7 @@ def main(argv=None):
             print(f"{args.name}: ngspice took {minutes:.1f} CPU minutes", flush=True)
 
         # read the spectrum
-        spectrum, mean, lowest, rows, terms, residual, column = analyse(out, args, supply)
+        spectrum, mean, lowest, rows, terms, residual, column, trends = analyse(out, args, supply)
     except (MeasureError, WaveError, OSError) as error:
         print(f"{args.name}: {error}", file=sys.stderr)
         return 1
@@ -259,6 +292,13 @@ def main(argv=None):
           + ", ".join(f"{name} {value:+.5f} ({error:.5f})" for name, (value, error) in terms.items()))
     print(f"{args.name}: VIN less its source at P1's fall against the source's offset from mid-scale: "
           f"{column[2] * 1e3:+.3f} mV {column[1] * 1e3:+.3f} mV/V {column[0] * 1e3:+.3f} mV/V^2")
+    print(f"{args.name}: decisions less the tone, lead then eighths of the record: "
+          + " ".join(f"{value * 1e3:+.2f}" for value in trends["blocks"])
+          + f" mFS, straight rise over the record {trends['rise'] * 1e3:+.2f} mFS")
+    print(f"{args.name}: x1 less the tone, lead then eighths of the record: "
+          + " ".join(f"{value * 1e3:+.2f}" for value in trends["state_blocks"])
+          + f" mV, straight rise over the record {trends['state_rise'] * 1e3:+.2f} mV")
+    print(f"{args.name}: with the straight rise removed, SNDR {trends['sndr_db']:.2f} dB, HD2 {trends['hd2_dbc']:.2f} dBc")
     for frequency, power in zip(spectrum.frequencies, spectrum.power_dbfs):
         print(f"{frequency / 1e3:10.2f} kHz {power:8.2f} dBFS")
     return 0
