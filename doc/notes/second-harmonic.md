@@ -71,8 +71,9 @@ The input network needs no change for the harmonic.
 | integrator1 on its schematic netlist, 1024 cycles | project's | stopped with 'timestep too small' at node REFP after 10.2 us (5.4 CPU minutes) |
 | integrator1 on its schematic netlist, 768 cycles | maximum step 0.25 ns | stopped the same way after 2.4 us (1.2 CPU minutes) |
 | integrator1 on its schematic netlist, 768 cycles | reltol 1e-4 | had not finished after 20 CPU minutes and was stopped |
+| integrator1 on its schematic netlist, 2048 cycles with two tone periods | `itl4=100` | stopped with 'timestep too small' at node REFP after 10.18 us (5.6 CPU minutes), where the 1024-cycle run with the same 24.4 kHz tone had stopped without it |
 
-`.option itl4=100` (100 Newton iterations per time point in place of 10) carried the schematic deck through 904 cycles, and it is the option to try first on a long run that stops at REFP. It was not tried on the extracted deck. No run with an ideal comparator and none at fast was made, and every figure here is from a single run at tt. The schematic has no estimated wire loads now that integrator1 is drawn.
+`.option itl4=100` (100 Newton iterations per time point in place of 10) carried the schematic deck through 904 cycles, and it is the option to try first on a long run that stops at REFP. On the extracted deck it was tried only as the control of the second set of splits. With the 24.4 kHz tone of the long records it was not enough, and `reltol=5e-4` added to it carried the schematic deck through 2184 cycles (Long records). No run with an ideal comparator and none at fast was made, and every figure here is from a single run at tt. The schematic has no estimated wire loads now that integrator1 is drawn.
 
 ## Second set of splits
 
@@ -91,9 +92,46 @@ A second set of runs, made the same way with `benches/checks/harmonic.py` as com
 
 On the extraction the harmonic follows the time that stage 1 is given: at 1.5 and 2 times the clock period it falls to -68.4 and -69.5 dBc and the even term of the fit goes with it, while an ideal quantizer, an ideal column source and a held VDDL1 leave it at -52.6 to -55.7 dBc. On the drawn block, stage 1's falling step that does not settle within P2 therefore makes the harmonic, and shorter tracks (the column floorplan of the design review, R24) are its mend.
 
-The schematic runs do not behave that way. With no part made ideal that changes the circuit's timing, they spread from -47.6 to -54.0 dBc, and a longer clock period makes the harmonic larger, not smaller, while the fit finds no even term in stage 1. A harmonic that grows with the period points at something slow on a floating node (leakage or a drift after the start) rather than settling, or at the short record: with three bins in band, a slow drift of the state after the start lands in the harmonic's bin. Neither was split here, and the schematic figures are not taken as a second source until a longer record at tt (2048 cycles or more) repeats them. Note that the schematic netlist carries no wire loads since integrator1 was drawn.
+The schematic runs do not behave that way. With no part made ideal that changes the circuit's timing, they spread from -47.6 to -54.0 dBc, and a longer clock period makes the harmonic larger, not smaller, while the fit finds no even term in stage 1. A harmonic that grows with the period points at something slow on a floating node (leakage or a drift after the start) rather than settling, or at the short record: with three bins in band, a slow drift of the state after the start lands in the harmonic's bin. Neither was split by these runs. The long records below repeat the schematic's harmonic with no drift after the start, so it is not an artefact of the short record, but its level moves by about 5 dB with the simulator's tolerance, and these splits do not yet separate its cause. Note that the schematic netlist carries no wire loads since integrator1 was drawn.
 
 These runs took 10.8 to 23.5 CPU minutes each, three to six at a time on the 8 cores.
+
+## Long records
+
+The schematic's harmonic was measured again on records of 2048 cycles with two tone periods at 24.4 kHz, which leave eight bins below 100 kHz and put HD2 on bin 4. The loop bench run folder was made again at commit 285d838 (circuits of commit 3712537, unchanged), where it read 63.12 dB, code 20 and VDDL 0.90298 V at tt. The runs used `benches/checks/harmonic.py` as committed in b3738d3, which also prints the drift of the decisions and of x1 over the record. The extracted long run was started on the script of 285d838, which differs only in that readout, and was read again with `--analyse`. The schematic deck with `itl4=100` alone stopped at REFP (see Runs that did not finish), so its long record carries `reltol=5e-4` as well, and two 768-cycle runs with the same options show what the tolerance alone does. Each run was a single run at tt, two at a time on the 8 cores.
+
+| Run | Record | Options | SNDR | HD2 | HD3 | x1[n-1]^2 (1/V) | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| extracted | 2048, two periods | project's | 53.52 dB | -54.49 dBc | -67.39 dBc | -0.368 ± 0.007 | 69.4 |
+| schematic | 2048, two periods | `itl4=100 reltol=5e-4` | 49.07 dB | -49.23 dBc | -73.70 dBc | +0.032 ± 0.004 | 66.3 |
+| extracted | 768, one period | `itl4=100 reltol=5e-4` | 54.47 dB | -54.53 dBc | -73.32 dBc | -0.381 ± 0.011 | 34.8 |
+| schematic | 768, one period | `itl4=100 reltol=5e-4` | 49.12 dB | -49.18 dBc | -67.44 dBc | +0.032 ± 0.007 | 26.2 |
+
+The first tone period of the extracted long record reads exactly the 53.49 dB, -54.28 dBc and -68.66 dBc of the loop deck as it is, so the new run folder gives the same deck.
+
+The drift readout fits a straight line together with the tone's first three harmonics to the decisions and to x1 after the spectrum's sinc3 by 32, over the record only.
+
+| Run | Rise of the decisions | Rise of x1 | HD2 with the rise removed | HD2 in the first and second tone period |
+|---|---|---|---|---|
+| extracted, 2048 | -0.11 mFS | +0.23 mV | -54.43 dBc | -54.28 and -54.59 dBc |
+| schematic, 2048 | +0.46 mFS | -0.06 mV | -49.36 dBc | -49.38 and -49.05 dBc |
+
+**Record length.** On the schematic the harmonic does not fall with the longer record. At -49.2 dBc it stands 24 dB above the neighbouring bins (-79 to -82 dBFS), each tone period reads the same within 0.4 dB, and the 768-cycle record with the same options reads -49.2 dBc at 32.6 kHz. The fit still finds almost no even term in stage 1 (+0.03 per V against -0.37 per V on the extraction).
+
+**Drift after the start.** None was found. With the tone fitted out, the decisions stay within 0.9 mFS and x1 within 0.6 mV from the lead before the record to its last eighth (x1 at -7.64 mV over the lead and -7.05 to -7.38 mV over the eighths). Read from the raw waveforms, OUT1's trip level at the end of P1 stays between 432.2 and 432.5 mV from the first cycles to the end, and its pattern over the second tone period repeats the first within 0.1 mV. VDDL1 stays between 901.2 and 901.6 mV. In the difference equations with ideal weights (`run_loop`), a straight rise of 10 mFS over this record gives HD2 at -55.8 dBc and one of 3 mFS gives -65.9 dBc, so the 0.46 mFS seen here is far too small to matter, and removing it leaves HD2 at -49.4 dBc.
+
+**Tolerance.** Tightening reltol from 1e-3 to 5e-4 moves the schematic's HD2 on the 768-cycle record from -53.95 to -49.18 dBc and halves its fit residual (1.30 to 0.66 mV), while the extraction moves by 1 dB (-53.50 to -54.53 dBc) with its fit unchanged. The schematic's harmonic is therefore real and does not come from the short record, but its level is known only within about 5 dB. The spread of -47.6 to -54.0 dBc among the schematic variants at reltol 1e-3, and the rise with the 1.5 times clock period (5.6 dB), are of the size of that uncertainty, so they do not point at any one cause yet. Before the schematic splits are read, they must be repeated at reltol 5e-4 or tighter, and one schematic run at 2.5e-4 will show whether 5e-4 has converged. A 768-cycle schematic run at 5e-4 takes about 26 CPU minutes.
+
+```
+make all
+signoff sim signoff/lysdelta.toml loop --corner tt
+RUN=build/signoff/lysdelta.sim.loop/spec/loop/tt
+python3 benches/checks/harmonic.py ext2048 --cycles 2048 --periods 2 --run $RUN --root /tmp/harm-long
+python3 benches/checks/harmonic.py sch2048 --variant schematic --cycles 2048 --periods 2 --options itl4=100 --run $RUN --root /tmp/harm-long
+python3 benches/checks/harmonic.py sch2048b --variant schematic --cycles 2048 --periods 2 --options "itl4=100 reltol=5e-4" --run $RUN --root /tmp/harm-long
+python3 benches/checks/harmonic.py ext768r5 --cycles 768 --options "itl4=100 reltol=5e-4" --run $RUN --root /tmp/harm-long
+python3 benches/checks/harmonic.py sch768r5 --variant schematic --cycles 768 --options "itl4=100 reltol=5e-4" --run $RUN --root /tmp/harm-long
+```
 
 ## Reproducing
 
