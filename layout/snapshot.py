@@ -14,6 +14,8 @@ view.load_layer_props(os.path.join(TECH, "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
 
-# keep the width and the file small
-view.save_image(PNG, 1280, 620)
+# size the picture to the cell, 1200 pixels on its long side, to keep the file small
+box = view.active_cellview().cell.dbbox()
+scale = 1200 / max(box.width(), box.height())
+view.save_image(PNG, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
 print(f"snapshot: wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
