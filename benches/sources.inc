@@ -8,11 +8,15 @@
 vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
 vground vss 0 0
 
-* references behind 50 ohm
+* references behind 50 ohm, each with 20 fF of its own line
+* Without the line's capacitance REFP is a stiff node behind the column's short tracks, and the decks
+* that hold the search logic stopped with 'Timestep too small' at REFP near 3 us at slow.
 vrefp_src refp_src 0 {vrefp}
 rrefp refp_src refp 50
+crefp refp 0 20f
 vrefn_src refn_src 0 {vrefn}
 rrefn refn_src refn 50
+crefn refn 0 20f
 
 * column input behind 5 kohm and 1 pF of column line
 vin_src vin_src 0 {vin_level}

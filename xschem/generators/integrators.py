@@ -15,7 +15,8 @@ DRIVER_N, DRIVER_P = 0.3, 0.6
 SWITCHES = {"S1": (1, 2), "S2": (1, 1), "S3P": (0.5, 3), "S3N": (1, 0.5), "S4": (1, 1), "S5": (1, 1),
             "SAZ": (2, 2), "SCP": (1, 1), "SD": (0.5, 0.5), "SR": (0.5, 1), "SU": (0.3, 0.6)}
 CU = 8.1
-COMPENSATION_FF = 6
+# CUP and CUN at the kit's smallest MIM side; the drawn column adds about 0.6 fF to each from CB's wiring
+COMPENSATION_FF = 4
 
 PORTS = ["VDD", "VSS", "IN", "REFP", "REFN", "START", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0",
          "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "P2E", "P2EB", "CP", "CPB", "D", "DB", "OUT", "G"]
@@ -256,12 +257,12 @@ def input_only(schematic, capacitor, top, row, reference, x, rises):
     # SUP2 rises and SUN2 drops, so each meets its own reference label between the two rows
     name = "SU" + capacitor[-1]
     left, right = series_switch(schematic, name + "1", 240, row, top, "VIN", "P1", "P1B", "SU",
-                                ["small for the 3 fF load", "wider PMOS for the", "upper half of VIN"])
+                                ["small for the 2 fF load", "wider PMOS for the", "upper half of VIN"])
     schematic.wire("VIN", (120, row), left)
     schematic.label(310, row, top, flip=1)
 
     passes = "REFP passes on the PMOS" if reference == "REFP" else "REFN passes on the NMOS"
-    notes = ["small for the 3 fF load", passes]
+    notes = ["small for the 2 fF load", passes]
     if rises:
         reference_end, node_end = shunt_switch(schematic, name + "2", x, row - 80, top, reference, "P2", "P2B",
                                                "SU", notes, a_side="down", beside=True)
@@ -278,7 +279,7 @@ def input_only(schematic, capacitor, top, row, reference, x, rises):
     plus = schematic.capacitor(capacitor, 960, row, top, "CB", side, side, side="left")["plus"]
     schematic.wire(top, right, plus)
     schematic.wire("CB", (990, row), (CB_BUS, row))
-    caption(schematic, 900, row + 25, [f"{capacitor}  3 fF"])
+    caption(schematic, 900, row + 25, [f"{capacitor}  {COMPENSATION_FF / 2:g} fF"])
 
 
 def nand(schematic, name, x, y, a, b, out, middle):
@@ -331,8 +332,8 @@ def integrator1():
     input_only(schematic, "CUN", "CUTN", -480, "REFN", 800, rises=False)
     schematic.wire("CB", (CB_BUS, y), (CB_BUS, -480))
     caption(schematic, 1080, -520, [
-        "CUP and CUN add 6% of C1 to the input weight only, which makes up for the leak",
-        "of the stage, so the DC transfer stays exact. Their tops return to REFP and REFN",
+        "CUP and CUN add about 5% of C1 with their wiring to the input weight only, which makes",
+        "up for the leak of the stage, so the DC transfer stays exact. Their tops return to REFP and REFN",
         "in P2, whose mean is mid-scale, so they add no offset."])
 
     integrator_tail(schematic, True)
