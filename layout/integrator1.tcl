@@ -137,21 +137,6 @@ proc put_at {row name outer} {
     return $outer
 }
 
-# A terminal's position once its row is final
-proc at {name label} {
-    global term rowof base final
-    lassign $term($name,$label) x y
-    set row $rowof($name)
-    return [list $x [expr {$y - $base($row) + $final($row)}]]
-}
-
-proc edge {name index} {
-    global bounds rowof base final
-    set value [lindex $bounds($name) $index]
-    if {$index % 2} {set value [expr {$value - $base($rowof($name)) + $final($rowof($name))}]}
-    return $value
-}
-
 # Columns from a pin to its net's Metal3 track in a channel. A pin names its row, its height in
 # that row, the column's layer (metal2 or metal4) and the metal it starts from.
 set pins {}
@@ -410,8 +395,7 @@ proc nmos_row {items x} {
 
 set input_side {S1P S3PP S3NP SUP1P SUP2P SUN1P SUN2P}
 set logic_p {MPRE GPPA GPPB IPP GNPA GNPB INP MDP0 MDP1 MDP2 MDP3 MDP4 MDP5}
-lassign [pmos_row [concat $input_side {S2P S5P S4P SCPP DAZP SAZP} $logic_p] 0.3] p_end left_devices
-set right_devices {}
+lassign [pmos_row [concat $input_side {S2P S5P S4P SCPP DAZP SAZP} $logic_p] 0.3] p_end p_devices
 
 # A gap in the NMOS row leaves room for MP's columns.
 lassign [nmos_row {S1N S3PN S3NN SUP1N SUP2N SUN1N SUN2N S2N DS2 S5N DS5 S4N SCPN} 0.3] n_left n_devices
@@ -450,7 +434,7 @@ proc strips {name direction} {
         rect metal2 [expr {$x - 0.1}] [expr {$y - $direction * 0.1}] [expr {$x + 0.1}] [expr {$y + $direction * 0.7}]
     }
 }
-foreach name [concat $left_devices $right_devices] {strips $name -1}
+foreach name $p_devices {strips $name -1}
 foreach name $n_devices {if {$name ne "MN"} {strips $name 1}}
 
 # SAZ's G terminal joins its dummy's on Metal2 and takes no column of its own, because a G column
@@ -464,7 +448,7 @@ foreach {dummy switch side} {DAZP SAZP -1 DAZN SAZN 1} {
 }
 
 # columns of the ordinary devices
-foreach name [concat $left_devices $right_devices] {
+foreach name $p_devices {
     foreach label {D S} index {0 2} {
         if {[info exists joined($name,$label)]} continue
         lassign $term($name,$label) x y
@@ -550,7 +534,7 @@ foreach name {CUP CUN} cx [list [expr {$c1_x + 2.3}] [expr {$c1_x + $cell - 2.3}
 # well ties of the PMOS row (VDD) and the NMOS row (VSS)
 set p_top -1e9
 set p_bottom 1e9
-foreach name [concat $left_devices $right_devices] {
+foreach name $p_devices {
     set p_top [expr {max($p_top, [lindex $bounds($name) 3])}]
     set p_bottom [expr {min($p_bottom, [lindex $bounds($name) 1])}]
 }
