@@ -90,6 +90,8 @@ crossings: deps all
 # model bench's sndr row is unmet, and the script fails on a missing or short waveform or parameter file.
 SPECTRUM_CYCLES ?= 4096
 SPECTRUM_PERIODS ?= 3
+# The sinc3 filter needs 46 cycles before the record, and the modulator bench's window can open sooner.
+SPECTRUM_START ?= 50
 spectrum: deps all
 	@mkdir -p build
 	signoff sim signoff/lysdelta.toml model --corner fast --out build/signoff/model-fast || \
@@ -97,7 +99,7 @@ spectrum: deps all
 	signoff sim benches/checks/spectrum.toml spectrum --corner fast \
 		--at record_cycles=$(SPECTRUM_CYCLES) --at tone_periods=$(SPECTRUM_PERIODS) || \
 		echo "signoff sim exited with $$?; reading the waveform"
-	$(PYTHON) -B benches/checks/spectrum.py --cycles $(SPECTRUM_CYCLES) --periods $(SPECTRUM_PERIODS) \
+	$(PYTHON) -B benches/checks/spectrum.py --cycles $(SPECTRUM_CYCLES) --periods $(SPECTRUM_PERIODS) --start $(SPECTRUM_START) \
 		--model build/signoff/model-fast/spec/model/fast/model.par \
 		build/signoff/spectrum.sim.spectrum/spec/spectrum/fast_record_cycles_$(SPECTRUM_CYCLES).0_tone_periods_$(SPECTRUM_PERIODS).0/spectrum.dat
 

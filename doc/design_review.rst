@@ -214,12 +214,16 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        coupling to OUT, 0.5 on the extraction's junction fault, and 1 to 2 points it cannot
        place. The same 110 to 130 um tracks take the settling error at slow from 5.7 to 21.7 mV.
      - blocks a requirement
-     - Open, for the redraw of integrator1: a column floorplan whose capacitor pins face the switch
-       rows, tracks of 20 to 40 um, C_AZ's top plate kept away from C2's, 3 to 8 fF of wiring on
-       X, CB, G and Z, 8 to 12 fF on OUT, and under 0.3 fF from G to Z and to OUT. Estimated: the
-       leak back near 6.2% and the settling error at slow near 4 mV.
+     - Drawn: integrator1 is one Magic column of 14,227 um2 with its capacitor pins facing the
+       switch rows, C1 between C_AZ and C2, and no track longer than the array. Extracted, G to Z
+       is 0.14 fF and every clock line to X, G, CB and Z under 0.25 fF, but G to OUT is 3.28 fF
+       (about 1.7 fF inside SAZ, MP and MN) and X, CB, G and Z carry 21 to 35 fF of wiring,
+       because every NMOS column crosses most of the channel. Stage 1's fitted leak is 5.3, 6.0 and 5.7%
+       at tt, slow and fast (6.1% on the schematic) and the settling error at slow 5.14 mV
+       (CI run of commit bbfcba4). The misses are listed with their causes in
+       ``doc/notes/integrator1-layout.md``.
      - The extracted per-node capacitance table in ``doc/notes/integrator1-layout.md``, and the
-       ``loop_sqnr`` and ``settling_first`` rows on the extraction. Both rows are unmet today.
+       ``loop_sqnr`` and ``settling_first`` rows on the extraction (72.2, 62.6 and 63.1 dB at tt, slow and fast in the CI run of commit bbfcba4).
    * - R25
      - Third round: a capacitor C_g from OUT2 to stage 1's C1 bottom plate adds (C_g/C2) x2 to x1
        each P2, which moves one noise-transfer zero back to z = 1. On the schematic's fits a fixed
@@ -241,8 +245,10 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        and OUT1 a further 1.06 that the next cycle drops) and the project's sinc³ SNDR on a
        coherent tone: the dip alone reads 83.3, 84.7 and 84.5 dB at 10, 20 and 40 pF, and with
        6.1% leak in both stages 20 pF costs under 0.2 dB against 40 pF
-       (``doc/notes/stage1-decoupling.md``). Open: slow and fast are not run, and 40 pF stays
-       drawn until the column floorplan of R24 places 20 pF.
+       (``doc/notes/stage1-decoupling.md``). At slow and fast (script of commit 23af28d) 14 pF
+       stays within the check's resolution of 40 pF at every corner and 10 pF does not, so the
+       column draws 13.9 pF of MIM in two plates of 54 x 86 um over the header and below it, and
+       no MOS capacitance.
      - ``doc/notes/stage1-decoupling.md``, and the model's one-pole supply state at every corner
        (``supply_recovery1`` and the supply draw that the model bench prints).
    * - R27
@@ -274,9 +280,10 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        settling deck reads 9.62 and 22.31 mV (up, down) against 9.57 and 21.58 mV, so the clock
        generator adds nothing. An NMOS of 3/3 um and of 2.75/3 um gained about 6% on the step
        down and took VDDL at ff, 85 C to 0.70 to 0.72 V against its 0.72 V floor, so the unit is
-       unchanged (attempts 4 to 7 in ``doc/notes/integrator-settling-slow.md``). Open: the
-       column floorplan of R24, on which the settling is run again.
-     - The ``settling_first`` row (unmet, 21.66 mV at slow in the CI run of commit cae6f5e), the
+       unchanged (attempts 4 to 7 in ``doc/notes/integrator-settling-slow.md``). On the column
+       floorplan of R24 the error is back at the schematic's level, 5.28 mV at slow in the CI run
+       of commit 08de639 (attempt 8), and the row stays unmet.
+     - The ``settling_first`` row (unmet, 5.14 mV at slow, CI run of commit bbfcba4), the
        ``gain_first`` row and the swing budget at fast.
    * - R30
      - Found by measurement, not by the reviewer: 4,096-cycle runs of the loop deck with
@@ -288,9 +295,12 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        harmonic falls as a square law with level, and on the drawn block it goes away with time
        (-68.4 and -69.5 dBc at 1.5 and 2 times the clock period) while an ideal column source, a
        held VDDL1 and an ideal quantizer leave it at -52.6 to -55.7 dBc, so stage 1's falling
-       step, unsettled at the end of P2, makes it. Open: the column floorplan of R24 that mends
-       it is not drawn, and the schematic netlist's own -47.6 to -54.0 dBc, which grows with the
-       clock period, is not split.
+       step, unsettled at the end of P2, makes it. The column floorplan of R24 mends it: the
+       model's HD2 at fast fell from -51.5 to -59.2 dBc (CI run of commit bbfcba4), and the
+       transistor spectrum at fast reads 56.8 dB with HD2 at -62.7 and HD3 at -66.0 dBc over 2048
+       cycles (tree of commit db08dd3), still above the -72 dBc budget. On the schematic netlist the harmonic repeats at -49.2 dBc
+       over 2048 cycles with no drift after the start, but only at reltol 5e-4, which alone moves
+       it by 5 dB, so its level there is not settled (``doc/notes/second-harmonic.md``).
      - The transistor spectrum of the whole modulator at fast (``make spectrum``), which prints
        SNDR, HD2 and HD3 over 4096 cycles with the model's spectrum beside it: 54.1 dB, HD2 -55.5
        dBc and HD3 -69.8 dBc on the tree of commit e0b1904 (``doc/notes/transistor-spectrum.md``).

@@ -21,64 +21,61 @@ and switches the replica off.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit e0b1904 with HOME an
-empty folder: 48.1 minutes of wall time and 305 minutes of CPU time on 8 cores, with one other
-simulation on the machine, `SIGNOFF PASS` for signoff/integrator1.toml and `SIGNOFF OPEN` for
-signoff/lysdelta.toml. The transistor rows simulate integrator1's extracted layout (capacitance
-only, see Layout below) and the other blocks' schematics with junction areas and estimated wire
-loads. The calibration bench holds no integrator. The SNDR rows come from the real-number model,
-whose parameters come from block runs on the same netlists at each corner, and are estimates.
-`doc/datasheet.md` holds the same figures with their margins, and after a run the values of each
-corner and seed are in `build/signoff/lysdelta/report.json`.
+The figures below come from one run of `.ci/run` on a fresh clone of commit bbfcba4 with HOME an
+empty folder, on 8 cores with a transistor spectrum run beside it, which ended `SIGNOFF FAIL` for
+signoff/lysdelta.toml because stage 2's gain at fast read 35.93 dB against 36 (listed since in
+`signoff/pending`). The transistor rows simulate integrator1's extracted column layout
+(capacitance only, see Layout below) and the other blocks' schematics with junction areas and
+estimated wire loads. The calibration bench holds no integrator. The SNDR rows come from the
+real-number model, whose parameters come from block runs on the same netlists at each corner, and
+are estimates. `doc/datasheet.md` holds the figures of the earlier run of commit e0b1904 with their
+margins, and after a run the values of each corner and seed are in `build/signoff/lysdelta/spec/values.csv`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Quarter-scale density error (% of full scale) | at most 2 | 0.0 | 0.5 | 0.5 | met |
-| Supply power (uW) | at most 140 (stretch 90) | 56.69 | | | met, stretch met |
-| Start-up to DONE and settled local supplies (us) | at most 20 | 4.40 | 4.44 | 6.16 | met |
-| Stage 1 inverter gain (dB) | at least 36 | 37.88 | 38.55 | 36.62 | met |
-| Stage 2 inverter gain (dB) | at least 36 | 38.24 | 38.29 | 36.45 | met |
+| Quarter-scale density error (% of full scale) | at most 2 | 1.5 | 1.0 | 2.0 | met |
+| Supply power (uW) | at most 140 (stretch 90) | 50.89 | | | met, stretch met |
+| Start-up to DONE and settled local supplies (us) | at most 20 | 3.00 | 2.80 | 3.48 | met |
+| Stage 1 inverter gain (dB) | at least 36 | 37.90 | 38.57 | 36.65 | met |
+| Stage 2 inverter gain (dB) | at least 36 | 38.09 | 38.66 | 35.93 | **unmet at fast** |
 | Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 | | 21.58 | | **unmet** |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.14 | | **unmet** |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
-| Replica current error, nominal and worst of 20 mismatch seeds (%) | at most 25 | 2.39, 8.05 | 2.02, 6.75 | 2.98, 7.52 | met |
-| SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | 49.9 | 44.2 | 50.7 | **unmet** |
-| Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | 0, 0.5, 0 | 0.5, 1.0, 1.0 | 0.5, 0.5, 0 | met |
+| Replica current error, nominal (%) | at most 25 | 2.39 | 2.02 | 2.98 | met |
+| SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | 58.1 | 58.6 | 56.3 | **unmet** |
+| Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | 0, 0, 0.5 | 0.5, 0, 0.5 | 0, 0, 0.5 | met |
 | Search logic: bench failures, unknown outputs after reset | none | 0, 0 | | | met |
 | OpenROAD flow: violations, setup and hold slack at slow and fast with 5% derate (ns) | none, at least 0 | 0, 6.54, 0.25 | | | met |
-| Loop SQNR from the fitted difference equations (dB, estimate, project row) | at least 68 | 63.1 | 58.4 | 58.6 | **unmet** |
+| Loop SQNR from the fitted difference equations (dB, estimate, project row) | at least 68 | 72.2 | 62.6 | 63.1 | **unmet** |
 
-The model reads 44 to 51 dB because its step table of stage 1 carries a second harmonic of -45 to
--52 dBc, where the linear fit alone reads 57 to 60 dB (doc/notes/model.md). Transistor runs of the
-loop deck read 53.4 dB at tt and 53.6 dB at fast with HD2 near -57 dBc (design review R30), and
-the whole circuit at fast over 4096 cycles read 54.1 dB with HD2 at -55.5 dBc where the model read
-51.0 dB and -51.6 dBc on the same record (doc/notes/transistor-spectrum.md), so the loop misses the
-62 dB row on transistors too, and the model over-reads the harmonic. The density
-against input level has a slope of 0.96 at tt and 0.94 at fast (0.73 and 0.715 at three quarters
-of full scale), which the model reproduces within one decision of the 200. The quantizer's decision
-settles on D 0.91 ns before P2 rises at tt, 1.16 ns at slow and 0.79 ns at fast. The block benches
-at the crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md);
-the integrator and settling crossings there ran on the schematic. `signoff/pending` lists every open
+On the column layout stage 1 leaks 5.3 to 6.0% a cycle, below the schematic's 6.1%, and the model's
+second harmonic fell from about -50 to about -60 dBc. The whole circuit at fast over 2048 cycles
+read 56.8 dB SNDR with HD2 at -62.7 dBc and HD3 at -66.0 dBc on transistors, where the model read
+59.2 dB (doc/notes/transistor-spectrum.md), so the loop still misses the 62 dB row, now limited by
+the harmonics and by stage 2's leak of 6.7 to 7.2% at slow and fast. The block benches at the
+crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md); the
+integrator and settling crossings there ran on the schematic. `signoff/pending` lists every open
 item with its reason, and `doc/notes/` holds the design notes behind each figure.
 
 ## Layout
 
-integrator1 (the first integrator with its switches, capacitors, header and 40 pF of decoupling)
-is drawn by `layout/integrator1.py` and checked by its own configuration,
-`signoff/integrator1.toml`: the kit's KLayout DRC, LVS with Magic and netgen, capacitance-only
-extraction and the gain row on the extracted block (doc/notes/integrator1-layout.md). Every bench
-of `signoff/lysdelta.toml` that holds stage 1 simulates the same extraction.
+integrator1 (the first integrator with its switches, capacitors, header and 13.9 pF of decoupling)
+is one column drawn in Magic by `layout/integrator1.tcl` with the kit's device generators, and is
+checked by its own configuration, `signoff/integrator1.toml`: the kit's KLayout DRC, LVS with Magic
+and netgen, capacitance-only extraction and the gain row on the extracted block
+(doc/notes/integrator1-layout.md). Every bench of `signoff/lysdelta.toml` that holds stage 1
+simulates the same extraction.
 
 ![integrator1](doc/integrator1.png)
 
 | Figure | Value |
 |---|---|
-| integrator1 area | 55,654 um2 (375.53 x 148.20 um), against 1,890 um2 for the inverter delta-sigma reference's whole column |
-| MIM in integrator1 | 28,289 um2, of which 26,645 um2 is the five 8 pF decoupling plates |
-| Stage 1 gain on the extraction (dB) | 37.88 at tt, 38.55 at slow, 36.62 at fast (at least 36), from signoff/integrator1.toml in the CI run of commit e0b1904 |
+| integrator1 area | 14,227 um2 (58.05 x 245.08 um), within the 15,000 um2 target of the lysdelta architecture (Budgets: Area), against 1,890 um2 for the inverter delta-sigma reference's whole column |
+| MIM in integrator1 | 9,288 um2 of decoupling in two plates of 54 x 86 um, and 9 units of 8.1 x 8.1 um with CUP and CUN in the array |
+| Stage 1 gain on the extraction (dB) | 37.90 at tt, 38.57 at slow, 36.65 at fast (at least 36), from the CI run of commit bbfcba4 |
 
 The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
-integrator1.area_um2. The decoupling sets it, as the lysdelta architecture (Budgets: Area) expects.
+integrator1.area_um2. The decoupling takes two thirds of it.
 
 ## Pins
 

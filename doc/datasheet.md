@@ -189,29 +189,29 @@ where the model read 51.0 dB, -51.6 dBc and -82.4 dBc on the same record
 
 | Part | Area (um²) | Source |
 |---|---|---|
-| integrator1 (switches, capacitors, header, inverter, decoupling) | 55,654 (375.53 x 148.20 um) | layout, `make layout` |
-| of which MIM decoupling (five 8 pF plates) | 26,645 | layout |
-| of which the capacitor array with its dummies | 1,640 | layout |
+| integrator1 (switches, capacitors, header, inverter, decoupling) | 14,227 (58.05 x 245.08 um) | layout of commit bbfcba4, `make layout` |
+| of which MIM decoupling (two 6.97 pF plates over and below the header) | 9,288 | layout |
+| of which the capacitor array's MIM (9 units of 8.1 um, CUP and CUN) | 593 | layout |
 | integrator2, comparators, replica, clock generator, search logic | not drawn | |
 
-The decoupling sets the area. The kit's layout rules recommend at most 174,800 um² of MIM on a
-chip, which today's 28,289 um² of MIM a column allows for six columns.
+The decoupling takes two thirds of the area. The kit's layout rules recommend at most 174,800 um² of
+MIM on a chip, which today's 9,881 um² of MIM a column allows for 17 columns.
 
 | Part | Power at tt (uW) | Source |
 |---|---|---|
-| Whole circuit after calibration | 56.69 | extracted integrator1, CI run of commit e0b1904 |
+| Whole circuit after calibration | 50.89 | extracted integrator1, CI run of commit bbfcba4 |
 | Both inverters | about 11 | estimate at 1.2 V: stage 1 at the replica's 4.88 uA (calibration bench at tt, CI run of commit e0b1904) and stage 2 at 4.45 to 4.59 uA (a development sweep outside the project, doc/notes/integrator-leak.md) |
 | Clock generator with its loads, alone | 45.8 | schematic, clock generator check (doc/notes/clockgen.md) |
 | Quantizer with its output toggling every cycle, alone | 7.5 | schematic, comparator check (doc/notes/comparator.md) |
-| integrator1's clock wiring | about 16 | estimate: 450 fF of extracted clock lines (doc/notes/integrator1-layout.md) charged at 1.2 V and 25 MHz |
+| integrator1's clock wiring | about 10 | estimate from the earlier drawing's 16 uW and the 6 uW that the whole circuit's power fell with the column layout |
 
 The block figures come from checks with their own loads, so they do not add up to the whole
-circuit's. The whole-circuit bench measures the current of VDD alone, so no split of the 56.69 uW
+circuit's. The whole-circuit bench measures the current of VDD alone, so no split of the 50.89 uW
 was measured.
 
 ## Plots
 
-The layout of integrator1, drawn by `layout/integrator1.py` (`make snapshot`):
+The layout of integrator1, drawn by `layout/integrator1.tcl` (`make snapshot`):
 
 ![integrator1](integrator1.png)
 

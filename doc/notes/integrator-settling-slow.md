@@ -27,9 +27,17 @@ These runs were made on the circuits of commit 3712537, with each sizing changed
 | 6 | NMOS 3/3 um, PMOS 32/0.35 um | 10.07 / 20.30 mV | 36.24 dB | 0.331 V, VDDL 0.733 V (sweep) and 0.702 V (integrators bench) | `signoff sim signoff/lysdelta.toml settling --corner slow` and `integrators --corner fast` |
 | 7 | NMOS 2.75/3 um, PMOS 28/0.35 um | 9.96 / 20.40 mV | 36.2 dB (operating point) | 0.341 V, VDDL 0.723 V | `signoff sim signoff/lysdelta.toml settling --corner slow` |
 
+## Attempt on the column layout
+
+| Attempt | Stage 1 inverter | Error at slow | Run |
+|---|---|---|---|
+| 8 | NMOS 2/3 um, PMOS 28/0.35 um in one finger, on integrator1's column layout (integrator1-layout.md) | 5.28 mV | settling bench in the CI run of commit 08de639 |
+
+The column's short tracks bring the extracted error back from 21.6 mV to the schematic's 5.3 to 5.7 mV, so the wiring no longer adds to it. The row stays unmet, because the NMOS's moderate inversion limits the step down (Cause above).
+
 Attempt 5 shows that the clock generator adds nothing to the error, because ideal phases read the same figure within 0.7 mV. The error belongs to the circuit and its drawn wiring.
 
-Widening the NMOS toward W/L of 1 gains only 6% on the step down. The local supply sets the limit before the trip point does: at ff 85 C a wider NMOS pulls VDDL below 0.72 V (0.712 V with NMOS 3/3 um and PMOS 28/0.35 um), and the wider PMOS of attempt 6 that restores it in the sweep still leaves VDDL at 0.702 V in the integrators bench. Attempt 7 holds VDDL at 0.723 V in the sweep with no margin. Neither attempt was run through the calibration bench, so the committed unit stays NMOS 2/3 um and PMOS 28/0.35 um. The column floorplan is the lever left, because the drawn tracks take the error from 5.7 mV to 21.6 mV.
+Widening the NMOS toward W/L of 1 gains only 6% on the step down. The local supply sets the limit before the trip point does: at ff 85 C a wider NMOS pulls VDDL below 0.72 V (0.712 V with NMOS 3/3 um and PMOS 28/0.35 um), and the wider PMOS of attempt 6 that restores it in the sweep still leaves VDDL at 0.702 V in the integrators bench. Attempt 7 holds VDDL at 0.723 V in the sweep with no margin. Neither attempt was run through the calibration bench, so the committed unit stays NMOS 2/3 um and PMOS 28/0.35 um. The column floorplan was the lever left, because the drawn tracks took the error from 5.7 mV to 21.6 mV (attempt 8).
 
 ## Fix
 

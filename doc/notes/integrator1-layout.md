@@ -2,33 +2,79 @@
 
 ## Design
 
-The first integrator is drawn by `layout/integrator1.py`, a Python script for the klayout module that reads the schematic's netlist (`build/xschem/integrator1.spice`) and writes `build/gds/integrator1.gds`. The devices are the kit's PCells (single-finger `nmos` and `pmos`, `cmim`), and the script draws the gate contacts, well taps and every wire. Now that the block is drawn its schematic carries no estimated wire loads, so LVS compares the layout with the same netlist, and every bench of signoff/lysdelta.toml simulates the extracted layout.
+The first integrator is one column, 58.05 x 245.08 um (14,227 um2), drawn by `layout/integrator1.tcl`, a Magic script that reads the schematic's netlist (`build/xschem/integrator1.spice`), places every transistor and capacitor with the kit's Magic device generators (`magic::gencell sg13g2::...`), draws the wiring, taps and wells, and writes `build/gds/integrator1.gds`. CUP and CUN (1.15 um, 2 fF each) are painted, because the kit's cap_cmim generator draws nothing below 2 um. Every bench of signoff/lysdelta.toml simulates the extracted layout, and LVS compares it with the same netlist.
 
 ![integrator1](../integrator1.png)
 
-The five decoupling plates (CDEC0 to CDEC4, 73 x 73 um and 8 pF each) fill five slots of a 3 x 2 grid. Their top plates (VDDL) are joined on TopMetal1 and their bottom plates (VSS) share one Metal5 sheet. Nothing is placed under them but Metal3 and Metal4 wiring.
+From the top down the column holds:
 
-The sixth slot holds the capacitor array of 5 x 5 units of 8.1 x 8.1 um. C1 is in the middle, the four units of C_AZ sit at the corners of the inner 3 x 3 and the four units of C2 at its edges, so each capacitor has its centroid at the centre and C1 touches C_AZ only at its corners. A ring of 16 dummy units surrounds them with both plates on VSS. Because the dummies are shorted, LVS drops them. VSS strips on Metal5 run through the inner gaps between the bottom plates and join the ring. Each top plate leaves its unit on a TopMetal1 tab to a TopVia1 landing in the gap below (above, for the top middle unit), and each bottom plate drops through Via4 under the unit. The two charge-cancelling capacitors (CUP, CUN) sit beside the array.
+| Region | Contents |
+|---|---|
+| Capacitor array | C_AZ as a 2 x 2 group of 8.1 um units on the left, C1 in the middle with CUP and CUN on an extension of its bottom plate, C2 as a 2 x 2 group on the right. The units of one capacitor share their Metal5 bottom plate and their TopMetal1 top plate. |
+| Clock channel of the PMOS row | Metal3 tracks of the PMOS gates and the VDD tie |
+| PMOS row | the switch PMOS, the dummies and the logic PMOS in one well on VDD, gates up |
+| Analog channel | one Metal3 track per signal net, then the logic nets packed below them |
+| MP | one finger of 28/0.35 um on its side, in a well of its own on VDDL, drain toward the channel |
+| NMOS row | the switch NMOS, the dummies, MN and the logic NMOS, gates down, with a 3.2 um gap for MP's columns |
+| Clock channel of the NMOS row, header channel | the NMOS gates and VSS, then the header's gates and supplies |
+| Header | 69 fingers of 0.3/36 um stacked in one well, the binary devices spread over the stack in proportion to their size |
+| Decoupling | two cap_cmim plates of 54 x 86 um (13.9 pF), one over the header and one below it |
 
-The inverter sits next to the array. The PMOS (28/0.35 um, one finger) has its own well on VDDL, and the NMOS (2/3 um) is one device. Their gates are contacted on the far side and reach G on Metal4.
+C1's column lies between C_AZ and C2, so G's top plate is 16 um from Z's and OUT's plates. Every pin of the array leaves along its lower edge and drops straight to its track, so no signal track is longer than the array. Because the array has no dummy ring, the outer units of C2 and C_AZ see a different fringe from C1. That moves the ratios by a fraction of a percent, which the loop does not notice.
 
-The switches, their dummies, the code inverters, the precharge PMOS and the gating logic of P2D and P2N stand in two rows around a horizontal analog channel. The PMOS row is above it with its gates up, and the NMOS row is below with its gates down. Every source and drain drops to the analog channel on Metal2, and every gate goes the other way to a clock channel, so the clock lines stay on the far side of the switches. A net on more than one channel is joined at the right end on Metal4.
-
-The header is one array of 69 fingers of 0.3/36 um in two columns of 35 rows under the NMOS row's clock channel, in one well on VDD with ties on both sides of each column. The always-on device and the six binary-weighted devices are spread over the rows in proportion to their size. Their gates run on Metal2 columns and rise to the analog channel on Metal4.
+MP is drawn as one 28 um finger, as in the schematic. Split into 8 fingers of 3.5 um, 4 of 7 um, 2 of 14 um or 3 separate devices, it drew a different current in the kit's model, so the calibrated VDDL1 at fast fell from 0.758 to 0.660 V and gain_first from 36.64 to 35.45 to 35.51 dB (development copies of the integrators bench at fast on the schematic, `signoff sim signoff/integrator1.toml integrators --corner fast --schematic` with MP's line edited). The first drawing, with 8 fingers, read 35.68 dB at fast.
 
 ## Wiring
 
-Each net has one Metal3 track in each channel it uses, and each pin reaches its track on a column of its own. From the top of the analog channel down lie G, X, REFN, CT, VIN and REFP, then the header codes, the gated clocks and the supplies, and at the bottom CUTN, CUTP, CB, OUT and Z. A switch between the two groups (for example SAZ between G and OUT, or S4 between CB and X) therefore has one column that ends on its track at once, so its two columns never run side by side through the channel. The row columns cross the channel on Metal1, two layers under the tracks, and rise to Metal3 at their own track.
+Each source and drain reaches its net's track on a column of its own: Metal2 down from the PMOS row, Metal4 up from the NMOS row, and Metal4 down from the array, so columns from the two rows never meet. The script chooses each array pin's column so that it misses every NMOS column that rises past its track, and stops on any two columns that would touch. Nets that appear in more than one channel are joined by Metal4 jumpers at the right-hand edge.
 
-Only two neighbours need a shield. CB beside CUTP would add to CUP alone and unbalance the charge cancellation, and CB beside OUT would hold charge that each auto-zero phase dumps, a leak of about 0.3% of a state for each fF. A VSS track lies between each of these pairs and is tied to the VSS column left of the array. The other neighbours are harmless: G and X lie across C_AZ and OUT and Z across C2, so their coupling only adds to those capacitors, and the rest are driven from low impedance in both phases (REFN, VIN, REFP, CUTN, the supplies) or at least not beside a summing node. Each track beside X, CB or OUT keeps 0.78 um from it instead of 0.26 um, because any neighbour of a summing node or of OUT loads it: by the kit's Magic extraction rules the sidewall capacitance between Metal3 tracks is about 0.175 fF/um at 0.26 um and 0.051 fF/um at 0.78 um, and these tracks are 110 to 130 um long.
+The analog channel's order, top down, is G, X, CB, CT, REFN, CUTN, CUTP, REFP, VIN, VSS, Z, OUT and VDDL, with an empty track on each side of CB, and the logic nets packed below VDDL. Three choices keep the sensitive pairs apart:
 
-No pin of the capacitor array runs under a unit of another net, because a Metal4 column under a bottom plate couples to that plate by up to 0.7 fF per unit. The pins of the left and right units run on Metal4 under their own plate to the dummy column beside them, and then down under the dummies. A higher pin takes a column further out, so no detour crosses a column, and a VSS column is placed between the pins of different units. The lower middle unit drops straight under its dummy, and the upper middle unit leaves upwards and joins the left bundle along the dummy row. C1 leaves along the gaps on either side of the unit below it.
+- SAZ's G terminal is joined on Metal2 to the dummy beside it and has no column of its own. Each switch has its two columns 0.51 um apart, and SAZ's G and OUT columns ran side by side for 6 to 8 um through the channel.
+- MP's gate, source and drain columns rise in the gap in that order, so VDDL lies between G and OUT.
+- The logic tracks lie below the signal tracks. With them on top, the logic columns of the NMOS row rose beside the CB and CT pins, and P2D coupled 0.72 fF to CB and 1.53 fF to CT.
 
-The two plates of CUP and of CUN reach the channel on columns 1.6 um apart, with a VSS column between them that runs down to the shield under CB (the one between CB and OUT).
+## Extracted capacitance
 
-In the switch rows a column is placed at least 4 um from any column of a net that it must not couple to (for example G and OUT, or CB and X), and 1 um from other columns. Along the rows the switches on X, Z and G come first, next to the array, and the gating logic last, so the gated clocks run only over the logic. A well tie is placed after every three devices.
+The table compares the budgets of the design review (R24) with `signoff extract signoff/integrator1.toml integrator1` on the layout of commit bbfcba4, summed over the Cw elements per net and per net pair. The earlier KLayout drawing is the layout of commit cae6f5e.
 
-Every port has a label and a pin shape on its Metal3 track, with the port names and order of the subcircuit.
+| Node | Budget (fF) | This layout, all wiring (fF) | of which across its own capacitor | to VSS | Earlier drawing, all wiring |
+|---|---|---|---|---|---|
+| X | 3 to 8 | 34.5 | 6.6 (to G) | 6.5 | 81.2 |
+| G | 3 to 8 | 21.4 | 6.6 (to X) | 6.0 | 73.3 |
+| CB | 3 to 8 | 25.6 | none | 2.7 | 41.8 |
+| Z | 3 to 8 | 25.7 | 10.5 (to OUT) | 6.5 | 67.9 |
+| OUT | 8 to 12 | 33.8 | 10.5 (to Z) | 7.7 | 87.6 |
+| CT | none | 26.3 | none | 2.8 | 51.9 |
+
+| Pair | Budget (fF) | This layout (fF) | Earlier drawing (fF) |
+|---|---|---|---|
+| G, OUT | under 0.3 | 3.28 | 2.49 |
+| G, Z | under 0.3 | 0.14 | 2.72 |
+| CB, CUTP and CB, CUTN | under 0.3, equal | 0.75 and 0.61 | 0.37 and 0.61 |
+| CB, OUT | under 1 | 0.16 | 0.53 |
+| OUT, X | under 0.5 | 0.01 | 0.34 |
+| CB, X | under 1 | 8.70 | 1.89 |
+| Largest clock line to X, G, CB, Z | under 0.5 | 0.13, 0.22, 0.12, 0.08 | |
+| All clock lines to X, G, CB, Z | | 0.37, 0.80, 0.58, 0.39 | |
+
+The misses and their causes:
+
+- **Node totals.** Every NMOS column that rises to a signal track crosses the logic tracks and MP's row, and most cross much of the 26-track channel, up to about 17 um in all, and runs beside its neighbours 0.31 to 0.40 um away. X has five such columns (S5, its dummy, S4 and SCP), so most of its wiring is to CB, REFN and G on neighbouring columns (development script `near2.py`, a KLayout netlist of the GDS that sums facing run lengths, not committed). The wiring to VSS is 2.7 to 7.7 fF, within or near the budget. Shorter columns need a shallower channel, which the logic tracks and MP's row prevent in this floorplan.
+- **G to OUT.** Magic's extraction of SAZN, SAZP, MP and MN alone, placed apart in an empty cell, gives 1.7 fF between their gate-side and drain-side terminals, so about half of the 3.28 fF is inside the devices. The rest lies in SAZ's own source and drain strips and in their first micron of column.
+- **CB to CUTP and CUTN.** The CUT tracks overlap CB's span by 12 to 16 um three and four tracks away, and the CUT pins drop beside C1's bottom plate. The two differ by 0.14 fF, 7% of CUP's 2 fF, and together they add about 1.4 fF to the leak compensation, which sets CUP and CUN's size (inverter-sizing.md).
+- **CB to X.** The columns of S4, S2 and the dummies run side by side over 16 um. The coupling does no harm in operation, because X and CB are both held on REFN in P1 and joined by S4 in P2.
+
+The fitted leak of stage 1, which the budgets were meant to protect, is lower than on the schematic with its estimated wire loads (the whole circuit section below).
+
+## Attempts
+
+1. MP in 8 fingers of 3.5 um in the PMOS row: DRC and LVS clean at 14,282 um2, but gain_first read 35.68 dB at fast against 36, for the reason given under Design. Fix: one 28 um finger on its side.
+2. Logic tracks above the signal tracks: G to OUT 4.71 fF, P2D to CB 0.72 fF and to CT 1.53 fF. Fix: logic tracks below.
+3. OUT at the top of the channel, G at the bottom, the logic tracks between them and MP's source toward the channel: G to OUT 5.04 fF, G to Z 0.90 fF, CB to CUTP and CUTN 1.44 and 1.97 fF. Not kept.
+4. This layout: SAZ's G joined to its dummy, logic tracks below, MP's columns parted by VDDL. G to OUT 3.28 fF.
+
+Each attempt was drawn, checked with `signoff run signoff/integrator1.toml --only drc,lvs` and extracted with `signoff extract`.
 
 ## Building and checking
 
@@ -40,105 +86,32 @@ signoff run signoff/integrator1.toml --only drc,lvs
 make snapshot
 ```
 
-The script prints the bounding box and the MIM total. `signoff extract signoff/integrator1.toml integrator1` writes the extracted netlist to `build/extracted/integrator1.spice`.
+The script prints its channels, the rows' positions and the bounding box. Magic keeps reading its console after an error in a script, so the Makefile removes the GDS first and fails when none is written.
 
-## Results
+## A fault of the extraction
 
-| Item | Value |
-|---|---|
-| Bounding box | 375.53 x 148.20 um (55,654 um2, which signoff reports as integrator1.area_um2) |
-| MIM total | 28,289 um2 (26,645 um2 of decoupling, 1,640 um2 in the array with its dummies) |
-| KLayout DRC, main and extra rules | no violation |
-| LVS (Magic and netgen) | the circuits match uniquely |
-| Coupling capacitors in the extracted netlist, summed | 1,438 fF |
-
-The sum is taken over the Cw elements of `build/extracted/integrator1.spice` (from `signoff extract signoff/integrator1.toml integrator1` on the layout of commit cae6f5e). Most of it lies on the supplies and on VSS, which also stands for the substrate in Magic's extraction.
-
-The following couplings between sensitive nets come from the same extracted netlist, summed per net pair. The targets are estimates, about 0.3% of leak for each fF that acts like gate-drain capacitance, of what keeps stage 1's fitted leak and input weight near the schematic's. Couplings across a capacitor between the same nets (OUT and Z across C2, G and X across C_AZ) do no harm and are left out.
-
-| Pair | fF | Target (fF) |
-|---|---|---|
-| CB, CUTP | 0.37 | under 0.3, equal to CB, CUTN |
-| CB, CUTN | 0.61 | under 0.3, equal to CB, CUTP |
-| G, OUT | 2.49 | under 1 |
-| CB, OUT | 0.53 | under 1 |
-| OUT, X | 0.34 | under 0.5 |
-| CT, OUT | 0.45 | under 0.3 |
-| CT, G | 0.08 | under 0.3 |
-| CT, X | 2.52 | under 3 (acts as part of C1) |
-| G, VIN | 0.05 | under 0.3 |
-| CB, CT | 0.93 | under 2 |
-| CB, G | 0.21 | under 1 |
-| CB, X | 1.89 | under 1 |
-| G, Z | 2.72 | under 1 |
-| X, Z | 2.04 | under 3 |
-
-The load on each node of the signal path, from the same netlist, against the estimate that the schematic carried before the block was drawn:
-
-| Net | To VSS (fF) | All wiring (fF) | Shielded wiring of commit 8d2c52a (fF, all) | Schematic estimate (fF) |
-|---|---|---|---|---|
-| X | 35.3 | 81.2 (33.5 of it to G) | 96.9 | 10 |
-| G | 29.8 | 73.3 (33.5 of it to X) | 75.9 | 5 |
-| CB | 33.8 | 41.8 | 74.0 | 5 |
-| Z | 33.4 | 67.9 (26.9 of it to OUT) | 82.2 | 10 |
-| OUT | 52.8 | 87.6 (26.9 of it to Z) | 120.1 | 20 |
-| CT | 9.6 | 51.9 | 80.6 | 10 |
-
-What is left to VSS comes from the length of the tracks. The array's pins reach the channel between 20 and 75 um left of the rows, so X, G, Z, OUT and CB run 110 to 130 um, at about 0.065 fF/um to the substrate on Metal3, and part of that under the Metal5 sheet of the decoupling. Their Metal1 crossings add about 0.09 fF/um: X has 87 um of them, G 54, OUT 50 and CB 44 (printed by a development copy of the script). Bringing every array pin out on the side next to the rows would halve the tracks; that is not drawn.
-
-### A fault of the extraction
-
-Magic's extraction, as signoff runs it, gives the one charge-injection dummy on each of X, G and CB (DS5, DAZP and DS2, whose source and drain are the same net) a source area and perimeter equal to all the Metal1 of that net: as = 23.2 pm2 and ps = 203 um on X, 15.4 pm2 and 138 um on G, 12.3 pm2 and 109 um on CB, where the device has 0.17 to 0.34 pm2. These values equal the net's Metal1 area and perimeter in Magic's flat.ext exactly, and the kit's Magic rules have the diffusion resistance classes commented out, so ext2spice seems to read the Metal1 class for a terminal that shares its node with the other one. The simulated junction then adds about 24 fF to X at 0.6 V (an ngspice AC run of one sg13_lv_nmos at tt with as = 24.06 pm2 and ps = 210 um against the drawn 0.17 pm2 and 1.68 um: 24.9 fF against 0.92 fF), and about 12 to 15 fF each to G and CB. The other devices carry their own areas.
-
-As a stand-in, the tt run folder of `signoff sim signoff/lysdelta.toml settling --corner tt` was copied, the three lines of the extracted integrator1 were given their drawn as and ps, and the deck and its post-processing were run again outside signoff (ngspice -b run.sp, then python3 -m lysdelta.settling with SIGNOFF_DIR set to the copy). The settling error fell from 18.05 to 14.23 mV (step up 181.6 mV instead of 177.9 mV). So the artefact accounts for about a quarter (3.8 of 14.3 mV) of what the extraction adds to the settling error at tt, and the wiring for the rest. The project simulates Magic's netlist as it is; signoff/pending lists the fault under extraction-junctions.
+Magic's extraction, as signoff runs it, gives the one charge-injection dummy on each of X, G and CB (DS5, DAZP and DS2, whose source and drain are the same net) a source area and perimeter equal to all the Metal1 of that net: as = 1.85 pm2 and ps = 17.2 um on X, 2.84 pm2 and 25.4 um on G, 1.34 pm2 and 12.6 um on CB, where the device has 0.17 to 0.34 pm2 (flat.spice of `signoff run signoff/integrator1.toml` on the layout of commit 08de639, whose wiring bbfcba4 keeps). The kit's Magic rules have the diffusion resistance classes commented out, so ext2spice seems to read the Metal1 class for a terminal that shares its node with the other one. On the earlier drawing the areas were 23.2, 15.4 and 12.3 pm2, worth about 24, 12 and 15 fF of junction. On this layout they are about a tenth of those areas, so by the same scaling the junctions add roughly 2 to 3 fF each (not simulated). The project simulates Magic's netlist as it is. signoff/pending lists the fault under extraction-junctions.
 
 ## The extracted block in the whole circuit
 
-signoff/lysdelta.toml gives integrator1 its layout, so every bench that holds stage 1 (modulator, integrators, settling, loop) simulates the extraction; the calibration bench holds no integrator. The figures below come from `signoff sim signoff/lysdelta.toml BENCH --corner tt`, one run each, against the same runs on the schematic with its estimated wire loads (before the block was drawn into the whole circuit).
+signoff/lysdelta.toml gives integrator1 its layout, so every bench that holds stage 1 (modulator, integrators, settling, loop, model) simulates the extraction. The column layout's figures come from the CI run of commit bbfcba4, the earlier drawing's from the CI run of commit e0b1904.
 
-| Figure (tt) | Schematic with estimated loads | First wiring | Shields between all sensitive tracks | This layout |
-|---|---|---|---|---|
-| quarter_error_pct (at most 2) | 0.0 | 3.5 | 1.0 | 0.0 |
-| power_uw (at most 140, stretch 90) | 40.7 | | 57.12 | 56.97 |
-| ready_us (at most 20) | 4.36 | | 4.44 | 4.40 |
-| gain1_db (at least 36) | 37.87 | | 37.92 | 37.885 |
-| gain2_db (at least 36) | 38.21 | | 38.23 | 38.228 |
-| overshoot1_pct, overshoot2_pct (at most 5) | 0, 0 | | 0, 0 | 0, 0 |
-| settling error_mv (at most 1, a slow-corner row) | 3.71 | | 31.61 | 18.05 |
-| loop sqnr_db (at least 68) | 67.3 | | 62.2 | 63.1 |
-| leak1_pct | 6.1 | 16.4 | 9.77 | 9.82 |
-| a_in1 | 0.235 | 0.282 | 0.188 | 0.218 |
+| Figure | Earlier drawing | Column layout |
+|---|---|---|
+| Stage 1 leak (loop fit, tt, slow, fast) | 9.8, 9.2, 11.0% | 5.3, 6.0, 5.7% |
+| loop_sqnr (at least 68 dB) | 63.1, 58.4, 58.6 dB | 72.2, 62.6, 63.1 dB |
+| settling_first at slow (at most 1 mV) | 21.58 mV | 5.14 mV |
+| gain_first (at least 36 dB) | 37.88, 38.55, 36.62 dB | 37.90, 38.57, 36.65 dB |
+| quarter_scale (at most 2%) | 0.0, 0.5, 0.5% | 1.5, 1.0, 2.0% |
+| power at tt (at most 140 uW) | 56.69 uW | 50.89 uW |
+| model sndr (at least 62 dB) | 49.9, 44.2, 50.7 dB | 58.1, 58.6, 56.3 dB |
 
-The schematic's quarter-scale, power, ready-time, gain and overshoot figures are those of the CI run of commit 04130c6, its loop figures single runs of the loop bench (signoff/pending, loop_sqnr), and its settling figure a single run of the settling bench at tt on commit 8d2c52a. The column of attempt 2 holds single runs of commit 8d2c52a with integrator1's layout key added to signoff/lysdelta.toml, and the column of this layout single runs on the circuits and layout of commit cae6f5e. The first wiring's figures come from the runs described under Coupling in the first wiring; its other rows were not recorded.
-
-Power rose by 16 uW because the layout's clock lines carry about 450 fF of wiring in all (P1 72 fF, P1B 66 fF, P2 58 fF, P1EB 45 fF and the gated clocks 25 to 41 fF each, a coupling between two clock lines counted on both), which the schematic left out; 450 fF at 1.2 V and 25 MHz is 16 uW. The settling error and the loop estimate moved because the wiring loads the summing nodes and OUT (table above): stage 1's input weight fell and its charge transfer is slower. The three wirings are the attempts of this note:
-
-1. First wiring: tracks 0.26 um apart and columns side by side. The coupling of CUTP to CB unbalanced the charge cancellation (quarter-scale error 3.5%) and G to OUT raised the leak. Fix: the channel order, detours, Metal1 crossings and a shield between every two sensitive tracks.
-2. A VSS shield between every two sensitive tracks, 0.26 um from them: the couplings fell below 3 fF, but the shields loaded X with 74 fF and CB with 66 fF, and the settling error at tt read 31.6 mV. Fix: shields only where a coupling does harm, and 0.78 um gaps beside X, CB and OUT.
-3. This layout: two shields and wide gaps. The quarter-scale error is back to 0.0% and the settling error falls to 18.05 mV, still far from the schematic's 3.71 mV, because the tracks are long. In the CI run of commit cae6f5e the quarter-scale error read 0.0% at all three corners, power 56.97, 50.61 and 66.08 uW, the settling error 21.66 mV at slow (5.73 mV on the schematic) and the loop estimate 63.1, 58.4 and 58.6 dB at tt, slow and fast. The next step, not drawn, is to bring every pin of the array out on the side next to the switch rows, which would halve the tracks of X, G, Z, OUT and CB.
-
-## The extracted gain row
-
-The gain_first figures below come from signoff/integrator1.toml in the CI run of commit cae6f5e, on this layout; signoff/lysdelta.toml's integrators bench gave the same three figures in that run. Earlier wirings gave 37.92, 38.56 and 36.58 dB (attempt 2, `signoff sim signoff/integrator1.toml integrators --corner CORNER` on commit 1d71f3f) and 37.81, 38.47 and 36.50 dB (the first wiring), and the schematic with its estimated wire loads 37.87, 38.55 and 36.55 dB.
-
-| Corner | gain_first (dB, at least 36) |
-|---|---|
-| tt | 37.88 |
-| slow | 38.55 |
-| fast | 36.62 |
-
-`signoff run signoff/integrator1.toml` runs the three bench runs in about 11 minutes on two cores (19 minutes in CI, side by side with the whole circuit's runs). The bench includes the netlists of the blocks that this configuration does not list, so you must run `make all` first.
-
-## Coupling in the first wiring
-
-With the first wiring in the whole loop, the fitted leak of stage 1 rose from 6.1% to 16.4% and its input weight from 0.235 to 0.282. The tracks of the analog channel lay 0.26 um apart over runs of up to 90 um, so CUTP coupled 10.2 fF to CB beside the 3 fF of CUP. The Metal4 columns of the upper units ran under the bottom plates of the units below and beside each other, which gave 9.1 fF between G and OUT and 14.6 fF between X and Z. The columns of the two switch rows ran side by side through the whole channel.
-
-The shields (then between every two neighbouring sensitive tracks) and the channel order, the detours around the array, the Metal5 strips, the spacing in the rows and the Metal1 crossings described above removed most of this coupling. What is left comes mainly from three sources. Each crossing of a sensitive track by a column of another net adds roughly 0.1 fF, and G, X, CB and OUT each have pins in both rows. The top plates of C_AZ and C2 are neighbours on TopMetal1, which gives G and Z 2.6 fF, and a TopMetal1 shield does not fit in the 3.3 um gap. CUP and CUN each keep about 0.3 fF of fringe between their plates, and the unit nearer the inverter has about 0.25 fF more.
+Stage 1's leak is now below the schematic's 6.1%, and the loop's limit at slow and fast moves to stage 2, whose fitted leak is 7.2 and 6.7% there. The quarter-scale error rose because the input weight rose with the lighter wiring, and CUP and CUN were halved to bring it back within the row (inverter-sizing.md). Power fell by 6 uW with the shorter clock lines.
 
 ## Limits
 
-The extraction is capacitance only. The settling and loop rows, already unmet on the schematic, moved further with the extraction (signoff/pending). The header gates carry up to 139 fF of poly and wiring to VDD (HB5), which the code inverters drive once at start-up. Antenna rules are not checked.
+The extraction is capacitance only. Antenna rules are not checked. The header gates carry their poly and wiring to VDD, which the code inverters drive once at start-up.
 
 ## Planted fault
 
-`tests/faults/c2_unit_without_via.patch` leaves the via off the bottom plate of one C2 unit. In a copy of the project with the patch applied, `signoff run signoff/integrator1.toml --only drc,lvs` passed DRC and failed LVS (7 MIM devices in the layout against 6 in the schematic, and Z unmatched). Its `[[fault]]` entry in signoff/integrator1.toml asks for that LVS failure.
+`tests/faults/c2_unit_off_top_plate.patch` stops C2's shared TopMetal1 plate short of one unit, so that unit hangs from OUT with its top plate open. Its `[[fault]]` entry in signoff/integrator1.toml asks for an LVS failure, and `signoff run signoff/integrator1.toml` caught it in the CI run of commit bbfcba4 and in a run on commit 27f3fdc (faults: 1 of 1 passed).

@@ -82,4 +82,6 @@ The whole state appears at the output every integrate phase, so the gate-drain c
 | Input offset | -2.3 mV |
 | DC transfer, input over feedback over (1 + leak) | 1.004 |
 
-A leak p in stage 1 alone would scale the DC transfer by 1/(1 + p), which reads as +1.5% of full scale at a quarter of full scale. Stage 1 therefore carries two input-only capacitors of 3 fF (6% of C1) whose tops sample VIN in P1 and return to REFP and REFN in P2. They raise the input weight over the feedback weight by the leak, and because the mean of REFP and REFN is mid-scale they add no offset. The difference equations with 6% leak in both stages give only 63.6 to 64.6 dB SQNR at -6 dBFS (the 65 dB once written here came from a script that divided by 1 + p), so the leak itself must come down and the model must carry both coefficients and the leak. integrator-leak.md has the history.
+A leak p in stage 1 alone would scale the DC transfer by 1/(1 + p), which reads as +1.5% of full scale at a quarter of full scale. Stage 1 therefore carried two input-only capacitors of 3 fF (6% of C1) whose tops sample VIN in P1 and return to REFP and REFN in P2. They raise the input weight over the feedback weight by the leak, and because the mean of REFP and REFN is mid-scale they add no offset. The difference equations with 6% leak in both stages give only 63.6 to 64.6 dB SQNR at -6 dBFS (the 65 dB once written here came from a script that divided by 1 + p), so the leak itself must come down and the model must carry both coefficients and the leak. integrator-leak.md has the history.
+
+On integrator1's column layout the capacitors carry less wiring, and in the CI run of commit 08de639 the loop bench fitted input and feedback weights of 0.2347 and 0.2174 with 5.1% leak at tt (0.2372, 0.2191 and 5.9% at slow, 0.2283, 0.2128 and 5.7% at fast), a DC transfer of 1.027, 1.022 and 1.014, and the quarter-scale row read 2.0, 1.5 and 2.5% against 2%. The drawn column also adds about 0.6 fF from CB's wiring to each of CUP and CUN. CUP and CUN are therefore 2 fF each (1.15 um, the kit's smallest MIM side), which lowers the input weight by about 1.9%. The model with stage 1's input weight scaled by 0.98 read the quarter-scale error as 1.5% at every corner (development run of lysdelta.model on that run's parameter files).

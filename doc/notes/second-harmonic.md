@@ -133,6 +133,10 @@ python3 benches/checks/harmonic.py ext768r5 --cycles 768 --options "itl4=100 rel
 python3 benches/checks/harmonic.py sch768r5 --variant schematic --cycles 768 --options "itl4=100 reltol=5e-4" --run $RUN --root /tmp/harm-long
 ```
 
+## On the column layout
+
+integrator1's column layout (doc/notes/integrator1-layout.md) shortens every track of stage 1, and its settling error at slow fell from 21.6 to 5.3 mV (CI run of commit 08de639). The model at fast, fitted on the same layout (`signoff sim signoff/lysdelta.toml model --corner fast` on the tree of commit db08dd3), read HD2 at -68.0 dBc and SNDR 58.7 dB where it read -51.5 dBc and 50.7 dB on the earlier drawing; in the CI run of commit bbfcba4, after CUP and CUN were halved, it read HD2 at -59.2 dBc and SNDR 56.3 dB at fast, so the model's harmonic moves by several dB between single runs. The whole-circuit transistor spectrum at fast on the same tree read HD2 at -62.7 dBc, HD3 at -66.0 dBc and SNDR 56.8 dB over 2048 cycles (doc/notes/transistor-spectrum.md), against -55.5 dBc, -69.8 dBc and 54.1 dB on the earlier drawing. The floorplan therefore removed most of the extraction's even error, as the half-rate runs predicted, but HD2 and HD3 remain above the -72 dBc of the plan's budget. The harmonic script was not rerun on the column layout's loop deck.
+
 ## Reproducing
 
 ```

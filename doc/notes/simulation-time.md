@@ -225,3 +225,13 @@ cores the run would take about 155 minutes, over CI's 120, so a smaller machine 
 whole-circuit runs shortened further. Two ways that were not tried: end each whole-circuit run when
 its 200-cycle window closes (it runs 35 to 80 cycles past it), and raise START sooner after the
 clock starts (12.5 idle cycles a run).
+
+## Whole CI run with the column layout
+
+One run of `.ci/run` on a fresh clone of commit bbfcba4, with HOME an empty folder, took 61.9
+minutes of wall time and 391 minutes of CPU time on 8 cores (`/usr/bin/time`: user 388.6 min,
+system 2.3 min). A transistor spectrum run and a `signoff run signoff/integrator1.toml` ran beside
+it for most of that time, so both figures are high and the CPU minutes per bench were not read from
+this run. The spec group of signoff/lysdelta.toml took 3024 s and its planted faults 666 s, and
+signoff/integrator1.toml's spec group 810 s. The run exceeded the 60 minutes aimed at, and it is
+not repeated on a quiet machine here.

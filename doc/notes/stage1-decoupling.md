@@ -2,7 +2,7 @@
 
 ## Design
 
-Stage 1's local supply VDDL is decoupled by 40 pF of cap_cmim, as five devices of 73 x 73 um (8 pF each, under the 5625 um2 MIM.g limit). Stage 2 has one 5 pF device, because its errors are shaped by the loop. A precharge PMOS (W = 1 um, L = 0.5 um) pulls VDDL to VDD while START is low, so the decoupling does not have to charge through the header at start-up.
+Stage 1's local supply VDDL is decoupled by 13.9 pF of cap_cmim, as two devices of 54 x 86 um (6.97 pF each at 1.5 fF/um2, under the 5625 um2 MIM.g limit) that lie over the header and below it in integrator1's column. The measurement below sized it, and it replaces the earlier 40 pF (five plates of 73 x 73 um). Stage 2 has one 5 pF device, because its errors are shaped by the loop. A precharge PMOS (W = 1 um, L = 0.5 um) pulls VDDL to VDD while START is low, so the decoupling does not have to charge through the header at start-up.
 
 Each integrate phase moves OUT1 from the trip point to the trip point plus the whole state x1. The charge for that step comes from VDDL, and the trip point follows VDDL at 0.72 V per V (tt). Because C_AZ stored the trip point at the end of P1, a supply step between the end of P1 and the end of P2 reads as an error at the summing node of the same size as the trip-point shift.
 
@@ -98,7 +98,7 @@ Against the drawn 40 pF, 14 pF costs at most 0.4 dB with the leak at any corner 
 
 The tt rows at 10 and 14 pF rest on the fit that does not follow 1/C. The sizing is set at fast, where the fit behaves and the step costs most.
 
-Stage 1 should be decoupled by 14 pF. It is the smallest value that stays within the check's resolution of 40 pF at every corner, and it is about what MIM alone gives over the header and logic rows of the planned column. Against no supply at all, no value, 40 pF included, stays within 0.5 dB at fast, because the part of the supply's cost that remains there is the header's slow wander and not the per-cycle step.
+Stage 1 should be decoupled by 14 pF. It is the smallest value that stays within the check's resolution of 40 pF at every corner, and MIM alone can give it within the column, so no MOS capacitance is needed under the plates. The column draws 13.9 pF, two plates of 54 x 86 um as wide as the column. Against no supply at all, no value, 40 pF included, stays within 0.5 dB at fast, because the part of the supply's cost that remains there is the header's slow wander and not the per-cycle step.
 
 ## First attempt
 
@@ -119,4 +119,4 @@ The run uses ideal phase sources with 0.2 ns edges behind 100 ohm, not the clock
 | sg13_hv_nmos 10/10 um | ff, 85 C, 0.9 and 1.26 V | none modelled | 0.44 pF |
 | sg13_hv_nmos, 10 fingers of 8/5 um | tt, 27 C, 0.7, 0.9 and 1.1 V | none modelled | 1.46, 1.62 and 1.68 pF |
 
-The thin-oxide device would draw several percent of the 5 uA bias for a few pF, so the thick-oxide device (about 4 fF/um2) is the one to place under the MIM. Its model holds no gate-leakage term, so its leakage is not simulated. The split is not drawn yet.
+The thin-oxide device would draw several percent of the 5 uA bias for a few pF, so the thick-oxide device (about 4 fF/um2) would be the one to place under the MIM. Its model holds no gate-leakage term, so its leakage is not simulated. Because 14 pF of MIM fits in the column, no MOS capacitance is drawn.
