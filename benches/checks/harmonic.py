@@ -25,7 +25,7 @@ SCHEMATIC = ROOT / "build/xschem/integrator1.spice"
 RATE = 1 / PERIOD
 REFP, REFN = 0.9, 0.3
 MID = (REFP + REFN) / 2
-LEAD = 72
+PRELUDE = 72
 TAIL = 56
 EXTRA = ["vddl1", "vin_src"]
 
@@ -130,7 +130,7 @@ def build(args, out):
     deck = transient_deck(out / "header.spice", out / "cells.spice", supply, code, vddl, REFN, MID,
                           args.cycles, amplitude=amplitude, periods=args.periods,
                           extra=["xi1.vddl", "vin_src"])
-    total = LEAD + SKIP_CYCLES + args.cycles + TAIL
+    total = PRELUDE + SKIP_CYCLES + args.cycles + TAIL
     stop = total * PERIOD + 2e-9
     deck, count = re.subn(r"^tran 0\.1n \S+ 0 (\S+)",
                           lambda m: f"tran 0.1n {stop * 1e9:.1f}n 0 {args.max_step or m.group(1)}",
@@ -182,10 +182,10 @@ def simulate(out):
 
 
 def drift(values, periods, cycles):
-    """Line and tone harmonics 1 to 3 fitted over values[LEAD:LEAD + cycles] after the spectrum's sinc3 by 32.
+    """Line and tone harmonics 1 to 3 fitted over values[PRELUDE:PRELUDE + cycles] after the spectrum's sinc3 by 32.
 
     Returns the line's rise over the record, the line over all values, and the filtered mean less
-    the harmonics over the lead and each eighth of the record.
+    the harmonics over the prelude and each eighth of the record.
     """
     # Fit the filtered values, because a line fitted to the raw decisions picks up their shaped noise
     # at the record's edges and reads rises of several mFS on a loop with no drift.
@@ -194,14 +194,14 @@ def drift(values, periods, cycles):
         kernel = np.convolve(kernel, np.ones(32) / 32)
     filtered = np.convolve(values, kernel, mode="same")
 
-    index = np.arange(values.size) - LEAD - cycles / 2
+    index = np.arange(values.size) - PRELUDE - cycles / 2
     phase = 2 * np.pi * periods * index / cycles
     basis = np.column_stack([np.ones(values.size), index]
                             + [part(order * phase) for order in (1, 2, 3) for part in (np.cos, np.sin)])
-    record = slice(LEAD, LEAD + cycles)
+    record = slice(PRELUDE, PRELUDE + cycles)
     solution, *_ = np.linalg.lstsq(basis[record], filtered[record], rcond=None)
     level = filtered - basis[:, 2:] @ solution[2:]
-    blocks = [level[kernel.size // 2:LEAD].mean()] + [block.mean() for block in np.split(level[record], 8)]
+    blocks = [level[kernel.size // 2:PRELUDE].mean()] + [block.mean() for block in np.split(level[record], 8)]
     return solution[1] * cycles, solution[1] * index, blocks
 
 
@@ -212,12 +212,12 @@ def analyse(out, args, supply):
         waves["vin_src"] = waves["vin"]
     samples = cycle_samples(waves, supply, MID, (REFP - REFN) / 2)
     bits = samples["decision"].astype(float)
-    spectrum = bitstream_tone_spectrum(bits, args.periods, args.cycles, LEAD, RATE)
+    spectrum = bitstream_tone_spectrum(bits, args.periods, args.cycles, PRELUDE, RATE)
 
     # slow drift of the decisions and of stage 1's state over the record
     levels = 2 * bits - 1
     rise, line, blocks = drift(levels, args.periods, args.cycles)
-    detrended = tone_spectrum(levels - line, args.periods, args.cycles, LEAD, RATE)
+    detrended = tone_spectrum(levels - line, args.periods, args.cycles, PRELUDE, RATE)
     state_rise, _, state_blocks = drift(samples["x1"], args.periods, args.cycles)
     trends = {"rise": rise, "blocks": blocks, "hd2_dbc": detrended.hd2_dbc, "sndr_db": detrended.sndr_db,
               "state_rise": state_rise, "state_blocks": state_blocks}
@@ -232,7 +232,7 @@ def analyse(out, args, supply):
     spread = np.sqrt(np.diag(np.linalg.inv(basis.T @ basis)) * residual.var())
     terms = {name: (value, error) for name, value, error in zip(names, solution, spread)}
     falls = crossings(*waves["p1"], supply / 2, -1)
-    falls = falls[falls > (SKIP_CYCLES + LEAD) * PERIOD]
+    falls = falls[falls > (SKIP_CYCLES + PRELUDE) * PERIOD]
     settling = sample(*waves["vin"], falls) - sample(*waves["vin_src"], falls)
     source = sample(*waves["vin_src"], falls) - MID
     column = np.polyfit(source, settling, 2)
@@ -240,7 +240,7 @@ def analyse(out, args, supply):
     # local supply over the record
     time, level = waves["vddl1"]
     period = args.clock_scale * (2 if "half_clock" in args.variant else 1) * PERIOD
-    record = (time > (SKIP_CYCLES + LEAD) * period)
+    record = (time > (SKIP_CYCLES + PRELUDE) * period)
     return (spectrum, float(level[record].mean()), float(level[record].min()), bits.size, terms, residual.std(), column,
             trends)
 
@@ -283,7 +283,7 @@ def main(argv=None):
     except (MeasureError, WaveError, OSError) as error:
         print(f"{args.name}: {error}", file=sys.stderr)
         return 1
-    print(f"{args.name}: {rows} cycles, record from cycle {LEAD} after the first {SKIP_CYCLES}", flush=True)
+    print(f"{args.name}: {rows} cycles, record from cycle {PRELUDE} after the first {SKIP_CYCLES}", flush=True)
     print(f"{args.name}: SNDR {spectrum.sndr_db:.2f} dB, tone {spectrum.tone_dbfs:.2f} dBFS, "
           f"HD2 {spectrum.hd2_dbc:.2f} dBc, HD3 {spectrum.hd3_dbc:.2f} dBc, "
           f"VDDL1 mean {mean:.4f} V, lowest {lowest:.4f} V"
@@ -292,10 +292,10 @@ def main(argv=None):
           + ", ".join(f"{name} {value:+.5f} ({error:.5f})" for name, (value, error) in terms.items()))
     print(f"{args.name}: VIN less its source at P1's fall against the source's offset from mid-scale: "
           f"{column[2] * 1e3:+.3f} mV {column[1] * 1e3:+.3f} mV/V {column[0] * 1e3:+.3f} mV/V^2")
-    print(f"{args.name}: decisions less the tone, lead then eighths of the record: "
+    print(f"{args.name}: decisions less the tone, prelude then eighths of the record: "
           + " ".join(f"{value * 1e3:+.2f}" for value in trends["blocks"])
           + f" mFS, straight rise over the record {trends['rise'] * 1e3:+.2f} mFS")
-    print(f"{args.name}: x1 less the tone, lead then eighths of the record: "
+    print(f"{args.name}: x1 less the tone, prelude then eighths of the record: "
           + " ".join(f"{value * 1e3:+.2f}" for value in trends["state_blocks"])
           + f" mV, straight rise over the record {trends['state_rise'] * 1e3:+.2f} mV")
     print(f"{args.name}: with the straight rise removed, SNDR {trends['sndr_db']:.2f} dB, HD2 {trends['hd2_dbc']:.2f} dBc")

@@ -118,7 +118,7 @@ The drift readout fits a straight line together with the tone's first three harm
 
 **Record length.** On the schematic the harmonic does not fall with the longer record. At -49.2 dBc it stands 24 dB above the neighbouring bins (-79 to -82 dBFS), each tone period reads the same within 0.4 dB, and the 768-cycle record with the same options reads -49.2 dBc at 32.6 kHz. The fit still finds almost no even term in stage 1 (+0.03 per V against -0.37 per V on the extraction).
 
-**Drift after the start.** None was found. With the tone fitted out, the decisions stay within 0.9 mFS and x1 within 0.6 mV from the cycles before the record to its last eighth (x1 at -7.64 mV over the lead and -7.05 to -7.38 mV over the eighths). Read from the raw waveforms, OUT1's trip level at the end of P1 stays between 432.2 and 432.5 mV from the first cycles to the end, and its pattern over the second tone period repeats the first within 0.1 mV. VDDL1 stays between 901.2 and 901.6 mV. In the difference equations with ideal weights (`run_loop`), a straight rise of 10 mFS over this record gives HD2 at -55.8 dBc and one of 3 mFS gives -65.9 dBc, so the 0.46 mFS seen here is far too small to matter, and removing it leaves HD2 at -49.4 dBc.
+**Drift after the start.** None was found. With the tone fitted out, the decisions stay within 0.9 mFS and x1 within 0.6 mV from the cycles before the record to its last eighth (x1 at -7.64 mV over the cycles before the record and -7.05 to -7.38 mV over the eighths). Read from the raw waveforms, OUT1's trip level at the end of P1 stays between 432.2 and 432.5 mV from the first cycles to the end, and its pattern over the second tone period repeats the first within 0.1 mV. VDDL1 stays between 901.2 and 901.6 mV. In the difference equations with ideal weights (`run_loop`), a straight rise of 10 mFS over this record gives HD2 at -55.8 dBc and one of 3 mFS gives -65.9 dBc, so the 0.46 mFS seen here is far too small to matter, and removing it leaves HD2 at -49.4 dBc.
 
 **Tolerance.** Tightening reltol from 1e-3 to 5e-4 moves the schematic's HD2 on the 768-cycle record from -53.95 to -49.18 dBc and halves its fit residual (1.30 to 0.66 mV), while the extraction moves by 1 dB (-53.50 to -54.53 dBc) with its fit unchanged. The schematic's harmonic is therefore real and does not come from the short record, but its level is known only within about 5 dB. The spread of -47.6 to -54.0 dBc among the schematic variants at reltol 1e-3, and the rise with the 1.5 times clock period (5.6 dB), are of the size of that uncertainty, so they do not point at any one cause yet. Before the schematic splits are read, they must be repeated at reltol 5e-4 or tighter, and one schematic run at 2.5e-4 will show whether 5e-4 has converged. A 768-cycle schematic run at 5e-4 takes about 26 CPU minutes.
 
