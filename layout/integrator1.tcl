@@ -296,6 +296,7 @@ set unit [get C1 w]
 set cell [expr {$unit + 1.2}]
 set pitch [expr {$cell + 0.7}]
 set group [expr {$cell + $pitch}]
+# The gaps hold the CUP and CUN landings, 1.64 um of TopMetal1 space from the plates on each side.
 set gap 5.0
 set c1_x [expr {$group + $gap}]
 set c2_x [expr {$c1_x + $cell + $gap}]
@@ -407,6 +408,7 @@ set n_devices [concat $n_devices $right_n]
 # MP is one finger of 28 um, as drawn in the schematic, because the kit's model gives split
 # fingers a different drive and the calibrated supply moves. It lies on its side above the NMOS
 # row, drain up toward the channel, with its gate, drain and source taken up in the gap.
+# MP's well and its tie below it keep the 1 um that a well on another net needs from the NMOS row's diffusion.
 set mp_y 1.9
 set mp_x [expr {$n_left + 0.5}]
 lassign [put N MP sg13_lv_pmos $mp_x w [get MP w] l [get MP l] nf 1 topc 0 botc 1] px1 py1 px2 py2
@@ -581,6 +583,7 @@ for {set slot 0} {$slot < $fingers} {incr slot} {
     lappend order $best
 }
 
+# fingers as close as their 0.85 um gate poly and the 0.18 um poly space allow
 set header_pitch 1.1
 set header_w [expr {[get MH0 w] / [get MH0 ng]}]
 set header_l [get MH0 l]
