@@ -10,7 +10,7 @@ CELLS := integrator1 integrator2 comparator refcomparator replica clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/lysdelta_cal.sv
 
-.PHONY: all deps schematics netlists rtl layout snapshot test signoff check modulator crossings spectrum datasheet plots clean
+.PHONY: all deps schematics netlists rtl layout extract snapshot test signoff check modulator crossings spectrum datasheet plots clean
 
 all: netlists rtl layout
 
@@ -35,6 +35,13 @@ build/gds/integrator1.gds: layout/integrator1.tcl build/xschem/integrator1.spice
 	NETLIST=build/xschem/integrator1.spice GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null
 	test -s $@
 
+extract: build/extracted/integrator1.spice
+
+build/extracted/integrator1.spice: build/gds/integrator1.gds build/xschem/integrator1.spice
+	rm -f $@
+	signoff extract signoff/integrator1.toml integrator1
+	test -s $@
+
 snapshot: build/gds/integrator1.gds
 	$(KLAYOUT_PYTHON) -B layout/snapshot.py $< doc/integrator1.png
 
@@ -51,7 +58,7 @@ build/rtl/lysdelta_model.vvp: rtl/lysdelta_model.sv $(RTL)
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: all
+test: all extract
 	$(PYTHON) -m pytest tests
 
 signoff: all
@@ -61,7 +68,7 @@ signoff: all
 # Run both configurations at once, so that integrator1's three runs share the cores with the whole
 # circuit's instead of running first; print integrator1's log after the whole circuit's, then the
 # open items, whatever the verdicts, and keep the first failing exit code.
-check: deps all
+check: deps all extract
 	$(PYTHON) -m pytest tests
 	@mkdir -p build/check
 	status=0; \

@@ -17,3 +17,6 @@ Inputs of the measurement tests, written by the project.
 | logic/search_stopped.log, logic/search_fail_lines_lost.log, logic/reset_garbled.log | written for these tests in the benches' formats |
 | logic/lysdelta_cal_unclosed.sv, logic/fatal_bench.sv | written for these tests, a source that does not compile and a bench that stops with $fatal |
 | datasheet/lysdelta/report.json, datasheet/lysdelta/spec/values.csv, datasheet/integrator1/report.json, datasheet/integrator1/spec/values.csv | written for these tests in the form of signoff's reports, with figures of the CI run of commit cae6f5e; stretch rows stand as notes, as signoff writes them |
+| capacitors/schematic_8p1.spice | the capacitor lines of integrator2 as xschem netlisted it at commit 2baad71, with the 8.1 um unit |
+| capacitors/extracted_8p1.spice | the cap_cmim lines of `signoff extract signoff/integrator1.toml integrator1` at commit 2baad71 |
+| capacitors/schematic_8p13.spice, capacitors/c2_three_units.spice, capacitors/garbled_width.spice, capacitors/c1_plates_exchanged.spice | written for these tests from capacitors/schematic_8p1.spice: the 8.13 um unit, then one C2 unit left out, a garbled width and C1's plates exchanged |
