@@ -304,6 +304,11 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
      - The transistor spectrum of the whole modulator at fast (``make spectrum``), which prints
        SNDR, HD2 and HD3 over 4096 cycles with the model's spectrum beside it: 54.1 dB, HD2 -55.5
        dBc and HD3 -69.8 dBc on the tree of commit e0b1904 (``doc/notes/transistor-spectrum.md``).
+   * - R31
+     - Found by a check: the 8.1 um unit gave C1 99.71 fF at typical MIM, under 100 fF.
+     - degrades a margin
+     - Unit of both integrators at 8.13 um, 100.45 fF.
+     - ``tests/test_capacitors.py`` on both schematics and the extraction.
 
 The third round (R24 to R30) was one outside review of the drawn first integrator and the loop.
 It read the specification, the plan, both integrators' netlists, the layout script and the loop

@@ -70,8 +70,8 @@ simulates the same extraction.
 
 | Figure | Value |
 |---|---|
-| integrator1 area | 14,227 um2 (58.05 x 245.08 um), within the 15,000 um2 target of the lysdelta architecture (Budgets: Area), against 1,890 um2 for the inverter delta-sigma reference's whole column |
-| MIM in integrator1 | 9,288 um2 of decoupling in two plates of 54 x 86 um, and 9 units of 8.1 x 8.1 um with CUP and CUN in the array |
+| integrator1 area | 14,267 um2 (58.20 x 245.14 um), within the 15,000 um2 target of the lysdelta architecture (Budgets: Area), against 1,890 um2 for the inverter delta-sigma reference's whole column |
+| MIM in integrator1 | 9,288 um2 of decoupling in two plates of 54 x 86 um, and 9 units of 8.13 x 8.13 um (C1 = 100.45 fF, C_AZ = C2 = 4 C1 at typical MIM) with CUP and CUN in the array |
 | Stage 1 gain on the extraction (dB) | 37.90 at tt, 38.57 at slow, 36.65 at fast (at least 36), from the CI run of commit bbfcba4 |
 
 The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
