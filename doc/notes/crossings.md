@@ -29,7 +29,7 @@ The integrator, settling and calibration benches run through `signoff sim benche
 
 ## Results
 
-The integrator, settling and calibration rows below were run on the present circuits (stage 2's own inverter, the charge-injection dummies and the replica comparator), with `python3 -B benches/checks/crossings.py --blocks integrators`, `--blocks settling` and `--blocks calibration` after `make all`. Each ran on commit 2ce5a4c with the changes of commits 2dc2502 and 34a1637 in the working tree, and the calibration before the dummies were added, which it does not hold. These three runs took 1599 s, 1437 s and 693 s of CPU time. The comparator and clock generator rows come from the first run of the table, on commit aafce73 (circuits of commit 50dce3e), because neither cell has changed since. That run took 3711 s of CPU time.
+The integrator, settling and calibration rows below were run with `python3 -B benches/checks/crossings.py --blocks integrators`, `--blocks settling` and `--blocks calibration` after `make all`, on commit 2ce5a4c with the changes of commits 2dc2502 and 34a1637 in the working tree. The integrator and settling rows therefore hold an earlier circuit, integrator1's schematic with its estimated wire loads and 40 pF of stage 1 decoupling, and not the shipped extracted column. The calibration ran before the charge-injection dummies were added, which its bench does not hold, and its circuits have not changed since. These three runs took 1599 s, 1437 s and 693 s of CPU time. The comparator and clock generator rows come from the first run of the table, on commit aafce73 (circuits of commit 50dce3e), because neither cell has changed since. That run took 3711 s of CPU time.
 
 | Block | Figure | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The integrator, settling and calibration rows below were run on the present circ
 | clockgen | QCLK rise before P1E fall (ns) | 1 to 2 | 1.45 | 2.00 | 1.32 | 1.01 | 1.28 | 1.62 |
 | clockgen | slowest edge (ns) | at most 0.3 | 0.19 | 0.24 | 0.18 | 0.14 | 0.15 | 0.22 |
 
-Every CP1, CP2 and CCLK level was correct at every crossing. The integrators and the calibration meet their rows at all six crossings.
+Every CP1, CP2 and CCLK level was correct at every crossing. The integrator rows of the table ran on an earlier circuit, the schematic of integrator1 with 40 pF of stage 1 decoupling, where both integrators met their rows at all six crossings. On the shipped circuit, with integrator1 extracted and 13.9 pF of decoupling, stage 2's gain fails 36 dB at ff_hot_low (ff, 85 C, 1.14 V) as it does at the fast corner (ff, 85 C, 1.26 V). It reads 35.87 dB there, from the fit of G against OUT with the local supply held, in `signoff sim benches/checks/crossings.toml integrators --corner ff_hot_low --samples 0` on commit 9606c8a, where stage 1's gain reads 36.65 dB. The other crossings were not rerun on the shipped circuit. The calibration meets its rows at all six crossings.
 
 ## Misses
 
