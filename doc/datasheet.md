@@ -48,7 +48,7 @@ START with 1 ns edges and 20 fF on each output.
 
 Hold START low while VDD ramps and while CLK starts. With START low the search is reset to code
 100000, DONE is low, the integrators are held in reset and both local supplies are precharged, so
-the 40 pF of stage 1's decoupling does not have to charge through the header. In the benches the
+the 13.9 pF of stage 1's decoupling and the 5.0 pF of stage 2's do not have to charge through the header. In the benches the
 supply ramps in 1 us, CLK starts at the end of the ramp and START rises 0.5 us later.
 
 ### Calibration
@@ -189,13 +189,13 @@ where the model read 51.0 dB, -51.6 dBc and -82.4 dBc on the same record
 
 | Part | Area (um²) | Source |
 |---|---|---|
-| integrator1 (switches, capacitors, header, inverter, decoupling) | 14,227 (58.05 x 245.08 um) | layout of commit bbfcba4, `make layout` |
+| integrator1 (switches, capacitors, header, inverter, decoupling) | 14,267 (58.20 x 245.14 um) | layout of commit 9606c8a, `make layout` |
 | of which MIM decoupling (two 6.97 pF plates over and below the header) | 9,288 | layout |
-| of which the capacitor array's MIM (9 units of 8.1 um, CUP and CUN) | 593 | layout |
+| of which the capacitor array's MIM (9 units of 8.13 um, CUP and CUN) | 597 | layout |
 | integrator2, comparators, replica, clock generator, search logic | not drawn | |
 
 The decoupling takes two thirds of the area. The kit's layout rules recommend at most 174,800 um² of
-MIM on a chip, which today's 9,881 um² of MIM a column allows for 17 columns.
+MIM on a chip, which today's 9,885 um² of MIM a column allows for 17 columns.
 
 | Part | Power at tt (uW) | Source |
 |---|---|---|
