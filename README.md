@@ -71,7 +71,7 @@ simulates the same extraction.
 | Figure | Value |
 |---|---|
 | integrator1 area | 14,267 um2 (58.20 x 245.14 um), within the 15,000 um2 target of the lysdelta architecture (Budgets: Area), against 1,890 um2 for the inverter delta-sigma reference's whole column |
-| MIM in integrator1 | 9,288 um2 of decoupling in two plates of 54 x 86 um, and 9 units of 8.13 x 8.13 um (C1 = 100.45 fF, C_AZ = C2 = 4 C1 at typical MIM) with CUP and CUN in the array |
+| MIM in integrator1 | 9,288 um2 of decoupling in two plates of 54 x 86 um, and 9 units of 8.13 x 8.13 um (C1 = 100.45 fF and C_AZ = C2 = 4 C1 at typical MIM, from the kit's model in `tests/test_capacitors.py`) with CUP and CUN in the array |
 | Stage 1 gain on the extraction (dB) | 37.90 at tt, 38.57 at slow, 36.65 at fast (at least 36), from the CI run of commit bbfcba4 |
 
 The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
@@ -114,7 +114,9 @@ make check
 ```
 
 Both commands install the Python packages of `requirements.txt`, netlist the schematics into
-`build/xschem/` and compile the search logic and the model into `build/rtl/`.
+`build/xschem/` and compile the search logic and the model into `build/rtl/`. `make check` also draws integrator1 and
+extracts it into `build/extracted/` with `signoff extract`, whose capacitors the Python tests check
+against the kit's MIM model.
 
 Three longer targets run outside CI. `make spectrum` runs the whole modulator at fast for 4096
 cycles with a -6 dBFS tone and prints its in-band spectrum, SNDR, HD2 and HD3 beside the model's
