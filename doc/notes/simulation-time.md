@@ -235,3 +235,35 @@ it for most of that time, so both figures are high and the CPU minutes per bench
 this run. The spec group of signoff/lysdelta.toml took 3024 s and its planted faults 666 s, and
 signoff/integrator1.toml's spec group 810 s. The run exceeded the 60 minutes aimed at, and it is
 not repeated on a quiet machine here.
+
+## Gear stopped at REFP with the 8.13 um capacitor unit
+
+With the capacitor unit at 8.13 um (commit 767a4d2, CI run of that commit) the quarter-scale deck of
+the modulator bench at slow stopped with 'Timestep too small' at node refp at 3.864 us, one cycle
+after DONE, so the quarter_scale row had no figure at slow. The failure repeats exactly. The same
+trap stopped the model bench's clocked deck (`steps.sp`, no XSPICE device and no line capacitance on
+REFP) at 3.74 us at slow with an 8.16 um unit, and the quarter-scale deck at 1.16 us at slow with an
+8.14 um unit. It is the trap of the tool notes: any small change of the circuit moves the run onto or
+off it.
+
+The failing deck was rerun with `ngspice -b` on one thread in a scratch folder, each time with one
+change. The CPU times are user time from `/usr/bin/time`, with up to 13 other simulations on the
+machine.
+
+| Change to the slow quarter-scale deck | Run to | Result | CPU time |
+|---|---|---|---|
+| none | 5 us | stops at 3.864 us | 212 s |
+| default XSPICE trtol (no `xtrtol=7`) | 5 us | runs through | 474 s |
+| `reltol=5e-4` | 5 us / 16.7 us | runs through / stops at 9.50 us | 335 s / 681 s |
+| `abstol=1e-9` | 5 us | stops at 1.60 us | 53 s |
+| maximum step 0.5 ns | 5 us | runs through (the full run was ended at 7.2 us) | 291 s |
+| 200 fF on REFP and REFN in place of 20 fF | 5 us | stops at 1.12 us | 21 s |
+| 1 pF on REFP and REFN | 5 us | runs through | 254 s |
+| `method=trap` | 16.7 us (the whole run) | runs through | 643 s |
+
+On the model bench's clocked deck at slow (8.16 um unit, 6.4 us), 1 pF on REFP and REFN stopped it
+at 3.15 us, 20 fF let it run through (303 s), and `method=trap` ran through in 214 s. The
+trapezoidal rule is the only change that carried both decks through. Its whole quarter-scale run took
+10.7 CPU minutes, against about 14.5 minutes a whole-circuit run with gear in the CI run of commit
+e0b1904, so signoff/lysdelta.toml integrates with it. signoff/integrator1.toml keeps gear, because its one
+bench runs through with it.
