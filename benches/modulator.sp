@@ -9,10 +9,6 @@ lysdelta whole modulator at a quarter of full scale
 .include $ROOT/spice/lysdelta_trim.spice
 .include $ROOT/spice/lysdelta.spice
 
-* Integrate this deck with the trapezoidal rule, because with gear the quarter-scale run at slow stopped
-* with 'Timestep too small' at REFP one cycle after DONE.
-.option method=trap
-
 xdut vdd vss vin refp refn clk iref start bs done code5 code4 code3 code2 code1 code0 lysdelta
 
 .control

@@ -27,6 +27,10 @@ WINDOW_CYCLES = 200
 SETTLE_TOLERANCE = 2e-3
 SETTLE_AVERAGE = 8
 SAMPLE_LEAD = 1e-9
+# A run that stops on a too-small timestep is run again with the trapezoidal rule, because gear and
+# the trapezoidal rule each stop at REFP on some whole-circuit decks, never on the same one so far.
+TIMESTEP = re.compile(r"[Tt]imestep too small")
+FALLBACK_METHOD = "trap"
 
 
 def start_up(waves, supply):
@@ -98,7 +102,7 @@ def figures(waves, supply, fraction, label="quarter"):
     return result
 
 
-def whole_circuit_deck(fraction, header, netlist):
+def whole_circuit_deck(fraction, header, netlist, method=None):
     """The modulator deck at an input fraction, with the corner's header and netlist and the levels above the cells inlined."""
     title, body = DECK.read_text().split("\n", 1)
     body, count = re.subn(r"^\.param vin_fraction=\S+$", f".param vin_fraction={fraction}", body, flags=re.M)
@@ -109,7 +113,27 @@ def whole_circuit_deck(fraction, header, netlist):
     if count != 2:
         raise MeasureError(f"{DECK.name} must include the two levels above the cells, found {count}")
     body = body.replace("$ROOT", str(ROOT))
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    method = f".option method={method}\n" if method else ""
+    return f"{title}\n.include {header}\n.include {netlist}\n{method}{body}"
+
+
+def finish(runs, label, header, netlist):
+    """Wait for one whole-circuit run, and run its deck again with the fallback method if it stopped on a too-small timestep."""
+    try:
+        runs[label].wait()
+        return
+    except MeasureError:
+        log = runs[label].log
+        if not log.is_file() or not TIMESTEP.search(log.read_text(errors="replace")):
+            raise
+
+    # keep the stopped run's log, then run the deck again
+    log.rename(log.with_name("modulator.gear.log"))
+    print(f"whole circuit at {INPUTS[label]} of full scale stopped on a too-small timestep; "
+          f"running it again with method={FALLBACK_METHOD}", file=sys.stderr, flush=True)
+    deck = whole_circuit_deck(INPUTS[label], header, netlist, FALLBACK_METHOD)
+    runs[label] = Run(deck, log.parent, "modulator.sp")
+    runs[label].wait()
 
 
 def whole_circuit(workdir, supply):
@@ -126,8 +150,8 @@ def whole_circuit(workdir, supply):
 
         # take the model's parameters from its own block runs while the whole circuit runs
         parameters = model.block_parameters(prepare(workdir / "model"))
-        for label, run in runs.items():
-            run.wait()
+        for label in INPUTS:
+            finish(runs, label, header, netlist)
             print(f"whole circuit at {INPUTS[label]} of full scale finished", file=sys.stderr, flush=True)
     finally:
         for run in runs.values():

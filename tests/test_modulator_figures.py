@@ -1,5 +1,7 @@
 """Known-answer tests of the whole-modulator figures."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -128,3 +130,59 @@ def test_whole_circuit_deck_without_its_input_or_levels_fails(tmp_path, monkeypa
     garbled.write_text(text.replace(".include $ROOT/spice/lysdelta.spice", ""))
     with pytest.raises(MeasureError):
         modulator.whole_circuit_deck(0.25, "h", "n")
+
+
+class FakeRun:
+    """A run that stops with the given log, or ends normally where the log is empty."""
+
+    made = []
+
+    def __init__(self, deck, workdir, name, log_text=""):
+        self.deck = deck
+        self.log = Path(workdir) / "modulator.log"
+        self.log.write_text(log_text)
+        FakeRun.made.append(self)
+
+    def wait(self):
+        text = self.log.read_text()
+        if text:
+            raise MeasureError(f"ngspice failed: {text}")
+        return text
+
+
+def stopped(tmp_path, text):
+    return {"quarter": FakeRun("gear deck", tmp_path, "modulator.sp", text)}
+
+
+def test_timestep_stop_runs_again_with_the_trapezoidal_rule(tmp_path, monkeypatch):
+    import lysdelta.modulator as modulator
+    FakeRun.made = []
+    monkeypatch.setattr(modulator, "Run", FakeRun)
+    runs = stopped(tmp_path, "doAnalyses: TRAN:  Timestep too small; trouble with node \"refp\"")
+    modulator.finish(runs, "quarter", "/run/header.spice", "/run/cells.spice")
+    assert len(FakeRun.made) == 2
+    assert ".option method=trap" in runs["quarter"].deck.splitlines()[3]
+    assert "Timestep too small" in (tmp_path / "modulator.gear.log").read_text()
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    import lysdelta.modulator as modulator
+    FakeRun.made = []
+    monkeypatch.setattr(modulator, "Run", FakeRun)
+    runs = stopped(tmp_path, "Error: unknown subckt: integrator1")
+    with pytest.raises(MeasureError, match="unknown subckt"):
+        modulator.finish(runs, "quarter", "h", "n")
+    assert len(FakeRun.made) == 1
+
+
+def test_second_stop_fails(tmp_path, monkeypatch):
+    import lysdelta.modulator as modulator
+
+    class AlwaysStops(FakeRun):
+        def __init__(self, deck, workdir, name):
+            super().__init__(deck, workdir, name, "Timestep too small")
+
+    monkeypatch.setattr(modulator, "Run", AlwaysStops)
+    runs = {"quarter": AlwaysStops("gear deck", tmp_path, "modulator.sp")}
+    with pytest.raises(MeasureError, match="Timestep too small"):
+        modulator.finish(runs, "quarter", "h", "n")
