@@ -283,7 +283,7 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
        unchanged (attempts 4 to 7 in ``doc/notes/integrator-settling-slow.md``). On the column
        floorplan of R24 the error is back at the schematic's level, 5.28 mV at slow in the CI run
        of commit 08de639 (attempt 8), and the row stays unmet.
-     - The ``settling_first`` row (unmet, 5.14 mV at slow, CI run of commit bbfcba4), the
+     - The ``settling_first`` row (unmet, 5.28 mV at slow, CI run of commit b723e20), the
        ``gain_first`` row and the swing budget at fast.
    * - R30
      - Found by measurement, not by the reviewer: 4,096-cycle runs of the loop deck with
@@ -307,7 +307,7 @@ test that does not exist yet names what it waits for, and stands in ``signoff/pe
    * - R31
      - Found by a check: the 8.1 um unit gave C1 99.71 fF at typical MIM, under 100 fF.
      - degrades a margin
-     - Unit of both integrators at 8.13 um, 100.45 fF.
+     - Unit of both integrators at 8.14 um, 100.69 fF.
      - ``tests/test_capacitors.py`` on both schematics and the extraction.
 
 The third round (R24 to R30) was one outside review of the drawn first integrator and the loop.

@@ -2,7 +2,7 @@
 
 ## Design
 
-The first integrator is one column, 58.20 x 245.14 um (14,267 um2), drawn by `layout/integrator1.tcl`, a Magic script that reads the schematic's netlist (`build/xschem/integrator1.spice`), places every transistor and capacitor with the kit's Magic device generators (`magic::gencell sg13g2::...`), draws the wiring, taps and wells, and writes `build/gds/integrator1.gds`. CUP and CUN (1.15 um, 2 fF each) are painted, because the kit's cap_cmim generator draws nothing below 2 um. Every bench of signoff/lysdelta.toml simulates the extracted layout, and LVS compares it with the same netlist.
+The first integrator is one column, 58.25 x 245.16 um (14,281 um2), drawn by `layout/integrator1.tcl`, a Magic script that reads the schematic's netlist (`build/xschem/integrator1.spice`), places every transistor and capacitor with the kit's Magic device generators (`magic::gencell sg13g2::...`), draws the wiring, taps and wells, and writes `build/gds/integrator1.gds`. CUP and CUN (1.15 um, 2 fF each) are painted, because the kit's cap_cmim generator draws nothing below 2 um. Every bench of signoff/lysdelta.toml simulates the extracted layout, and LVS compares it with the same netlist.
 
 ![integrator1](../integrator1.png)
 
@@ -10,7 +10,7 @@ From the top down the column holds:
 
 | Region | Contents |
 |---|---|
-| Capacitor array | C_AZ as a 2 x 2 group of 8.13 um units (100.45 fF each at typical MIM) on the left, C1 in the middle with CUP and CUN on an extension of its bottom plate, C2 as a 2 x 2 group on the right. The units of one capacitor share their Metal5 bottom plate and their TopMetal1 top plate. |
+| Capacitor array | C_AZ as a 2 x 2 group of 8.14 um units (100.69 fF each at typical MIM) on the left, C1 in the middle with CUP and CUN on an extension of its bottom plate, C2 as a 2 x 2 group on the right. The units of one capacitor share their Metal5 bottom plate and their TopMetal1 top plate. |
 | Clock channel of the PMOS row | Metal3 tracks of the PMOS gates and the VDD tie |
 | PMOS row | the switch PMOS, the dummies and the logic PMOS in one well on VDD, gates up |
 | Analog channel | one Metal3 track per signal net, then the logic nets packed below them |
@@ -36,16 +36,16 @@ The analog channel's order, top down, is G, X, CB, CT, REFN, CUTN, CUTP, REFP, V
 
 ## Extracted capacitance
 
-The table compares the budgets of the design review (R24) with `signoff extract signoff/integrator1.toml integrator1` on the layout of commit 9606c8a, summed over the Cw elements per net and per net pair. The earlier KLayout drawing is the layout of commit cae6f5e.
+The table compares the budgets of the design review (R24) with `signoff extract signoff/integrator1.toml integrator1` on the layout of commit bba5ea1, summed over the Cw elements per net and per net pair. The earlier KLayout drawing is the layout of commit cae6f5e.
 
 | Node | Budget (fF) | This layout, all wiring (fF) | of which across its own capacitor | to VSS | Earlier drawing, all wiring |
 |---|---|---|---|---|---|
-| X | 3 to 8 | 34.5 | 6.6 (to G) | 6.5 | 81.2 |
+| X | 3 to 8 | 34.5 | 6.6 (to G) | 6.6 | 81.2 |
 | G | 3 to 8 | 21.5 | 6.6 (to X) | 6.1 | 73.3 |
 | CB | 3 to 8 | 25.6 | none | 2.7 | 41.8 |
 | Z | 3 to 8 | 25.8 | 10.6 (to OUT) | 6.5 | 67.9 |
-| OUT | 8 to 12 | 33.9 | 10.6 (to Z) | 7.7 | 87.6 |
-| CT | none | 26.3 | none | 2.8 | 51.9 |
+| OUT | 8 to 12 | 33.9 | 10.6 (to Z) | 7.8 | 87.6 |
+| CT | none | 26.4 | none | 2.8 | 51.9 |
 
 | Pair | Budget (fF) | This layout (fF) | Earlier drawing (fF) |
 |---|---|---|---|

@@ -265,5 +265,43 @@ On the model bench's clocked deck at slow (8.16 um unit, 6.4 us), 1 pF on REFP a
 at 3.15 us, 20 fF let it run through (303 s), and `method=trap` ran through in 214 s. The
 trapezoidal rule is the only change that carried both decks through. Its whole quarter-scale run took
 10.7 CPU minutes, against about 14.5 minutes a whole-circuit run with gear in the CI run of commit
-e0b1904, so signoff/lysdelta.toml integrates with it. signoff/integrator1.toml keeps gear, because its one
-bench runs through with it.
+e0b1904.
+
+The trapezoidal rule for every bench of signoff/lysdelta.toml (commit 3f8c479) was then tried on
+the unchanged 8.1 um circuit of commit ddc98a0 with `signoff sim ... --corner CORNER`: the model
+bench read SNDR 52.90 dB at tt and 49.43 dB at slow against 58.1 dB (CI run of commit bbfcba4) and
+58.56 dB with gear, and at fast
+its step fit stopped on values that were not finite. The settling bench read 5.244 mV against 5.139
+mV, and stage 2's gain at fast 35.908 dB against 35.93 dB. The model's fits therefore keep gear.
+
+The whole-circuit deck alone on the trapezoidal rule (commit bba5ea1, 8.14 um unit) ran through at
+slow, where gear had stopped, but in its CI run the three-quarter run at tt stopped at REFP at 4.34
+us, where gear had run through. Neither method carries every whole-circuit deck, and no deck has yet
+stopped with both. The deck therefore stays on gear, and the modulator bench runs a deck again with
+`.option method=trap` only when ngspice stopped it on a too-small timestep. It keeps the stopped run's
+log as `modulator.gear.log` and prints the rerun on its own log. Any other failure, and a stop of the
+second run, fail the bench. A rerun costs one more whole-circuit run, about 11 CPU minutes.
+
+## Whole CI run with the 8.14 um unit and the rerun of stopped decks
+
+One run of `.ci/run` on a fresh clone of commit b723e20, with HOME an empty folder and nothing else
+on the machine, took 57.8 minutes of wall time and 376 minutes of CPU time on 8 cores
+(`/usr/bin/time`: user 374.6 min, system 1.3 min). At slow the quarter-scale and three-quarter
+whole-circuit runs stopped on a too-small timestep with gear and ran again with the trapezoidal
+rule. The modulator, model and loop rows are CPU time that the benches print; the others are wall
+time from each run's command file to the last file of its folder, summed, with more runs than cores
+at times.
+
+| Bench | Runs | Minutes | Kind |
+|---|---|---|---|
+| modulator, tt, slow, fast (three whole-circuit runs and the model's block runs a corner; two reruns at slow) | 3 | 56.1, 49.9, 56.5 | CPU, measured |
+| calibration (3 nominal, 60 mismatch seeds) | 63 | 137.3 | wall, summed |
+| integrators | 3 | 26.7 | wall, summed |
+| model | 3 | 6.7, 6.4, 6.8 | CPU, measured |
+| loop | 3 | 6.7, 6.4, 6.8 | CPU, measured |
+| settling | 1 | 9.0 | wall |
+| flow | 1 | 3.4 | wall |
+| logic | 1 | 0.1 | wall |
+
+The run is over the 250 CPU minutes aimed at by about 126 minutes and 2.2 minutes inside the 60
+minutes of wall time. On a machine with 2 cores it would take over CI's 120 minutes.
