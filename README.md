@@ -21,40 +21,42 @@ and switches the replica off.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit bbfcba4 with HOME an
-empty folder, on 8 cores with a transistor spectrum run beside it, which ended `SIGNOFF FAIL` for
-signoff/lysdelta.toml because stage 2's gain at fast read 35.93 dB against 36 (listed since in
-`signoff/pending`). The transistor rows simulate integrator1's extracted column layout
-(capacitance only, see Layout below) and the other blocks' schematics with junction areas and
-estimated wire loads. The calibration bench holds no integrator. The SNDR rows come from the
-real-number model, whose parameters come from block runs on the same netlists at each corner, and
-are estimates. `doc/datasheet.md` holds the figures of the earlier run of commit e0b1904 with their
-margins, and after a run the values of each corner and seed are in `build/signoff/lysdelta/spec/values.csv`.
+The figures below come from one run of `.ci/run` on a fresh clone of commit b723e20 with HOME an
+empty folder, on 8 cores. It ended `SIGNOFF OPEN` for signoff/lysdelta.toml, with every miss listed
+in `signoff/pending`, and `SIGNOFF PASS` for signoff/integrator1.toml. The transistor rows simulate
+integrator1's extracted column layout (capacitance only, see Layout below) and the other blocks'
+schematics with junction areas and estimated wire loads. The calibration bench holds no integrator.
+At slow the quarter-scale and three-quarter whole-circuit runs stopped on a too-small timestep with
+gear and were run again with the trapezoidal rule (doc/notes/simulation-time.md). The SNDR rows come
+from the real-number model, whose parameters come from block runs on the same netlists at each
+corner, and are estimates. `doc/datasheet.md` holds the same run's figures with their margins, and
+after a run the values of each corner and seed are in `build/signoff/lysdelta/spec/values.csv`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Quarter-scale density error (% of full scale) | at most 2 | 1.5 | 1.0 | 2.0 | met |
-| Supply power (uW) | at most 140 (stretch 90) | 50.89 | | | met, stretch met |
+| Quarter-scale density error (% of full scale) | at most 2 | 1.5 | 1.5 | 2.0 | met, none to spare at fast |
+| Supply power (uW) | at most 140 (stretch 90) | 50.91 | | | met, stretch met |
 | Start-up to DONE and settled local supplies (us) | at most 20 | 3.00 | 2.80 | 3.48 | met |
 | Stage 1 inverter gain (dB) | at least 36 | 37.90 | 38.57 | 36.65 | met |
-| Stage 2 inverter gain (dB) | at least 36 | 38.09 | 38.66 | 35.93 | **unmet at fast** |
+| Stage 2 inverter gain (dB) | at least 36 | 38.09 | 38.67 | 35.93 | **unmet at fast** |
 | Stage 1 and stage 2 small-step overshoot (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | met |
-| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.14 | | **unmet** |
+| Stage 1 settling error at 16 ns (mV) | at most 1 | | 5.28 | | **unmet** |
 | Calibration cycles | at most 64 | 57.5 | 57.5 | 57.5 | met |
 | Replica current error, nominal (%) | at most 25 | 2.39 | 2.02 | 2.98 | met |
-| SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | 58.1 | 58.6 | 56.3 | **unmet** |
-| Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | 0, 0, 0.5 | 0.5, 0, 0.5 | 0, 0, 0.5 | met |
+| SNDR at -6 dBFS, 20 kHz (dB, model) | at least 62 (stretch 66) | 56.3 | 54.6 | 55.8 | **unmet** |
+| Model against transistors at 1/4, 1/2, 3/4 (% of full scale) | at most 1.5 | 0, 0, 0.5 | 0, 0.5, 1.0 | 0, 0.5, 0.5 | met |
 | Search logic: bench failures, unknown outputs after reset | none | 0, 0 | | | met |
 | OpenROAD flow: violations, setup and hold slack at slow and fast with 5% derate (ns) | none, at least 0 | 0, 6.54, 0.25 | | | met |
-| Loop SQNR from the fitted difference equations (dB, estimate, project row) | at least 68 | 72.2 | 62.6 | 63.1 | **unmet** |
+| Loop SQNR from the fitted difference equations (dB, estimate, project row) | at least 68 | 72.1 | 61.8 | 62.0 | **unmet** |
 
 On the column layout stage 1 leaks 5.3 to 6.0% a cycle, below the schematic's 6.1%, and the model's
-second harmonic fell from about -50 to about -60 dBc. The whole circuit at fast over 2048 cycles
-read 56.8 dB SNDR with HD2 at -62.7 dBc and HD3 at -66.0 dBc on transistors, where the model read
-59.2 dB (doc/notes/transistor-spectrum.md), so the loop still misses the 62 dB row, now limited by
-the harmonics and by stage 2's leak of 6.7 to 7.2% at slow and fast. The block benches at the
-crossings of the specification's ranges run with `make crossings` (doc/notes/crossings.md); the
-integrator and settling crossings there ran on the schematic. `signoff/pending` lists every open
+second harmonic reads -55 to -58 dBc, against about -50 dBc on the earlier drawing. The whole
+circuit at fast over 2048 cycles read 56.8 dB SNDR with HD2 at -62.7 dBc and HD3 at -66.0 dBc on
+transistors, where the model read 59.2 dB (tree of commit db08dd3, doc/notes/transistor-spectrum.md),
+so the loop still misses the 62 dB row, limited by the harmonics and by stage 2's leak of 7.0% at
+slow and fast. The block benches at the crossings of the specification's ranges run with `make
+crossings` (doc/notes/crossings.md). The integrator and settling crossings there ran on an earlier
+circuit, and on the shipped one stage 2's gain also fails at ff, 85 C, 1.14 V. `signoff/pending` lists every open
 item with its reason, and `doc/notes/` holds the design notes behind each figure.
 
 ## Layout
@@ -70,9 +72,9 @@ simulates the same extraction.
 
 | Figure | Value |
 |---|---|
-| integrator1 area | 14,267 um2 (58.20 x 245.14 um), within the 15,000 um2 target of the lysdelta architecture (Budgets: Area), against 1,890 um2 for the inverter delta-sigma reference's whole column |
-| MIM in integrator1 | 9,288 um2 of decoupling in two plates of 54 x 86 um, and 9 units of 8.13 x 8.13 um (C1 = 100.45 fF and C_AZ = C2 = 4 C1 at typical MIM, from the kit's model in `tests/test_capacitors.py`) with CUP and CUN in the array |
-| Stage 1 gain on the extraction (dB) | 37.90 at tt, 38.57 at slow, 36.65 at fast (at least 36), from the CI run of commit bbfcba4 |
+| integrator1 area | 14,281 um2 (58.25 x 245.16 um), within the 15,000 um2 target of the lysdelta architecture (Budgets: Area), against 1,890 um2 for the inverter delta-sigma reference's whole column |
+| MIM in integrator1 | 9,288 um2 of decoupling in two plates of 54 x 86 um, and 9 units of 8.14 x 8.14 um (C1 = 100.69 fF and C_AZ = C2 = 4 C1 at typical MIM, from the kit's model in `tests/test_capacitors.py`) with CUP and CUN in the array |
+| Stage 1 gain on the extraction (dB) | 37.90 at tt, 38.57 at slow, 36.65 at fast (at least 36), from the CI run of commit b723e20 |
 
 The area is printed by `make layout` and reported by `signoff run signoff/integrator1.toml` as
 integrator1.area_um2. The decoupling takes two thirds of it.
@@ -107,7 +109,7 @@ make modulator
 ```
 
 To run every test, as CI does (Python tests, then `signoff run` over every corner, then the list of
-open items; about 50 minutes on 8 cores):
+open items; about an hour on 8 cores):
 
 ```
 make check

@@ -52,7 +52,7 @@ The integrator, settling and calibration rows below were run with `python3 -B be
 | clockgen | QCLK rise before P1E fall (ns) | 1 to 2 | 1.45 | 2.00 | 1.32 | 1.01 | 1.28 | 1.62 |
 | clockgen | slowest edge (ns) | at most 0.3 | 0.19 | 0.24 | 0.18 | 0.14 | 0.15 | 0.22 |
 
-Every CP1, CP2 and CCLK level was correct at every crossing. The integrator rows of the table ran on an earlier circuit, the schematic of integrator1 with 40 pF of stage 1 decoupling, where both integrators met their rows at all six crossings. On the shipped circuit, with integrator1 extracted and 13.9 pF of decoupling, stage 2's gain fails 36 dB at ff_hot_low (ff, 85 C, 1.14 V) as it does at the fast corner (ff, 85 C, 1.26 V). It reads 35.87 dB there, from the fit of G against OUT with the local supply held, in `signoff sim benches/checks/crossings.toml integrators --corner ff_hot_low --samples 0` on commit 9606c8a, where stage 1's gain reads 36.65 dB. The other crossings were not rerun on the shipped circuit. The calibration meets its rows at all six crossings.
+Every CP1, CP2 and CCLK level was correct at every crossing. The integrator rows of the table ran on an earlier circuit, the schematic of integrator1 with 40 pF of stage 1 decoupling, where both integrators met their rows at all six crossings. On the shipped circuit, with integrator1 extracted and 13.9 pF of decoupling, stage 2's gain fails 36 dB at ff_hot_low (ff, 85 C, 1.14 V) as it does at the fast corner (ff, 85 C, 1.26 V). It reads 35.87 dB there, from the fit of G against OUT with the local supply held, in `signoff sim benches/checks/crossings.toml integrators --corner ff_hot_low --samples 0` on commit b723e20, where stage 1's gain reads 36.65 dB. The other crossings were not rerun on the shipped circuit. The calibration meets its rows at all six crossings.
 
 ## Misses
 
