@@ -25,7 +25,7 @@ A unit that worsened a listed miss by more than a tenth of its figure was not ke
 | 8.16 um | 101.18 | not run | 58.05, no figure, not run | not run | `signoff sim ... model --corner tt` and `--corner slow` on a development copy | the model bench's clocked run at slow stopped at REFP. Not kept |
 | 8.14 um | 100.69 | 5.276 | 56.32, 54.64, 55.82 | 35.932 | CI run of commit b723e20 (the same model figures as `signoff sim` runs on a development copy before it) | every figure within a tenth. Kept |
 
-The 8.14 um unit adds 0.137 mV (2.7%) to the settling error at slow and takes the model's SNDR 1.8, 3.9 and -0.5 dB (3.1, 6.7 and -0.9%) away from the 8.1 um figures. The model's SNDR moves by several dB between units 0.1 to 0.4% apart, and by 5 to 9 dB on the same 8.1 um circuit between gear and the trapezoidal rule (doc/notes/simulation-time.md), so its differences here are the scatter of an estimate fitted to a short clocked run, not an effect of C1. The rule was applied to the figures as they were run.
+The 8.14 um unit adds 0.137 mV (2.7%) to the settling error at slow and puts the model's SNDR 1.8, 3.9 and 0.5 dB (3.1, 6.7 and 0.9%) below the 8.1 um figures at tt, slow and fast. The model's SNDR moves by several dB between units 0.1 to 0.4% apart, and by 5 to 9 dB on the same 8.1 um circuit between gear and the trapezoidal rule (doc/notes/simulation-time.md), so its differences here are the scatter of an estimate fitted to a short clocked run, not an effect of C1. The rule was applied to the figures as they were run.
 
 The whole-circuit deck stopped with 'Timestep too small' at REFP at slow with both the 8.13 and the 8.14 um unit, and with the trapezoidal rule at tt. The modulator bench now runs a deck that stops that way again with the trapezoidal rule (doc/notes/simulation-time.md).
 
