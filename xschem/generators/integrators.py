@@ -14,7 +14,8 @@ DRIVER_N, DRIVER_P = 0.3, 0.6
 
 SWITCHES = {"S1": (1, 2), "S2": (1, 1), "S3P": (0.5, 3), "S3N": (1, 0.5), "S4": (1, 1), "S5": (1, 1),
             "SAZ": (2, 2), "SCP": (1, 1), "SD": (0.5, 0.5), "SR": (0.5, 1), "SU": (0.3, 0.6)}
-# 8.14 um gives 100.7 fF at typical MIM with the unit's edge term, so C1 meets 100 fF.
+# 8.14 um gives 100.7 fF at typical MIM with the unit's edge term, so C1 meets 100 fF. The 8.13 um
+# unit also met it but read the model's SNDR at slow 10% lower, so it was not kept.
 CU = 8.14
 # CUP and CUN at the kit's smallest MIM side; the drawn column adds about 0.6 fF to each from CB's wiring
 COMPENSATION_FF = 4

@@ -169,7 +169,8 @@ Start-up at fast takes a sixth of its 20 us, power at typical is 36% of the 140 
 
 Every density reads low: 0.235, 0.48 and 0.725 at a quarter, a half and three quarters of full
 scale at tt and slow, and 0.23, 0.475 and 0.72 at fast, a slope of 0.98 with an offset near -1% of
-full scale. The error therefore grows toward full scale, to 3% at three quarters at fast, where only a
+full scale. At slow the quarter and three-quarter runs stopped on a too-small timestep with gear and
+were run again with the trapezoidal rule (doc/notes/simulation-time.md). The error grows toward full scale, to 3% at three quarters at fast, where only a
 quarter of full scale has a row. The model reproduces the densities within 1% (doc/notes/model.md).
 
 ## Unmet rows

@@ -304,4 +304,6 @@ at times.
 | logic | 1 | 0.1 | wall |
 
 The run is over the 250 CPU minutes aimed at by about 126 minutes and 2.2 minutes inside the 60
-minutes of wall time. On a machine with 2 cores it would take over CI's 120 minutes.
+minutes of wall time. On a machine with 2 cores it would take over CI's 120 minutes. A second run, on
+a fresh clone of commit 54d738c (documents changed only), took 53.9 minutes of wall time and 357
+minutes of user CPU time, with the same two reruns at slow.
